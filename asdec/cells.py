@@ -1,0 +1,37 @@
+"""Cells of the release and the device counts the plan gives them."""
+
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Cell:
+    function: str
+    nmos: int | None = None
+    pmos: int | None = None
+    total: int | None = None
+
+    def __post_init__(self):
+        if self.total is None:
+            object.__setattr__(self, "total", self.nmos + self.pmos)
+
+
+CELLS = {
+    # SLICES
+    "asdec_dec2to4_cmos": Cell("2-4 line decoder, static CMOS NOR2", 10, 10),
+    "asdec_dec2to4_cmos_inv": Cell("inverting 2-4 line decoder, static CMOS NAND2", 10, 10),
+    "asdec_dec2to4_lp": Cell("2-4 line decoder, mixed logic 2-4LP", 9, 5),
+    "asdec_dec2to4_hp": Cell("2-4 line decoder, mixed logic 2-4HP", 9, 6),
+    "asdec_dec2to4_lpi": Cell("inverting 2-4 line decoder, mixed logic 2-4LPI", 5, 9),
+    "asdec_dec2to4_hpi": Cell("inverting 2-4 line decoder, mixed logic 2-4HPI", 6, 9),
+    "asdec_postdec_nor2": Cell("postdecoder NOR2", 2, 2),
+    "asdec_postdec_nand2": Cell("postdecoder NAND2", 2, 2),
+    "asdec_mux2_tg": Cell("2-1 multiplexer, transmission gates", 3, 3),
+    "asdec_demux2_pt": Cell("1-2 demultiplexer, pass transistors", 5, 1),
+    "asdec_demux2_cmos": Cell("1-2 demultiplexer, static CMOS", 7, 7),
+    "asdec_linedrv_tri": Cell("tristate line driver", 6, 6),
+
+    # COLUMNS, planned as totals only
+    "asdec_dec4to16_lp": Cell("4-16 line decoder, mixed logic 4-16LP", total=92),
+    "asdec_dec4to16_hp": Cell("4-16 line decoder, mixed logic 4-16HP", total=94),
+    "asdec_dec4to16_cmos": Cell("4-16 line decoder, static CMOS", total=104),
+}

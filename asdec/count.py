@@ -1,0 +1,191 @@
+"""Transistor count of extracted netlists against the plan in asdec.cells."""
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from asdec.cells import CELLS
+
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+DOT_COMMANDS = {".subckt", ".ends", ".end", ".include", ".lib", ".param", ".option", ".global"}
+
+
+class CountError(Exception):
+    pass
+
+
+@dataclass
+class Count:
+    nmos: int = 0
+    pmos: int = 0
+
+    @property
+    def total(self):
+        return self.nmos + self.pmos
+
+
+def statements(text, path):
+    """Lines of the netlist with continuations joined, comments and blank lines dropped."""
+    joined = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise CountError(f"{path}:{number}: continuation with no line to continue")
+            joined[-1][1] += " " + line[1:]
+        else:
+            joined.append([number, line])
+    return joined
+
+
+def multiplier(value, where):
+    try:
+        number = float(value)
+    except ValueError:
+        raise CountError(f"{where}: m={value} is not a number") from None
+    if not number.is_integer() or number < 1:
+        raise CountError(f"{where}: m={value} is not a whole number of devices")
+    return int(number)
+
+
+def device(tokens, where):
+    """Model and multiplier of an X or M line."""
+    nodes_and_model = []
+    parameters = {}
+    for token in tokens:
+        if "=" in token:
+            key, _, value = token.partition("=")
+            key = key.lower()
+            if key in parameters:
+                raise CountError(f"{where}: {tokens[0]} gives {key}= twice")
+            parameters[key] = value
+        elif parameters:
+            raise CountError(f"{where}: {tokens[0]} has {token} after its parameters")
+        else:
+            nodes_and_model.append(token)
+
+    # name, drain, gate, source, body, model
+    if len(nodes_and_model) != 6:
+        raise CountError(
+            f"{where}: {tokens[0]} does not give four nodes and a model: {' '.join(tokens)}")
+    model = nodes_and_model[-1].lower()
+    if model not in MODELS:
+        raise CountError(
+            f"{where}: {tokens[0]} is a {nodes_and_model[-1]}, not sg13_lv_nmos or sg13_lv_pmos")
+    return model, multiplier(parameters.get("m", "1"), where)
+
+
+def count_devices(path, cell):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CountError(f"cannot read {path}: {error}") from None
+
+    count = Count()
+    found = False
+    inside = None
+    for number, line in statements(text, path):
+        where = f"{path}:{number}"
+        tokens = line.split()
+        head = tokens[0].lower()
+
+        if head.startswith("."):
+            if head not in DOT_COMMANDS:
+                raise CountError(f"{where}: unparsed line: {line}")
+            if head == ".subckt":
+                if len(tokens) < 2:
+                    raise CountError(f"{where}: .subckt without a name")
+                if inside is not None:
+                    raise CountError(f"{where}: .subckt {tokens[1]} inside .subckt {inside}")
+                inside = tokens[1]
+                if inside == cell:
+                    if found:
+                        raise CountError(f"{where}: second .subckt {cell}")
+                    found = True
+            elif head == ".ends":
+                if inside is None:
+                    raise CountError(f"{where}: .ends outside a .subckt")
+                inside = None
+            continue
+
+        if head[0] in "cr":
+            continue
+
+        if head[0] in "xm":
+            model, m = device(tokens, where)
+            if inside == cell:
+                if model == "sg13_lv_nmos":
+                    count.nmos += m
+                else:
+                    count.pmos += m
+            continue
+
+        raise CountError(f"{where}: unparsed line: {line}")
+
+    if inside is not None:
+        raise CountError(f"{path}: .subckt {inside} has no .ends")
+    if not found:
+        raise CountError(f"{path}: no .subckt {cell}")
+    if count.total == 0:
+        raise CountError(f"{path}: .subckt {cell} holds no devices")
+    return count
+
+
+def compare(cell, count):
+    """Whether the count meets the plan, and the report line."""
+    plan = CELLS[cell]
+    if plan.nmos is None:
+        ok = count.total == plan.total
+        line = f"{cell}  total {count.total}/{plan.total}"
+    else:
+        ok = (count.nmos, count.pmos) == (plan.nmos, plan.pmos)
+        line = f"{cell}  nmos {count.nmos}/{plan.nmos}  pmos {count.pmos}/{plan.pmos}"
+    return ok, f"{line}  {'ok' if ok else 'MISMATCH'}"
+
+
+class Parser(argparse.ArgumentParser):
+    # Usage errors exit 1 like every other failure, not argparse's 2.
+    def error(self, message):
+        self.print_usage(sys.stderr)
+        self.exit(1, f"{self.prog}: error: {message}\n")
+
+
+def main(argv=None):
+    parser = Parser(
+        prog="python3 -m asdec.count",
+        description="Count sg13_lv_nmos and sg13_lv_pmos devices in extracted netlists "
+                    "and compare them with asdec.cells.")
+    parser.add_argument("--netlists", required=True, type=Path,
+                        help="directory holding CELL.spice, normally build/extracted")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    args = parser.parse_args(argv)
+
+    failed = False
+    for cell in args.cells:
+        if cell not in CELLS:
+            print(f"{cell}: not a cell of asdec.cells", file=sys.stderr)
+            failed = True
+            continue
+
+        try:
+            count = count_devices(args.netlists / f"{cell}.spice", cell)
+        except CountError as error:
+            print(f"{cell}: {error}", file=sys.stderr)
+            failed = True
+            continue
+
+        ok, line = compare(cell, count)
+        print(line)
+        if not ok:
+            print(f"{cell}: device counts differ from asdec.cells", file=sys.stderr)
+            failed = True
+
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
