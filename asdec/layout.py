@@ -262,5 +262,8 @@ class Slice:
     def write(self, path):
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
+        options = db.SaveLayoutOptions()
+        # no timestamps, so that a rebuild gives the same bytes
+        options.gds2_write_timestamps = False
+        self.layout.write(str(path), options)
         return path

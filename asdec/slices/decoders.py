@@ -19,7 +19,7 @@ class Tracks:
     def __init__(self, sliced, positions, pins):
         self.slice = sliced
         self.positions = positions
-        self.pins = pins
+        self.pins = pins          # pin name of each input track
         self.spans = {net: [] for net in positions}
 
     def x(self, net):
@@ -47,7 +47,7 @@ class Tracks:
             x = self.x(net)
             box = (x - T.PIN_WIDTH / 2, min(ys) - reach, x + T.PIN_WIDTH / 2, max(ys) + reach)
             if net in self.pins:
-                self.slice.input_track(net, self.positions[net], box[1], box[3])
+                self.slice.input_track(self.pins[net], self.positions[net], box[1], box[3])
             else:
                 self.slice.m2(*box)
 
@@ -142,7 +142,7 @@ def dec2to4_cmos(device_dir):
     """asdec_dec2to4_cmos: two inverters and four NOR2 gates (20T)."""
     s = Slice("asdec_dec2to4_cmos", rows=4, width=5.76, device_dir=device_dir)
     s.frame()
-    tracks = Tracks(s, {"A": 1, "B": 2, "AN": 3, "BN": 4}, pins=("A", "B"))
+    tracks = Tracks(s, {"A": 1, "B": 2, "AN": 3, "BN": 4}, pins={"A": "A", "B": "B"})
     x_inverter, x_gate = 3.12, 4.32
 
     inverter(s, tracks, 0, x_inverter, "A", "L", "AN")
@@ -160,7 +160,7 @@ def dec2to4_lp(device_dir):
     """asdec_dec2to4_lp: 2-4LP, DVL gates for D0 and D2 and TGL gates for D1 and D3 (14T)."""
     s = Slice("asdec_dec2to4_lp", rows=4, width=5.28, device_dir=device_dir)
     s.frame()
-    tracks = Tracks(s, {"A": 1, "B": 2, "AN": 3}, pins=("A", "B"))
+    tracks = Tracks(s, {"A": 1, "B": 2, "AN": 3}, pins={"A": "A", "B": "B"})
     x_inverter, x_gate, x_entry = 2.64, 3.84, 2.16
 
     # D0: AN passes, its inverter in the same row

@@ -1,0 +1,54 @@
+# Asdec: `make` builds the library, `make check` judges it.
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+STAGE := scripts/stage
+
+SLICES := asdec_dec2to4_cmos asdec_dec2to4_lp
+CONFIGS := signoff/asdec.toml signoff/arrays.toml
+LIMITS := $(wildcard signoff/*.limits.toml)
+
+.PHONY: all gds tiles lef views pictures check validate test extract count signoff clean
+
+all: gds tiles lef
+
+# LAYOUT
+gds:
+	$(PYTHON) -m asdec.build --out build/gds --devices build/devices $(SLICES)
+
+tiles: gds
+	$(PYTHON) -m asdec.tiles --gds build/gds $(SLICES)
+
+lef: gds
+	$(PYTHON) -m asdec.lef --out build/lef $(SLICES:%=build/gds/%.gds)
+
+# Copies the rebuilt views over the committed ones
+views: lef
+	cp $(SLICES:%=build/lef/%.lef) lef/
+
+pictures: tiles
+	mkdir -p build/pictures
+	for cell in $(SLICES); do $(PYTHON) -m asdec.picture build/gds/$$cell.gds build/pictures/$$cell.png; done
+
+# CHECKS
+check: all
+	$(STAGE) validate $(MAKE) --no-print-directory validate
+	$(STAGE) unit-tests $(MAKE) --no-print-directory test
+	$(STAGE) extract-count $(MAKE) --no-print-directory count
+	$(STAGE) signoff-asdec $(SIGNOFF) run signoff/asdec.toml
+	$(STAGE) signoff-arrays $(SIGNOFF) run signoff/arrays.toml
+
+validate:
+	for file in $(CONFIGS) $(LIMITS); do $(SIGNOFF) validate $$file || exit 1; done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+extract:
+	$(SIGNOFF) extract signoff/asdec.toml
+
+count: extract
+	$(PYTHON) -m asdec.count --netlists build/extracted $(SLICES)
+
+clean:
+	rm -rf build
