@@ -1,6 +1,7 @@
 """LEF abstracts written from a slice's GDS: python -m asdec.lef GDS [GDS ...] --out lef"""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ from asdec import template as T
 
 ROUTING = {"Metal1": "Metal1", "Metal2": "Metal2"}
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
-PORT_ORDER = ("A", "B", "C", "D", "S", "OE")
+DECLARATION = re.compile(r"^\s*(input|output|inout)\b([^;]*);", re.MULTILINE)
 
 
 class LefError(Exception):
@@ -52,23 +53,32 @@ def read_pins(layout, cell):
     return pins
 
 
-def direction(net):
-    if net in SUPPLIES:
-        return "INOUT"
-    if net[0] in "DIYZ" or net.startswith("Q"):
-        return "OUTPUT"
-    return "INPUT"
+def directions(verilog):
+    """Pin directions declared in a Verilog function model."""
+    try:
+        text = Path(verilog).read_text()
+    except OSError as error:
+        raise LefError(f"cannot read {verilog}: {error}") from None
+    found = {}
+    for kind, names in DECLARATION.findall(text):
+        for name in names.replace("wire", " ").split(","):
+            name = name.strip()
+            if name:
+                found[name] = kind.upper()
+    if not found:
+        raise LefError(f"{verilog} declares no ports")
+    return found
 
 
-def order(nets):
+def order(nets, kinds):
     def key(net):
         if net in SUPPLIES:
             return (2, net)
-        return (1 if direction(net) == "OUTPUT" else 0, net)
+        return (1 if kinds[net] != "INPUT" else 0, net)
     return sorted(nets, key=key)
 
 
-def write_lef(gds, out_dir):
+def write_lef(gds, out_dir, verilog_dir="verilog"):
     layout = db.Layout()
     layout.read(str(gds))
     cell = layout.top_cell()
@@ -85,6 +95,12 @@ def write_lef(gds, out_dir):
     pins = read_pins(layout, cell)
     if not pins:
         raise LefError(f"{name}: no pins")
+    kinds = directions(Path(verilog_dir) / f"{name}.v")
+    kinds.update({net: "INOUT" for net in SUPPLIES})
+    signals = set(pins) - set(SUPPLIES)
+    if signals != set(kinds) - set(SUPPLIES):
+        raise LefError(f"{name}: layout pins {sorted(signals)} differ from the Verilog ports "
+                       f"{sorted(set(kinds) - set(SUPPLIES))}")
 
     def rect(box):
         return (f"RECT {box.left * dbu:.3f} {box.bottom * dbu:.3f} "
@@ -104,9 +120,9 @@ def write_lef(gds, out_dir):
     ]
 
     pin_regions = {layer: db.Region() for layer in ROUTING}
-    for net in order(pins):
+    for net in order(pins, kinds):
         layer, boxes = pins[net]
-        lines += [f"  PIN {net}", f"    DIRECTION {direction(net)} ;",
+        lines += [f"  PIN {net}", f"    DIRECTION {kinds[net]} ;",
                   f"    USE {SUPPLIES.get(net, 'SIGNAL')} ;", "    PORT", f"      LAYER {ROUTING[layer]} ;"]
         region = db.Region(boxes)
         pin_regions[layer] += region
@@ -137,10 +153,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="asdec.lef")
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--out", default="lef")
+    parser.add_argument("--verilog", default="verilog", help="folder of the cells' Verilog models")
     args = parser.parse_args(argv)
     for gds in args.gds:
         try:
-            print(write_lef(gds, args.out))
+            print(write_lef(gds, args.out, args.verilog))
         except (LefError, OSError) as error:
             print(f"asdec.lef: {gds}: {error}", file=sys.stderr)
             return 1
