@@ -11,6 +11,7 @@ from asdec import template as T
 
 ROUTING = {"Metal1": "Metal1", "Metal2": "Metal2"}
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+MODULE = re.compile(r"^\s*module\s+(\w+)", re.MULTILINE)
 DECLARATION = re.compile(r"^\s*(input|output|inout)\b([^;]*);", re.MULTILINE)
 
 
@@ -35,30 +36,31 @@ def rectangles(region):
 
 
 def read_pins(layout, cell):
-    """Pin shapes by net name: {net: (direction hint, layer, [boxes])}."""
+    """Pin shapes by net name and layer: {net: {layer: [boxes]}}."""
     pins = {}
     for name in ROUTING:
         pin_layer = layer_index(layout, f"{name}.pin")
         text_layer = layer_index(layout, f"{name}.text")
-        if pin_layer is None:
-            continue
-        shapes = [s.box for s in cell.shapes(pin_layer).each() if s.is_box()]
+        shapes = [] if pin_layer is None else [s.box for s in cell.shapes(pin_layer).each() if s.is_box()]
         labels = [] if text_layer is None else [s.text for s in cell.shapes(text_layer).each() if s.is_text()]
         for label in labels:
             point = db.Point(label.x, label.y)
             owners = [box for box in shapes if box.contains(point)]
             if not owners:
                 raise LefError(f"label {label.string} on {name} has no pin shape")
-            pins.setdefault(label.string, (name, []))[1].extend(owners)
+            pins.setdefault(label.string, {}).setdefault(name, []).extend(owners)
     return pins
 
 
-def directions(verilog):
-    """Pin directions declared in a Verilog function model."""
+def directions(verilog, cell):
+    """Pin directions declared in the Verilog function model of a cell."""
     try:
         text = Path(verilog).read_text()
     except OSError as error:
         raise LefError(f"cannot read {verilog}: {error}") from None
+    modules = MODULE.findall(text)
+    if modules != [cell]:
+        raise LefError(f"{verilog} defines {modules or 'no module'}, not module {cell} alone")
     found = {}
     for kind, names in DECLARATION.findall(text):
         for name in names.replace("wire", " ").split(","):
@@ -95,7 +97,10 @@ def write_lef(gds, out_dir, verilog_dir="verilog"):
     pins = read_pins(layout, cell)
     if not pins:
         raise LefError(f"{name}: no pins")
-    kinds = directions(Path(verilog_dir) / f"{name}.v")
+    absent = [net for net in SUPPLIES if net not in pins]
+    if absent:
+        raise LefError(f"{name}: no {' or '.join(absent)} pin")
+    kinds = directions(Path(verilog_dir) / f"{name}.v", name)
     kinds.update({net: "INOUT" for net in SUPPLIES})
     signals = set(pins) - set(SUPPLIES)
     if signals != set(kinds) - set(SUPPLIES):
@@ -121,12 +126,13 @@ def write_lef(gds, out_dir, verilog_dir="verilog"):
 
     pin_regions = {layer: db.Region() for layer in ROUTING}
     for net in order(pins, kinds):
-        layer, boxes = pins[net]
         lines += [f"  PIN {net}", f"    DIRECTION {kinds[net]} ;",
-                  f"    USE {SUPPLIES.get(net, 'SIGNAL')} ;", "    PORT", f"      LAYER {ROUTING[layer]} ;"]
-        region = db.Region(boxes)
-        pin_regions[layer] += region
-        lines += [f"        {rect(box)}" for box in rectangles(region)]
+                  f"    USE {SUPPLIES.get(net, 'SIGNAL')} ;", "    PORT"]
+        for layer, boxes in pins[net].items():
+            region = db.Region(boxes)
+            pin_regions[layer] += region
+            lines.append(f"      LAYER {ROUTING[layer]} ;")
+            lines += [f"        {rect(box)}" for box in rectangles(region)]
         lines += ["    END", f"  END {net}"]
 
     # Every other piece of metal is an obstruction
@@ -158,7 +164,8 @@ def main(argv=None):
     for gds in args.gds:
         try:
             print(write_lef(gds, args.out, args.verilog))
-        except (LefError, OSError) as error:
+        # klayout reports an unreadable GDS as a RuntimeError
+        except (LefError, OSError, RuntimeError) as error:
             print(f"asdec.lef: {gds}: {error}", file=sys.stderr)
             return 1
     return 0

@@ -1,10 +1,11 @@
-"""Abutment tiles: two copies of a slice in each legal placement.
+"""Abutment tiles: two copies of a slice in each legal placement, and a slice between kit cells.
 
-python -m asdec.tiles CELL [CELL ...] builds build/gds/CELL_tile_stacked.gds and
-build/gds/CELL_tile_beside.gds from build/gds/CELL.gds.
+python -m asdec.tiles CELL [CELL ...] builds build/gds/CELL_tile_stacked.gds,
+build/gds/CELL_tile_beside.gds and build/gds/CELL_tile_kit.gds from build/gds/CELL.gds.
 """
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -15,6 +16,7 @@ from asdec.lef import read_pins
 
 PLACEMENTS = ("stacked", "beside")
 SUPPLIES = ("VDD", "VSS")
+KIT_CELL = "sg13g2_inv_1"
 
 
 def tile_name(cell, placement):
@@ -42,8 +44,65 @@ def build_tile(gds, placement, out_dir):
     transforms = placements(boundary.width(), boundary.height(), placement)
     for copy, trans in enumerate(transforms):
         top.insert(db.DCellInstArray(slice_cell.cell_index(), trans))
-        for net, (layer, boxes) in pins.items():
-            label = net if net in SUPPLIES else f"{net}_{copy}"
+        label_pins(layout, top, pins, trans, f"_{copy}")
+
+    outline = db.DBox()
+    for trans in transforms:
+        outline += boundary.transformed(trans)
+    top.shapes(layout.layer(*T.LAYERS["prBoundary"])).insert(outline)
+
+    return write(layout, top, out_dir)
+
+
+def kit_gds():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = Path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+    if not path.is_file():
+        raise RuntimeError(f"no kit cell library at {path}")
+    return path
+
+
+def build_kit_tile(gds, out_dir):
+    """The slice with an sg13g2_inv_1 beside each of its rows on both sides, as in a placed row."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    slice_cell = layout.top_cell()
+    boundary_layer = layout.find_layer(*T.LAYERS["prBoundary"])
+    boundary = slice_cell.dbbox_per_layer(boundary_layer)
+
+    library = db.Layout()
+    library.read(str(kit_gds()))
+    # an instance of the kit's own cell, under its own name
+    kit = layout.create_cell(KIT_CELL)
+    kit.copy_tree(library.cell(KIT_CELL))
+    kit_width = kit.dbbox_per_layer(boundary_layer).width()
+
+    top = layout.create_cell(f"{slice_cell.name}_tile_kit")
+    top.insert(db.DCellInstArray(slice_cell.cell_index(), db.DCplxTrans()))
+    label_pins(layout, top, read_pins(layout, slice_cell), db.DCplxTrans(), "")
+
+    kit_pins = read_pins(layout, kit)
+    rows = round(boundary.height() / T.PITCH)
+    for row in range(rows):
+        for side, x in (("L", -kit_width), ("R", boundary.width())):
+            if row % 2:
+                trans = db.DCplxTrans(1, 0, True, x, T.PITCH * (row + 1))
+            else:
+                trans = db.DCplxTrans(1, 0, False, x, T.PITCH * row)
+            top.insert(db.DCellInstArray(kit.cell_index(), trans))
+            label_pins(layout, top, kit_pins, trans, f"_{side}{row}")
+
+    outline = boundary + db.DBox(-kit_width, 0, boundary.width() + kit_width, boundary.height())
+    top.shapes(boundary_layer).insert(outline)
+    return write(layout, top, out_dir)
+
+
+def label_pins(layout, top, pins, trans, suffix):
+    for net, layers in pins.items():
+        label = net if net in SUPPLIES else f"{net}{suffix}"
+        for layer, boxes in layers.items():
             text_layer = layout.layer(*T.LAYERS[f"{layer}.text"])
             pin_layer = layout.layer(*T.LAYERS[f"{layer}.pin"])
             for box in boxes:
@@ -51,15 +110,13 @@ def build_tile(gds, placement, out_dir):
                 top.shapes(pin_layer).insert(placed)
                 top.shapes(text_layer).insert(db.DText(label, db.DTrans(placed.center() - db.DPoint())))
 
-    outline = db.DBox()
-    for trans in transforms:
-        outline += boundary.transformed(trans)
-    top.shapes(layout.layer(*T.LAYERS["prBoundary"])).insert(outline)
 
+def write(layout, top, out_dir):
     out = Path(out_dir) / f"{top.name}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
+    options.select_cell(top.cell_index())
     layout.write(str(out), options)
     return out
 
@@ -76,6 +133,7 @@ def main(argv=None):
             return 1
         for placement in PLACEMENTS:
             print(build_tile(gds, placement, args.gds))
+        print(build_kit_tile(gds, args.gds))
     return 0
 
 
