@@ -31,7 +31,8 @@ current build has of it. "Built" means that the covering check runs in
        paper bench, and every CI stage has a time budget.
      - A timed ``.ci/run`` on 2 cores under 60 minutes, with the stage table
        in the results note.
-     - Built in part. Stage times printed, timed 2-core run not yet made.
+     - Built for the stages that exist. A run pinned to two cores is in the
+       results note.
    * - R2
      - Power from the slice's VDD alone misses the energy that enters through
        pass inputs
@@ -90,8 +91,8 @@ current build has of it. "Built" means that the covering check runs in
        and only the legal placements.
      - DRC and LVS of the abutment tiles in ``signoff/arrays.toml``, named
        for asdec_postdec_nor2 in the review.
-     - Built in part. Tiles of asdec_dec2to4_cmos and asdec_dec2to4_lp, no
-       asdec_postdec_nor2 tiles.
+     - Built in part. Tiles of asdec_dec2to4_cmos and asdec_dec2to4_lp, also
+       between kit cells, and no asdec_postdec_nor2 tiles.
    * - R9
      - The three-state Z pin has no capacitance
      - medium
@@ -131,9 +132,10 @@ Notes on the findings
 **R1.** A 104-transistor column has 64 arcs. Looped in one ngspice process, a
 25-point table took 65 s per arc on a schematic stand-in, and three columns at
 two corners would take between 64 minutes and 3.6 hours on 2 cores before
-anything else ran. ``.ci/run`` prints each stage's wall time now. The stage
-budgets in the plan stay estimates until a timed run fills the table in the
-results note.
+anything else ran. ``.ci/run`` prints each stage's wall time now, and the
+results note compares a run pinned to two cores with the plan's budgets. The
+Liberty, simulation and die stages are not built, so their budgets stay
+estimates until they land.
 
 **R2.** Over the 15-step sequence at typ, 2-4LP drew 75.5 fJ from its VDD and
 73.8 fJ through A and B. Counting VDD alone put it at a third of the 20T
