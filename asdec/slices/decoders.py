@@ -128,7 +128,7 @@ def mixed_gate(s, tracks, row, x, control, pair_gate, propagate, out_net, entry_
     if entry_x is not None:
         s.via1(row, entry_x, y_p)
         tracks.level(row, "p", propagate, entry_x)
-    s.m2_horizontal(row, y_p, entry_x if entry_x is not None else p_left, p_left)
+        s.m2_horizontal(row, y_p, entry_x, p_left)
     if transmission:
         n_left = s.strip_x(x, -1)
         y_n = s.strip_via(row, n_left, "n")
@@ -161,7 +161,9 @@ def dec2to4_lp(device_dir):
     s = Slice("asdec_dec2to4_lp", rows=4, width=5.28, device_dir=device_dir)
     s.frame()
     tracks = Tracks(s, {"A": 1, "B": 2, "AN": 3}, pins={"A": "A", "B": "B"})
-    x_inverter, x_gate, x_entry = 2.64, 3.84, 2.16
+    # x_entry is where a propagate net climbs from Metal1 to Metal2, right of the tracks
+    x_entry = T.track_x(4)
+    x_inverter, x_gate = 2.64, 3.84
 
     # D0: AN passes, its inverter in the same row
     drain = inverter(s, tracks, 0, x_inverter, "A", "L", "AN")
