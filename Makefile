@@ -8,7 +8,7 @@ SLICES := asdec_dec2to4_cmos asdec_dec2to4_lp
 CONFIGS := signoff/asdec.toml signoff/arrays.toml
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all gds tiles lef views pictures check validate test extract count signoff clean
+.PHONY: all gds tiles lef views pictures check validate test extract count clean
 
 all: gds tiles lef
 

@@ -22,6 +22,26 @@ def um(value):
     return int(round(value / DBU))
 
 
+def row_trans(row, x=0.0):
+    """Row-local to slice coordinates; odd rows are mirrored so that their VSS is on top."""
+    if row % 2:
+        return db.DCplxTrans(1, 0, True, db.DVector(x, T.PITCH * (row + 1)))
+    return db.DCplxTrans(1, 0, False, db.DVector(x, T.PITCH * row))
+
+
+def write_gds(layout, path, cell=None):
+    """GDS of the whole layout, or of one cell and its children."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    # no timestamps, so that a rebuild gives the same bytes
+    options.gds2_write_timestamps = False
+    if cell is not None:
+        options.select_cell(cell.cell_index())
+    layout.write(str(path), options)
+    return path
+
+
 class Geometry:
     """Where the devices put their strips and gate pads, read from the generated cells."""
 
@@ -116,9 +136,7 @@ class Slice:
 
     # COORDINATES
     def row_trans(self, row):
-        if row % 2:
-            return db.DCplxTrans(1, 0, True, db.DVector(0, T.PITCH * (row + 1)))
-        return db.DCplxTrans(1, 0, False, db.DVector(0, T.PITCH * row))
+        return row_trans(row)
 
     def to_global(self, row, x, y):
         point = self.row_trans(row) * db.DPoint(x, y)
@@ -262,8 +280,4 @@ class Slice:
     def write(self, path):
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
-        options = db.SaveLayoutOptions()
-        # no timestamps, so that a rebuild gives the same bytes
-        options.gds2_write_timestamps = False
-        self.layout.write(str(path), options)
-        return path
+        return write_gds(self.layout, path)

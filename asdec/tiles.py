@@ -12,10 +12,10 @@ from pathlib import Path
 import klayout.db as db
 
 from asdec import template as T
-from asdec.lef import read_pins
+from asdec.layout import row_trans, write_gds
+from asdec.lef import SUPPLIES, read_pins
 
 PLACEMENTS = ("stacked", "beside")
-SUPPLIES = ("VDD", "VSS")
 KIT_CELL = "sg13g2_inv_1"
 
 
@@ -87,14 +87,11 @@ def build_kit_tile(gds, out_dir):
     rows = round(boundary.height() / T.PITCH)
     for row in range(rows):
         for side, x in (("L", -kit_width), ("R", boundary.width())):
-            if row % 2:
-                trans = db.DCplxTrans(1, 0, True, x, T.PITCH * (row + 1))
-            else:
-                trans = db.DCplxTrans(1, 0, False, x, T.PITCH * row)
+            trans = row_trans(row, x)
             top.insert(db.DCellInstArray(kit.cell_index(), trans))
             label_pins(layout, top, kit_pins, trans, f"_{side}{row}")
 
-    outline = boundary + db.DBox(-kit_width, 0, boundary.width() + kit_width, boundary.height())
+    outline = db.DBox(-kit_width, 0, boundary.width() + kit_width, boundary.height())
     top.shapes(boundary_layer).insert(outline)
     return write(layout, top, out_dir)
 
@@ -112,13 +109,7 @@ def label_pins(layout, top, pins, trans, suffix):
 
 
 def write(layout, top, out_dir):
-    out = Path(out_dir) / f"{top.name}.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.gds2_write_timestamps = False
-    options.select_cell(top.cell_index())
-    layout.write(str(out), options)
-    return out
+    return write_gds(layout, Path(out_dir) / f"{top.name}.gds", top)
 
 
 def main(argv=None):
@@ -131,9 +122,14 @@ def main(argv=None):
         if not gds.is_file():
             print(f"asdec.tiles: no {gds}", file=sys.stderr)
             return 1
-        for placement in PLACEMENTS:
-            print(build_tile(gds, placement, args.gds))
-        print(build_kit_tile(gds, args.gds))
+        try:
+            for placement in PLACEMENTS:
+                print(build_tile(gds, placement, args.gds))
+            print(build_kit_tile(gds, args.gds))
+        # klayout and a missing kit library both report as a RuntimeError
+        except RuntimeError as error:
+            print(f"asdec.tiles: {cell}: {error}", file=sys.stderr)
+            return 1
     return 0
 
 
