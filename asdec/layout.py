@@ -13,9 +13,23 @@ DBU = 0.001
 VIA = 0.19
 VIA_END = 0.05          # metal endcap past a via
 VIA_SIDE = 0.01         # Metal1 side enclosure of Via1
-M1_WIDTH = 0.16
 M2_WIDTH = 0.20
+CONTACT = 0.16
+POLY_PAD = 0.30
 GATE_HALF = T.L / 2
+STRIP_HALF = 0.13       # half width of a device's source or drain strip on Metal1
+STRIP_PITCH = 0.255     # gate to source or drain strip
+
+# LEVELS, in row-local y above the VSS line
+N_LEVEL = T.NMOS_ACTIVE_BOTTOM + T.WN / 2
+P_LEVEL = T.PMOS_ACTIVE_TOP - T.WP / 2
+N_STRIP = (0.63, 1.23)
+P_STRIP = (2.15, 3.13)
+# Gate contacts sit in the channel on two lanes. A lane-U wire runs 0.03 um above
+# the pads so that it clears a lane-L via pad by the Metal1 space.
+LANE = {"L": 1.52, "U": 1.86}
+WIRE = {"L": (1.44, 1.60), "U": (1.81, 1.97)}
+LANE_VIA = {"L": 1.52, "U": 1.885}
 
 
 def um(value):
@@ -42,44 +56,6 @@ def write_gds(layout, path, cell=None):
     return path
 
 
-class Geometry:
-    """Where the devices put their strips and gate pads, read from the generated cells."""
-
-    def __init__(self, cells):
-        self.cells = cells
-        n_top = cells[Device("nmos", T.WN, T.L, contact="top").name]
-        p_bottom = cells[Device("pmos", T.WP, T.L, contact="bottom").name]
-        self.n_offset = T.NMOS_ACTIVE_BOTTOM - self.active(n_top).bottom * DBU
-        self.p_offset = T.PMOS_ACTIVE_TOP - self.active(p_bottom).top * DBU
-
-        strip = [b for b in self.metal1(n_top) if b.height() > 300]
-        self.sd_offset = max(b.center().x for b in strip) * DBU
-        pad_n = [b for b in self.metal1(n_top) if b.height() < 200][0]
-        pad_p = [b for b in self.metal1(p_bottom) if b.height() < 200][0]
-        self.lane = {
-            "L": (pad_n.bottom * DBU + self.n_offset, pad_n.top * DBU + self.n_offset),
-            "U": (pad_p.bottom * DBU + self.p_offset, pad_p.top * DBU + self.p_offset),
-        }
-        self.pad_half = pad_n.width() * DBU / 2
-        self.n_level = T.NMOS_ACTIVE_BOTTOM + T.WN / 2
-        self.p_level = T.PMOS_ACTIVE_TOP - T.WP / 2
-        n_strip = strip[0]
-        p_strip = [b for b in self.metal1(p_bottom) if b.height() > 300][0]
-        self.n_strip = (n_strip.bottom * DBU + self.n_offset, n_strip.top * DBU + self.n_offset)
-        self.p_strip = (p_strip.bottom * DBU + self.p_offset, p_strip.top * DBU + self.p_offset)
-        self.strip_half = n_strip.width() * DBU / 2
-
-    @staticmethod
-    def active(cell):
-        layer = cell.layout().find_layer(*T.LAYERS["Activ"])
-        return cell.bbox_per_layer(layer)
-
-    @staticmethod
-    def metal1(cell):
-        layer = cell.layout().find_layer(*T.LAYERS["Metal1"])
-        return [shape.box for shape in cell.shapes(layer).each() if shape.is_box()]
-
-
 class Slice:
     """One slice cell of n rows, drawn in row-local coordinates where a row's VSS line is y = 0."""
 
@@ -97,13 +73,11 @@ class Slice:
         self.device_dir = Path(device_dir)
         self.device_cells = {}
         self._load_devices()
-        self.geometry = Geometry(self.device_cells)
         self.pins = []
 
     # DEVICES
     def _load_devices(self):
-        kinds = [Device("nmos", T.WN, T.L, contact=c) for c in ("top", "none")]
-        kinds += [Device("pmos", T.WP, T.L, contact=c) for c in ("bottom", "none")]
+        kinds = [Device("nmos", T.WN, T.L), Device("pmos", T.WP, T.L)]
         paths = generate(kinds, self.device_dir)
         for device in kinds:
             source = db.Layout()
@@ -117,22 +91,26 @@ class Slice:
                     continue
                 target = self.layout.layer(info.layer, info.datatype)
                 cell.shapes(target).insert(top.shapes(index))
-            self.device_cells[device.name] = cell
+            self.device_cells[device.kind] = cell
 
-    def device(self, kind, row, x, contact="none", mirror=False):
-        """A device with its gate at x; mirror puts the drain on the right."""
-        width = T.WN if kind == "nmos" else T.WP
-        device = Device(kind, width, T.L, contact=contact)
-        cell = self.device_cells[device.name]
-        active = Geometry.active(cell)
+    def device(self, kind, row, x):
+        """A device with its gate at x and no gate contact of its own."""
+        cell = self.device_cells[kind]
+        active = cell.dbbox_per_layer(self.layout.find_layer(*T.LAYERS["Activ"]))
         if kind == "nmos":
-            dy = T.NMOS_ACTIVE_BOTTOM - active.bottom * DBU
+            dy = T.NMOS_ACTIVE_BOTTOM - active.bottom
         else:
-            dy = T.PMOS_ACTIVE_TOP - active.top * DBU
-        # a mirror in y is a mirror in x turned by 180 degrees
-        local = db.DCplxTrans(1, 180 if mirror else 0, mirror, db.DVector(x, dy))
-        trans = self.row_trans(row) * local
+            dy = T.PMOS_ACTIVE_TOP - active.top
+        trans = self.row_trans(row) * db.DCplxTrans(1, 0, False, db.DVector(x, dy))
         self.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+    def nmos(self, row, *gates):
+        for x in gates:
+            self.device("nmos", row, x)
+
+    def pmos(self, row, *gates):
+        for x in gates:
+            self.device("pmos", row, x)
 
     # COORDINATES
     def row_trans(self, row):
@@ -156,16 +134,8 @@ class Slice:
     def m2(self, x1, y1, x2, y2, row=None):
         return self.box("Metal2", x1, y1, x2, y2, row)
 
-    def m1_wire(self, row, y, x1, x2, width=M1_WIDTH):
-        self.m1(x1, y - width / 2, x2, y + width / 2, row)
-
-    def m2_horizontal(self, row, y, x1, x2):
-        self.m2(min(x1, x2) - VIA / 2 - VIA_END, y - M2_WIDTH / 2,
-                max(x1, x2) + VIA / 2 + VIA_END, y + M2_WIDTH / 2, row)
-
-    def m2_vertical(self, row, x, y1, y2):
-        self.m2(x - M2_WIDTH / 2, min(y1, y2) - VIA / 2 - VIA_END,
-                x + M2_WIDTH / 2, max(y1, y2) + VIA / 2 + VIA_END, row)
+    def poly(self, x1, y1, x2, y2, row=None):
+        return self.box("GatPoly", x1, y1, x2, y2, row)
 
     def via1(self, row, x, y, m1_box=None):
         """Via1 at (x, y) with Metal1 and Metal2 landings; m1_box overrides the Metal1 pad."""
@@ -176,58 +146,66 @@ class Slice:
         self.m1(*m1_box, row=row)
         self.m2(x - M2_WIDTH / 2, y - half - VIA_END, x + M2_WIDTH / 2, y + half + VIA_END, row)
 
-    def lane_via(self, row, lane, x):
-        """Via1 onto a gate lane, its Metal1 pad grown away from the other lane."""
-        bottom, top = self.geometry.lane[lane]
-        half = VIA / 2
-        tall = VIA + 2 * VIA_SIDE
-        if lane == "L":
-            m1_box = (x - half - VIA_END, top - tall, x + half + VIA_END, top)
-            y = top - tall / 2
-        else:
-            m1_box = (x - half - VIA_END, bottom, x + half + VIA_END, bottom + tall)
-            y = bottom + tall / 2
-        self.via1(row, x, y, m1_box)
-        return y
+    def m2_vertical(self, row, x, y1, y2):
+        self.m2(x - M2_WIDTH / 2, min(y1, y2) - VIA / 2 - VIA_END,
+                x + M2_WIDTH / 2, max(y1, y2) + VIA / 2 + VIA_END, row)
+
+    # GATES
+    def bridge(self, row, x):
+        """Poly from an nMOS gate at x across the channel to the pMOS gate above it."""
+        self.poly(x - GATE_HALF, N_STRIP[1], x + GATE_HALF, P_STRIP[0], row)
+
+    def gate_line(self, row, x, y1, y2):
+        """Poly along a gate's own line, to reach a pad or a jog."""
+        self.poly(x - GATE_HALF, min(y1, y2), x + GATE_HALF, max(y1, y2), row)
+
+    def gate_pad(self, row, x, lane, gate=None):
+        """Poly pad, contact and Metal1 on a lane at x, tied along the lane to the gate line at gate."""
+        y = LANE[lane]
+        half = POLY_PAD / 2
+        self.poly(x - half, y - half, x + half, y + half, row)
+        if gate is not None:
+            self.poly(min(gate, x) - GATE_HALF, y - half, max(gate, x) + GATE_HALF, y + half, row)
+        c = CONTACT / 2
+        self.box("Cont", x - c, y - c, x + c, y + c, row)
+        high = y + c if lane == "L" else WIRE["U"][1]
+        self.m1(x - 0.13, y - c, x + 0.13, high, row)
 
     def lane_wire(self, row, lane, x1, x2):
-        bottom, top = self.geometry.lane[lane]
-        self.m1(min(x1, x2), bottom, max(x1, x2), top, row)
+        """Metal1 along a lane between two pad or via centres."""
+        low, high = WIRE[lane]
+        self.m1(min(x1, x2) - 0.13, low, max(x1, x2) + 0.13, high, row)
 
-    def poly(self, x1, y1, x2, y2, row=None):
-        return self.box("GatPoly", x1, y1, x2, y2, row)
-
-    def gate_bridge(self, row, x):
-        """Poly joining an nMOS and a pMOS gate at x across the channel."""
-        low = self.geometry.lane["L"][0]
-        high = self.geometry.lane["U"][1]
-        self.poly(x - GATE_HALF, low, x + GATE_HALF, high, row)
+    def lane_via(self, row, lane, x):
+        y = LANE_VIA[lane]
+        self.via1(row, x, y)
+        return y
 
     # STRIPS
-    def strip_x(self, x_gate, side):
-        return x_gate + side * self.geometry.sd_offset
+    def strip_x(self, gate, side):
+        return gate + side * STRIP_PITCH
 
     def to_vss(self, row, x):
-        half = self.geometry.strip_half
-        self.m1(x - half, 0, x + half, self.geometry.n_strip[0] + 0.05, row)
+        self.m1(x - STRIP_HALF, 0, x + STRIP_HALF, N_STRIP[0] + 0.05, row)
 
     def to_vdd(self, row, x):
-        half = self.geometry.strip_half
-        self.m1(x - half, self.geometry.p_strip[1] - 0.05, x + half, T.PITCH, row)
+        self.m1(x - STRIP_HALF, P_STRIP[1] - 0.05, x + STRIP_HALF, T.PITCH, row)
 
-    def strip_via(self, row, x, band):
-        """Via1 on the middle of an nMOS ("n") or pMOS ("p") strip."""
-        y = self.geometry.n_level if band == "n" else self.geometry.p_level
-        half = self.geometry.strip_half
-        self.via1(row, x, y, (x - half, y - VIA / 2 - VIA_END, x + half, y + VIA / 2 + VIA_END))
+    def strip_via(self, row, x, band, strip=None):
+        """Via1 at x on the middle of an nMOS ("n") or pMOS ("p") strip, or beside one at strip."""
+        y = N_LEVEL if band == "n" else P_LEVEL
+        half = VIA / 2 + VIA_SIDE
+        end = VIA / 2 + VIA_END
+        self.via1(row, x, y, (x - half, y - end, x + half, y + end))
+        if strip is not None:
+            self.m1(min(x - half, strip - STRIP_HALF), y - end, max(x + half, strip + STRIP_HALF), y + end, row)
         return y
 
-    def strip_wire(self, row, x_strip, band, x_to):
-        """Metal1 from the middle of a strip sideways to x_to at the strip's level."""
-        y = self.geometry.n_level if band == "n" else self.geometry.p_level
-        tall = VIA + 2 * VIA_SIDE
-        self.m1(min(x_strip, x_to), y - tall / 2, max(x_strip, x_to), y + tall / 2, row)
-        return y
+    def level_wire(self, row, band, x1, x2):
+        """Metal1 at a strip's level from x1 to x2, as wide as a via pad."""
+        y = N_LEVEL if band == "n" else P_LEVEL
+        half = VIA / 2 + VIA_SIDE
+        self.m1(min(x1, x2) - half, y - half, max(x1, x2) + half, y + half, row)
 
     # TEMPLATE
     def frame(self):
@@ -268,9 +246,19 @@ class Slice:
         self.pin(net, "Metal2", box)
         return x
 
-    def output(self, net, row, x_from):
-        y = T.PITCH / 2
-        x1, y1 = self.to_global(row, x_from - M2_WIDTH / 2, y - M2_WIDTH / 2)
+    def output(self, net, row, x_n, x_p, shift=0.0):
+        """Output from the nMOS strip at x_n and the pMOS strip at x_p to a Metal2 pin at the right edge.
+
+        shift moves the vias and the Metal2 right of the strips, away from a track.
+        """
+        middle = T.PITCH / 2
+        x_n, x_p = x_n + shift, x_p + shift
+        self.strip_via(row, x_n, "n", x_n - shift)
+        self.strip_via(row, x_p, "p", x_p - shift)
+        self.m2_vertical(row, x_n, N_LEVEL, middle)
+        self.m2_vertical(row, x_p, middle, P_LEVEL)
+        y = middle
+        x1, y1 = self.to_global(row, min(x_n, x_p) - M2_WIDTH / 2, y - M2_WIDTH / 2)
         x2, y2 = self.to_global(row, self.width, y + M2_WIDTH / 2)
         box = (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
         self.m2(*box)

@@ -8,8 +8,8 @@ needs, and a kit cell can sit beside a slice in the same row and share its
 rails and wells.
 
 Magic's generators draw the transistors, and klayout.db places and wires them
-on the template below. We compared the template's rails, NWell, pSD and tap
-strips with those of the kit's sg13g2_inv_1 layout, and they agree.
+on the template below. The template's rails, NWell, pSD and tap strips have the
+same numbers as those of the kit's sg13g2_inv_1 layout.
 
 Template numbers
 ----------------
@@ -63,10 +63,13 @@ row as well.
      - Track k of 1 or more
    * - Output pins
      - Horizontal Metal2 at the middle of the row
-     - From the driving gate to the right edge
+     - From the output's vias to the right edge
    * - Left margin
      - One grid step
      - No Metal2 there
+   * - Edge margins
+     - Half the layer's spacing rule
+     - See the table below
    * - nMOS band
      - 0.56 um above VSS
      - Bottom of the nMOS active
@@ -77,59 +80,135 @@ row as well.
      - Wn 0.74 um, Wp 1.12 um, L 0.13 um
      - The kit's X1 widths
 
+Edge margins
+------------
+
+Only the rails, the tap strips, NWell and the implants are shared across a
+slice's edge. Every other drawn shape keeps at least half its layer's spacing
+rule from each edge, so that any two slices, and a slice and a kit cell, can
+sit side by side without a spacing fault between them. The output pins are the
+one exception, because they reach the right edge by design. The rules are named
+as in the SG13G2 layout rules.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Rule
+     - Spacing
+     - Margin from each edge
+   * - Activ
+     - Act.b
+     - 0.21 um
+     - 0.105 um
+   * - GatPoly
+     - Gat.b
+     - 0.18 um
+     - 0.09 um
+   * - Cont
+     - Cnt.b
+     - 0.18 um
+     - 0.09 um
+   * - Metal1
+     - M1.b
+     - 0.18 um
+     - 0.09 um
+   * - Via1
+     - V1.b
+     - 0.22 um
+     - 0.11 um
+   * - Metal2
+     - Mn.b
+     - 0.21 um
+     - 0.105 um, and no Metal2 in the left margin
+
+``make margins`` measures every slice against this table with
+``asdec.margins`` and fails on a shortfall. The least margins it found are in
+the Results note.
+
 Rows inside a slice
 -------------------
 
-Every slice keeps the same floorplan.
+A slice is as narrow as its widest row allows. Devices lie under the Metal2
+tracks, and each row ends at the right in the gate that drives its output.
 
-- Vertical Metal2 tracks at the left carry the inputs down the slice and the
-  inverted inputs between rows. Only the input tracks are pins. The others are
-  obstructions in the LEF.
-- In each row a net leaves its track on one of four Metal1 levels. Lane L
-  holds the nMOS gate contacts and lane U the pMOS gate contacts. The other two
-  levels run along the middle of the nMOS and pMOS source and drain strips.
-- Where a level's wire crosses a track, that track does not use the same level
-  in that row. We order the tracks to keep it so.
-- Two devices that share a diffusion contact sit at a gate pitch of 0.51 um.
-- Gate contacts face the row's middle, on top of the nMOS and below the pMOS.
-  A poly bridge joins the nMOS and pMOS gates that share an x.
-- Magic's source, drain and gate via options are off. The devices bring no
-  Metal2, which stays free for pins and wiring.
+- The input and inverted-input tracks are vertical Metal2 over the devices.
+  Each track spans only the rows it serves. Two tracks that share rows sit two
+  grid steps or more apart, and adjacent tracks only where one of them ends in
+  the row where the other begins. Only the input tracks are pins. The others
+  are obstructions in the LEF.
+- The output's nMOS and pMOS strips climb on Metal2 right of the last track and
+  leave at the right edge on the output pin.
+- A net leaves its track through a via onto a gate pad under the track, onto a
+  strip that lies under the track, or onto one of two Metal1 lanes in the
+  channel between the nMOS and pMOS bands. Lane L runs at the nMOS gate pads
+  and lane U at the pMOS gate pads, 0.03 um higher where it carries a wire, so
+  that a lane-L via pad and a lane-U wire keep the Metal1 space.
+- Where a propagate net enters a strip that does not lie under its track, it
+  runs on Metal1 at the strip's level.
+- Gate contacts are drawn by us, not by Magic's generator, so that a pad can
+  sit beside its gate on a short poly tie. Magic's source, drain and gate via
+  options are off, and the devices bring no Metal2.
+- Two devices that share a diffusion contact sit at a gate pitch of 0.51 um,
+  the kit's own.
 
 Placement
 ---------
 
-Two placements are legal.
+A slice's bottom rail carries the same supply as the top rail of the slice
+below it. That rail rule is the whole condition for stacking.
 
-- Stacked. Each slice is mirrored in y relative to the one below it, so the
-  rails that meet carry the same supply and the rows keep alternating.
-- Side by side. Both slices are unflipped. An output ends at the right edge,
+- A slice of an even number of rows has VSS at both edges in either
+  orientation, so copies of it stack mirrored or unflipped.
+- A one-row slice goes unflipped above an even-height slice and mirrored below
+  one, and copies of a one-row slice stack mirrored.
+- Side by side, both slices are unflipped. An output ends at the right edge,
   where the neighbour's left margin holds no Metal2, so it cannot touch the
   neighbour's input tracks.
 
 The other placements are illegal. A slice flipped in x beside itself puts two
-outputs together at the shared edge at the same height and shorts them.
-One-row slices stacked unflipped put a VDD rail on a VSS rail. The LEF
-abstracts declare ``SYMMETRY X``, which allows the mirror in y and no other
-flip.
+outputs together at the shared edge at the same height and shorts them, and a
+stack against the rail rule puts a VDD rail on a VSS rail. The LEF abstracts
+declare ``SYMMETRY X``, which allows the mirror in y and no other flip.
 
-The abutment tiles in ``signoff/arrays.toml`` check exactly the legal
-placements. Each tile holds two copies of one slice, stacked or side by side.
-A third tile of each slice puts an sg13g2_inv_1 beside every row on both
-sides, mirrored in the odd rows as a placer would, so that DRC and LVS judge
-the claim that a kit cell can share a row with a slice.
-The tiles so far are of the two four-row slices, whose top and bottom edges
-both carry VSS, so the one-row stacking case waits for a one-row slice.
+The abutment tiles in ``signoff/arrays.toml`` check the legal placements.
+
+- Each slice has three tiles of its own. Two copies stacked mirrored, two
+  copies side by side, and the slice with an sg13g2_inv_1 beside every row on
+  both sides, mirrored in the odd rows as a placer would.
+- One pair tile, asdec_tile_pairs, places every ordered pair of different
+  slices side by side in one row, each pair meeting once, with an sg13g2_inv_1
+  beside the end slices' rows at both ends. The slices of equal width are also
+  stacked on one another by the rail rule. The order is computed by
+  ``asdec.tiles``, and the tile grows as slices are added.
+
+Kit-cell equivalents
+--------------------
+
+The kit-cell equivalents are compared with our slices after extraction on both
+sides, so they sit on the same template. Each one is a klayout.db block of kit
+cell instances with our own wiring, never a copy of a kit cell.
+
+- The kit cells stand in the slice rows, one decoded output per row, mirrored
+  in the odd rows as a placer puts them. The 2-4 blocks hold an sg13g2_nor2_1
+  or sg13g2_nand2_1 in each row and the two sg13g2_inv_1 in the rows where the
+  20T slice of the same form has its inverters.
+- A and B arrive on the same Metal2 tracks as in the slice they are compared
+  with, and the inverted inputs run on Metal2 tracks too. Vias drop from the
+  tracks onto the kit cells' Metal1 pins.
+- Each output leaves on Metal2 at the right edge at the middle of its row, as a
+  slice's output does.
+- The block is as wide as its widest row of kit cells and a grid step for the
+  left margin, so that area and wiring load compare at the same pitch.
 
 Joined supplies
 ---------------
 
 A four-row slice has two VDD rails and three VSS rails, and no metal in the
-slice joins the rails of one supply. A metal-only connectivity extraction of
-both slices in klayout gives two VDD nets and three VSS nets. The level above
-joins them, as the power grid joins the rails of a row of kit cells.
-``signoff/asdec.toml`` says so with ``joined = ["VDD", "VSS"]``, and
-``signoff/arrays.toml`` does the same for the tiles.
+slice joins the rails of one supply. The level above joins them, as the power
+grid joins the rails of a row of kit cells. ``signoff/asdec.toml`` says so with
+``joined = ["VDD", "VSS"]``, and ``signoff/arrays.toml`` does the same for the
+tiles.
 
 The outer VSS rails are centred on the slice's top and bottom edges, so half of
 each lies over the neighbour in a stack.
@@ -137,9 +216,10 @@ each lies over the neighbour in a stack.
 Slices
 ------
 
-We read the sizes and pin tables below off the LEF abstracts that
-``asdec.lef`` wrote from the slices' GDS and Verilog models. Spans are in um
-from the slice's lower left corner.
+The sizes and pin tables below are those of the LEF abstracts that
+``asdec.lef`` writes from the slices' GDS and Verilog models. Spans are in um
+from the slice's lower left corner. ``make pictures`` draws each slice as a PNG
+in ``build/pictures``.
 
 .. list-table::
    :header-rows: 1
@@ -149,135 +229,114 @@ from the slice's lower left corner.
      - Width x height
    * - asdec_dec2to4_cmos
      - Two inverters and four static NOR2 gates (20 transistors)
-     - 5.760 x 15.120 um
+     - 4.320 x 15.120 um
    * - asdec_dec2to4_lp
      - DVL gates for D0 and D2, TGL gates for D1 and D3 (14 transistors)
-     - 5.280 x 15.120 um
+     - 3.840 x 15.120 um
+
+The outputs, VDD and VSS are the same in both slices apart from the output
+pins' left ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 10 30 36
+
+   * - Pin
+     - Direction
+     - Layer
+     - Where
+     - y span
+   * - D0 to D3
+     - output
+     - Metal2
+     - rows 0 to 3, from the left end below to the right edge
+     - 1.790 to 1.990, 5.570 to 5.770, 9.350 to 9.550 and 13.130 to 13.330
+   * - VDD
+     - inout, power
+     - Metal1
+     - rails between rows 0 and 1 and between rows 2 and 3
+     - 3.560 to 4.000 and 11.120 to 11.560
+   * - VSS
+     - inout, ground
+     - Metal1
+     - rails below row 0, between rows 1 and 2 and above row 3
+     - -0.220 to 0.220, 7.340 to 7.780 and 14.900 to 15.340
 
 asdec_dec2to4_cmos
 ~~~~~~~~~~~~~~~~~~
 
-Its tracks are A, B, AN and BN, in that order from track 1.
+The NOR2 of each row has its gates at x = 3.30 and 3.81 um. The inverter of A
+sits in row 1 with its drain under the AN track, and the inverter of B in row 2
+with its drain under the BN track. The output pins start at x = 3.455 um.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 10 10 22 18 32
 
-   * - Pin
-     - Direction
-     - Layer
-     - Track or row
+   * - Track
+     - Net
+     - Pin
      - x span
      - y span
-   * - A
-     - input
-     - Metal2
-     - track 1
+     - Rows
+   * - 1
+     - AN
+     - no
      - 0.620 to 0.820
-     - 1.350 to 6.210
-   * - B
+     - 4.775 to 13.745
+     - 1 to 3
+   * - 2
+     - A
      - input
-     - Metal2
-     - track 2
      - 1.100 to 1.300
+     - 1.375 to 6.185
+     - 0 and 1
+   * - 3
+     - BN
+     - no
+     - 1.580 to 1.780
+     - 5.530 to 13.380
+     - 1 to 3
+   * - 5
+     - B
+     - input
+     - 2.540 to 2.740
      - 1.740 to 9.590
-   * - D0
-     - output
-     - Metal2
-     - row 0
-     - 4.475 to 5.760
-     - 1.790 to 1.990
-   * - D1
-     - output
-     - Metal2
-     - row 1
-     - 4.475 to 5.760
-     - 5.570 to 5.770
-   * - D2
-     - output
-     - Metal2
-     - row 2
-     - 4.475 to 5.760
-     - 9.350 to 9.550
-   * - D3
-     - output
-     - Metal2
-     - row 3
-     - 4.475 to 5.760
-     - 13.130 to 13.330
-   * - VDD
-     - inout, power
-     - Metal1
-     - rails between rows 0 and 1 and between rows 2 and 3
-     - 0.000 to 5.760
-     - 3.560 to 4.000 and 11.120 to 11.560
-   * - VSS
-     - inout, ground
-     - Metal1
-     - rails below row 0, between rows 1 and 2 and above row 3
-     - 0.000 to 5.760
-     - -0.220 to 0.220, 7.340 to 7.780 and 14.900 to 15.340
+     - 0 to 2
 
 asdec_dec2to4_lp
 ~~~~~~~~~~~~~~~~
 
-Its tracks are A, B and AN, in that order from track 1.
+Every row ends in the same five columns. From x = 2.565 um they are the
+propagate strip, a gate, the output strip, a second gate and a VSS strip, at
+the 0.51 um pitch. The propagate strip lies 0.075 um left of the B track, which
+feeds it directly in the TGL rows. The output vias sit 0.095 um right of the
+output strips, away from the B track, and the output pins start at
+x = 3.070 um. The one inverter sits in row 0 with its drain under the AN track.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 10 10 22 18 32
 
-   * - Pin
-     - Direction
-     - Layer
-     - Track or row
+   * - Track
+     - Net
+     - Pin
      - x span
      - y span
-   * - A
+     - Rows
+   * - 1
+     - A
      - input
-     - Metal2
-     - track 1
      - 0.620 to 0.820
-     - 1.350 to 13.770
-   * - B
+     - 1.740 to 13.745
+     - 0 to 3
+   * - 3
+     - AN
+     - no
+     - 1.580 to 1.780
+     - 0.785 to 13.380
+     - 0 to 3
+   * - 5
+     - B
      - input
-     - Metal2
-     - track 2
-     - 1.100 to 1.300
-     - 1.740 to 12.625
-   * - D0
-     - output
-     - Metal2
-     - row 0
-     - 3.995 to 5.280
-     - 1.790 to 1.990
-   * - D1
-     - output
-     - Metal2
-     - row 1
-     - 3.995 to 5.280
-     - 5.570 to 5.770
-   * - D2
-     - output
-     - Metal2
-     - row 2
-     - 3.995 to 5.280
-     - 9.350 to 9.550
-   * - D3
-     - output
-     - Metal2
-     - row 3
-     - 3.995 to 5.280
-     - 13.130 to 13.330
-   * - VDD
-     - inout, power
-     - Metal1
-     - rails between rows 0 and 1 and between rows 2 and 3
-     - 0.000 to 5.280
-     - 3.560 to 4.000 and 11.120 to 11.560
-   * - VSS
-     - inout, ground
-     - Metal1
-     - rails below row 0, between rows 1 and 2 and above row 3
-     - 0.000 to 5.280
-     - -0.220 to 0.220, 7.340 to 7.780 and 14.900 to 15.340
+     - 2.540 to 2.740
+     - 1.375 to 14.335
+     - 0 to 3

@@ -6,14 +6,14 @@ MACRO asdec_dec2to4_lp
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN asdec_dec2to4_lp 0 0 ;
-  SIZE 5.280 BY 15.120 ;
+  SIZE 3.840 BY 15.120 ;
   SYMMETRY X ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.620 1.350 0.820 13.770 ;
+        RECT 0.620 1.740 0.820 13.745 ;
     END
   END A
   PIN B
@@ -21,7 +21,7 @@ MACRO asdec_dec2to4_lp
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.100 1.740 1.300 12.625 ;
+        RECT 2.540 1.375 2.740 14.335 ;
     END
   END B
   PIN D0
@@ -29,7 +29,7 @@ MACRO asdec_dec2to4_lp
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.995 1.790 5.280 1.990 ;
+        RECT 3.070 1.790 3.840 1.990 ;
     END
   END D0
   PIN D1
@@ -37,7 +37,7 @@ MACRO asdec_dec2to4_lp
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.995 5.570 5.280 5.770 ;
+        RECT 3.070 5.570 3.840 5.770 ;
     END
   END D1
   PIN D2
@@ -45,7 +45,7 @@ MACRO asdec_dec2to4_lp
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.995 9.350 5.280 9.550 ;
+        RECT 3.070 9.350 3.840 9.550 ;
     END
   END D2
   PIN D3
@@ -53,7 +53,7 @@ MACRO asdec_dec2to4_lp
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.995 13.130 5.280 13.330 ;
+        RECT 3.070 13.130 3.840 13.330 ;
     END
   END D3
   PIN VDD
@@ -61,8 +61,8 @@ MACRO asdec_dec2to4_lp
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 5.280 4.000 ;
-        RECT 0.000 11.120 5.280 11.560 ;
+        RECT 0.000 3.560 3.840 4.000 ;
+        RECT 0.000 11.120 3.840 11.560 ;
     END
   END VDD
   PIN VSS
@@ -70,100 +70,87 @@ MACRO asdec_dec2to4_lp
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 5.280 0.220 ;
-        RECT 0.000 7.340 5.280 7.780 ;
-        RECT 0.000 14.900 5.280 15.340 ;
+        RECT 0.000 -0.220 3.840 0.220 ;
+        RECT 0.000 7.340 3.840 7.780 ;
+        RECT 0.000 14.900 3.840 15.340 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.765 0.220 3.025 1.230 ;
+      RECT 1.040 0.220 1.300 1.230 ;
+      RECT 2.435 0.220 2.695 1.230 ;
       RECT 3.455 0.220 3.715 1.230 ;
-      RECT 4.475 0.220 4.735 1.230 ;
-      RECT 2.255 0.630 2.515 1.230 ;
-      RECT 3.965 0.630 4.225 1.230 ;
-      RECT 1.535 0.825 2.255 1.035 ;
-      RECT 0.575 1.390 0.865 1.600 ;
-      RECT 0.865 1.440 3.970 1.600 ;
-      RECT 1.055 1.780 1.345 1.990 ;
-      RECT 1.345 1.780 4.480 1.940 ;
-      RECT 2.255 2.150 2.515 3.130 ;
-      RECT 2.765 2.150 3.025 3.560 ;
-      RECT 3.965 2.150 4.225 3.130 ;
-      RECT 4.475 2.150 4.735 3.130 ;
-      RECT 1.535 2.535 2.255 2.745 ;
-      RECT 3.965 4.430 4.225 5.410 ;
-      RECT 4.475 4.430 4.735 5.410 ;
-      RECT 1.055 4.815 2.305 5.025 ;
-      RECT 0.575 5.570 0.865 5.780 ;
-      RECT 0.865 5.620 4.480 5.780 ;
-      RECT 1.535 5.960 1.825 6.170 ;
-      RECT 1.825 5.960 3.970 6.120 ;
-      RECT 3.455 6.330 3.715 6.930 ;
-      RECT 3.965 6.330 4.225 6.930 ;
-      RECT 4.475 6.330 4.735 7.340 ;
+      RECT 1.550 0.630 1.810 1.230 ;
+      RECT 2.945 0.630 3.205 1.230 ;
+      RECT 3.205 0.785 3.275 1.075 ;
+      RECT 2.495 1.415 2.785 1.625 ;
+      RECT 2.260 1.440 2.495 1.600 ;
+      RECT 0.575 1.780 0.865 1.810 ;
+      RECT 1.295 1.780 1.555 1.810 ;
+      RECT 3.200 1.780 3.460 1.970 ;
+      RECT 0.575 1.810 0.865 1.990 ;
+      RECT 0.865 1.810 3.200 1.970 ;
+      RECT 1.040 2.150 1.300 3.560 ;
+      RECT 1.550 2.150 1.810 2.535 ;
+      RECT 2.435 2.150 2.695 3.130 ;
+      RECT 2.945 2.150 3.205 3.130 ;
+      RECT 3.205 2.495 3.275 2.785 ;
+      RECT 1.550 2.535 2.435 2.745 ;
+      RECT 1.550 2.745 1.810 3.130 ;
+      RECT 2.435 4.430 2.695 5.410 ;
+      RECT 2.945 4.430 3.205 5.410 ;
+      RECT 2.695 4.775 2.745 5.065 ;
+      RECT 3.205 4.775 3.275 5.065 ;
+      RECT 0.575 5.570 0.865 5.750 ;
+      RECT 0.865 5.590 1.170 5.750 ;
+      RECT 1.170 5.590 1.430 5.780 ;
+      RECT 0.575 5.750 0.865 5.780 ;
+      RECT 1.535 5.935 1.825 6.145 ;
+      RECT 1.825 5.960 2.950 6.120 ;
+      RECT 2.435 6.330 2.695 6.930 ;
+      RECT 2.945 6.330 3.205 6.930 ;
+      RECT 3.455 6.330 3.715 7.340 ;
+      RECT 2.695 6.485 2.745 6.775 ;
+      RECT 3.205 6.485 3.275 6.775 ;
+      RECT 2.435 7.780 2.695 8.790 ;
       RECT 3.455 7.780 3.715 8.790 ;
-      RECT 4.475 7.780 4.735 8.790 ;
-      RECT 3.965 8.190 4.225 8.790 ;
-      RECT 1.535 8.950 1.825 9.160 ;
-      RECT 1.825 9.000 3.970 9.160 ;
-      RECT 1.055 9.340 1.345 9.550 ;
-      RECT 1.345 9.340 4.480 9.500 ;
-      RECT 3.965 9.710 4.225 10.690 ;
-      RECT 4.475 9.710 4.735 10.690 ;
-      RECT 0.575 10.095 2.305 10.305 ;
-      RECT 3.965 11.990 4.225 12.970 ;
-      RECT 4.475 11.990 4.735 12.970 ;
-      RECT 1.055 12.375 2.305 12.585 ;
+      RECT 2.945 8.190 3.205 8.790 ;
+      RECT 3.205 8.345 3.275 8.635 ;
+      RECT 2.495 8.975 2.785 9.185 ;
+      RECT 2.260 9.000 2.495 9.160 ;
+      RECT 1.535 9.340 1.825 9.370 ;
+      RECT 3.200 9.340 3.460 9.530 ;
+      RECT 1.535 9.370 1.825 9.550 ;
+      RECT 1.825 9.370 3.200 9.530 ;
+      RECT 2.435 9.710 2.695 10.690 ;
+      RECT 2.945 9.710 3.205 10.690 ;
+      RECT 0.615 10.055 0.825 10.095 ;
+      RECT 3.205 10.055 3.275 10.345 ;
+      RECT 0.615 10.095 2.435 10.305 ;
+      RECT 0.615 10.305 0.825 10.345 ;
+      RECT 2.435 11.990 2.695 12.970 ;
+      RECT 2.945 11.990 3.205 12.970 ;
+      RECT 2.695 12.335 2.745 12.625 ;
+      RECT 3.205 12.335 3.275 12.625 ;
       RECT 1.535 13.130 1.825 13.340 ;
-      RECT 1.825 13.180 4.480 13.340 ;
-      RECT 0.575 13.520 0.865 13.730 ;
-      RECT 0.865 13.520 3.970 13.680 ;
-      RECT 3.455 13.890 3.715 14.490 ;
-      RECT 3.965 13.890 4.225 14.490 ;
-      RECT 4.475 13.890 4.735 14.900 ;
+      RECT 1.300 13.150 1.535 13.310 ;
+      RECT 0.575 13.495 0.865 13.705 ;
+      RECT 0.865 13.520 2.950 13.680 ;
+      RECT 2.435 13.890 2.695 14.490 ;
+      RECT 2.945 13.890 3.205 14.490 ;
+      RECT 3.455 13.890 3.715 14.900 ;
+      RECT 2.695 14.045 2.745 14.335 ;
+      RECT 3.205 14.045 3.275 14.335 ;
     LAYER Metal2 ;
       RECT 1.580 0.785 1.780 13.380 ;
-      RECT 3.995 0.785 4.195 1.790 ;
-      RECT 4.505 1.745 4.705 1.790 ;
-      RECT 3.995 1.990 4.195 2.035 ;
-      RECT 4.505 1.990 4.705 2.785 ;
-      RECT 2.285 2.495 2.485 2.540 ;
-      RECT 3.995 2.495 4.195 2.785 ;
-      RECT 2.240 2.540 3.995 2.740 ;
-      RECT 4.195 2.540 4.240 2.740 ;
-      RECT 2.285 2.740 2.485 2.785 ;
-      RECT 2.060 4.775 2.260 4.820 ;
-      RECT 3.485 4.775 3.685 4.820 ;
-      RECT 3.995 4.775 4.195 5.065 ;
-      RECT 4.505 4.775 4.705 5.570 ;
-      RECT 2.015 4.820 3.995 5.020 ;
-      RECT 4.195 4.820 4.240 5.020 ;
-      RECT 2.060 5.020 2.260 5.065 ;
-      RECT 3.485 5.020 3.685 6.775 ;
-      RECT 3.995 5.525 4.195 5.570 ;
-      RECT 3.995 5.770 4.195 6.775 ;
-      RECT 4.505 5.770 4.705 5.815 ;
-      RECT 3.995 8.345 4.195 9.350 ;
-      RECT 4.505 9.305 4.705 9.350 ;
-      RECT 3.995 9.550 4.195 9.595 ;
-      RECT 4.505 9.550 4.705 10.345 ;
-      RECT 2.060 10.055 2.260 10.100 ;
-      RECT 3.995 10.055 4.195 10.345 ;
-      RECT 2.015 10.100 3.995 10.300 ;
-      RECT 4.195 10.100 4.240 10.300 ;
-      RECT 2.060 10.300 2.260 10.345 ;
-      RECT 2.060 12.335 2.260 12.380 ;
-      RECT 3.485 12.335 3.685 12.380 ;
-      RECT 3.995 12.335 4.195 12.625 ;
-      RECT 4.505 12.335 4.705 13.130 ;
-      RECT 2.015 12.380 3.995 12.580 ;
-      RECT 4.195 12.380 4.240 12.580 ;
-      RECT 2.060 12.580 2.260 12.625 ;
-      RECT 3.485 12.580 3.685 14.335 ;
-      RECT 3.995 13.085 4.195 13.130 ;
-      RECT 3.995 13.330 4.195 14.335 ;
-      RECT 4.505 13.330 4.705 13.375 ;
+      RECT 3.070 0.785 3.270 1.790 ;
+      RECT 3.070 1.990 3.270 2.785 ;
+      RECT 3.070 4.775 3.270 5.570 ;
+      RECT 3.070 5.770 3.270 6.775 ;
+      RECT 3.070 8.345 3.270 9.350 ;
+      RECT 3.070 9.550 3.270 10.345 ;
+      RECT 3.070 12.335 3.270 13.130 ;
+      RECT 3.070 13.330 3.270 14.335 ;
   END
 END asdec_dec2to4_lp
 

@@ -1,14 +1,14 @@
 """The 2-4 decoder slices: one decoded output per row, rows 0 to 3 for D0 to D3.
 
-Every slice keeps the same floorplan. Vertical Metal2 tracks at the left carry A, B and
-the inverted inputs between rows. In each row a net leaves its track on one of four
-Metal1 levels: lane L (the nMOS gate contacts), lane U (the pMOS gate contacts), or the
-nMOS or pMOS strip level. A level that crosses a track must not be used by that track in
-the same row, and the track order below keeps it so.
+Input and inverted-input tracks run on Metal2 over the devices, two grid steps or more
+apart wherever two of them share rows. Each row ends at the right in the gate that drives
+its output, whose strips climb to Metal2 right of the last track. A net leaves its track
+through a via onto a gate pad, onto a channel lane (L for the nMOS side, U for the pMOS
+side) or onto a strip that lies under the track.
 """
 
 from asdec import template as T
-from asdec.layout import Slice
+from asdec.layout import LANE, N_STRIP, Slice
 
 SHARED = 0.51           # gate pitch of two devices sharing a diffusion contact
 
@@ -25,19 +25,15 @@ class Tracks:
     def x(self, net):
         return T.track_x(self.positions[net])
 
-    def lane(self, row, lane, net):
-        y = self.slice.lane_via(row, lane, self.x(net))
+    def _record(self, row, net, y):
         self.spans[net].append(self.slice.to_global(row, 0, y)[1])
 
-    def level(self, row, band, net, x_to=None):
-        """A via at the strip level of the band, with Metal1 to x_to."""
-        s = self.slice
-        x = self.x(net)
-        y = s.geometry.n_level if band == "n" else s.geometry.p_level
-        s.via1(row, x, y)
-        if x_to is not None:
-            s.strip_wire(row, x, band, x_to)
-        self.spans[net].append(s.to_global(row, 0, y)[1])
+    def lane(self, row, lane, net):
+        self._record(row, net, self.slice.lane_via(row, lane, self.x(net)))
+
+    def strip(self, row, band, net, strip=None):
+        """A via at a strip's level, on the strip under the track or beside it at strip."""
+        self._record(row, net, self.slice.strip_via(row, self.x(net), band, strip))
 
     def draw(self):
         reach = 0.145
@@ -52,128 +48,155 @@ class Tracks:
                 self.slice.m2(*box)
 
 
-# GATES
-def inverter(s, tracks, row, x, gate_net, gate_lane, out_net):
-    """Inverter with its drains facing the tracks, wired at both strip levels to out_net's track."""
-    s.device("nmos", row, x, contact="top" if gate_lane == "L" else "none")
-    s.device("pmos", row, x, contact="bottom" if gate_lane == "U" else "none")
-    s.gate_bridge(row, x)
-    drain = s.strip_x(x, -1)
-    source = s.strip_x(x, +1)
-    s.to_vss(row, source)
-    s.to_vdd(row, source)
-    tracks.level(row, "n", out_net, drain)
-    tracks.level(row, "p", out_net, drain)
-    return drain
+# 20T
+NOR_X = 3.30            # first NOR2 gate; the last VSS strip then keeps the Activ margin
 
 
-def nor2(s, tracks, row, x, first, second, first_lane, out_net):
-    """Static NOR2, the first input's pMOS at VDD; the output leaves at the row's middle."""
-    second_lane = "U" if first_lane == "L" else "L"
-    x2 = x + SHARED
-    s.device("nmos", row, x, contact="top" if first_lane == "L" else "none", mirror=True)
-    s.device("nmos", row, x2, contact="top" if second_lane == "L" else "none")
-    s.device("pmos", row, x, contact="bottom" if first_lane == "U" else "none", mirror=True)
-    s.device("pmos", row, x2, contact="bottom" if second_lane == "U" else "none", mirror=True)
-    s.gate_bridge(row, x)
-    s.gate_bridge(row, x2)
-
-    s.to_vss(row, s.strip_x(x, -1))
+def nor2(s, tracks, row, first, second, out_net):
+    """Static NOR2 at the right of a row, the first input's pMOS at VDD."""
+    x1, x2 = NOR_X, NOR_X + SHARED
+    s.nmos(row, x1, x2)
+    s.pmos(row, x1, x2)
+    s.bridge(row, x1)
+    s.bridge(row, x2)
+    s.to_vss(row, s.strip_x(x1, -1))
     s.to_vss(row, s.strip_x(x2, +1))
-    s.to_vdd(row, s.strip_x(x, -1))
+    s.to_vdd(row, s.strip_x(x1, -1))
 
-    tracks.lane(row, first_lane, first)
-    s.lane_wire(row, first_lane, tracks.x(first), x)
-    tracks.lane(row, second_lane, second)
-    s.lane_wire(row, second_lane, tracks.x(second), x2)
+    s.gate_pad(row, x1, "L")
+    s.lane_wire(row, "L", tracks.x(first), x1)
+    tracks.lane(row, "L", first)
+    s.gate_pad(row, x2, "U")
+    s.lane_wire(row, "U", tracks.x(second), x2)
+    tracks.lane(row, "U", second)
 
-    output(s, row, s.strip_x(x, +1), s.strip_x(x2, +1), out_net)
-
-
-def output(s, row, x_n, x_p, net):
-    """Output from an nMOS strip at x_n and a pMOS strip at x_p to the right edge."""
-    middle = T.PITCH / 2
-    y_n = s.strip_via(row, x_n, "n")
-    y_p = s.strip_via(row, x_p, "p")
-    s.m2_vertical(row, x_n, y_n, middle)
-    s.m2_vertical(row, x_p, middle, y_p)
-    s.output(net, row, x_n)
+    s.output(out_net, row, s.strip_x(x1, +1), s.strip_x(x2, +1))
 
 
-def mixed_gate(s, tracks, row, x, control, pair_gate, propagate, out_net, entry_x, transmission):
-    """One mixed-logic output: a lone nMOS at x and an nMOS and pMOS sharing a gate at x + 0.51.
-
-    For a DVL gate the lone nMOS is a pull-down and the pMOS passes the propagate net.
-    For a TGL gate the lone nMOS is the transmission gate's nMOS, the pair's nMOS the
-    pull-down, and both pass devices take the propagate net on their left strips.
-    """
-    x2 = x + SHARED
-    s.device("nmos", row, x, contact="top", mirror=not transmission)
-    s.device("nmos", row, x2)
-    s.device("pmos", row, x2, contact="bottom")
-    s.gate_bridge(row, x2)
-
-    tracks.lane(row, "L", control)
-    s.lane_wire(row, "L", tracks.x(control), x)
-    tracks.lane(row, "U", pair_gate)
-    s.lane_wire(row, "U", tracks.x(pair_gate), x2)
-
-    if not transmission:
-        s.to_vss(row, s.strip_x(x, -1))
-    s.to_vss(row, s.strip_x(x2, +1))
-
-    # propagate net on the pMOS's left strip, and the lone nMOS's left strip for a TG
-    p_left = s.strip_x(x2, -1)
-    y_p = s.strip_via(row, p_left, "p")
-    if entry_x is not None:
-        s.via1(row, entry_x, y_p)
-        tracks.level(row, "p", propagate, entry_x)
-        s.m2_horizontal(row, y_p, entry_x, p_left)
-    if transmission:
-        n_left = s.strip_x(x, -1)
-        y_n = s.strip_via(row, n_left, "n")
-        s.m2_vertical(row, n_left, y_n, y_p)
-
-    output(s, row, s.strip_x(x, +1), s.strip_x(x2, +1), out_net)
+def inverter(s, tracks, row, gate, out_net, side):
+    """Inverter whose drain strips lie under out_net's track; side -1 puts the drain left of the gate."""
+    s.nmos(row, gate)
+    s.pmos(row, gate)
+    s.bridge(row, gate)
+    supply = s.strip_x(gate, -side)
+    s.to_vss(row, supply)
+    s.to_vdd(row, supply)
+    tracks.strip(row, "n", out_net)
+    tracks.strip(row, "p", out_net)
 
 
-# SLICES
 def dec2to4_cmos(device_dir):
     """asdec_dec2to4_cmos: two inverters and four NOR2 gates (20T)."""
-    s = Slice("asdec_dec2to4_cmos", rows=4, width=5.76, device_dir=device_dir)
+    s = Slice("asdec_dec2to4_cmos", rows=4, width=4.32, device_dir=device_dir)
     s.frame()
-    tracks = Tracks(s, {"A": 1, "B": 2, "AN": 3, "BN": 4}, pins={"A": "A", "B": "B"})
-    x_inverter, x_gate = 3.12, 4.32
+    tracks = Tracks(s, {"AN": 1, "A": 2, "BN": 3, "B": 5}, pins={"A": "A", "B": "B"})
 
-    inverter(s, tracks, 0, x_inverter, "A", "L", "AN")
-    inverter(s, tracks, 2, x_inverter, "B", "U", "BN")
-    nor2(s, tracks, 0, x_gate, "A", "B", "L", "D0")
-    nor2(s, tracks, 1, x_gate, "A", "BN", "L", "D1")
-    nor2(s, tracks, 2, x_gate, "AN", "B", "L", "D2")
-    nor2(s, tracks, 3, x_gate, "AN", "BN", "L", "D3")
+    nor2(s, tracks, 0, "A", "B", "D0")
+
+    # A to AN: the gate pad sits under the A track, a step right of the gate
+    gate = tracks.x("AN") + 0.255
+    inverter(s, tracks, 1, gate, "AN", side=-1)
+    s.gate_pad(1, tracks.x("A"), "L", gate=gate)
+    nor2(s, tracks, 1, "A", "BN", "D1")
+
+    # B to BN: the gate takes B from the lane-U wire that feeds D2's NOR
+    gate = tracks.x("BN") - 0.255
+    inverter(s, tracks, 2, gate, "BN", side=+1)
+    s.gate_pad(2, gate, "U")
+    s.lane_wire(2, "U", gate, tracks.x("B"))
+    nor2(s, tracks, 2, "AN", "B", "D2")
+
+    nor2(s, tracks, 3, "AN", "BN", "D3")
 
     tracks.draw()
     return s
 
 
+# 2-4LP
+# The gate of each row sits at the right: its propagate strip, a gate, the output strip,
+# a second gate and a VSS strip. The propagate strip lies 0.075 um left of the B track
+# so that a via pad on it clears the output strip by the Metal1 space.
+PROPAGATE = 2.565
+FIRST_GATE = PROPAGATE + 0.255
+OUTPUT = PROPAGATE + 0.51
+SECOND_GATE = PROPAGATE + 0.765
+LAST_VSS = PROPAGATE + 1.02
+# output vias this far right of the output strips, a Metal1 space from the last VSS strip
+OUTPUT_SHIFT = 0.095
+
+
+def dvl_and(s, tracks, row, control, out_net):
+    """DVL AND: a pMOS gated by B passes the propagate strip, nMOS pull-downs gated by B and control."""
+    s.nmos(row, FIRST_GATE, SECOND_GATE)
+    s.pmos(row, FIRST_GATE)
+    s.bridge(row, FIRST_GATE)
+    s.to_vss(row, PROPAGATE)
+    s.to_vss(row, LAST_VSS)
+
+    # B from a pad under its own track, lengthened to the Metal1 area rule
+    s.gate_pad(row, tracks.x("B"), "L", gate=FIRST_GATE)
+    s.lane_wire(row, "L", tracks.x("B") - 0.25, tracks.x("B"))
+    tracks.lane(row, "L", "B")
+
+    s.gate_line(row, SECOND_GATE, N_STRIP[1], LANE["U"])
+    s.gate_pad(row, SECOND_GATE, "U")
+    s.lane_wire(row, "U", tracks.x(control), SECOND_GATE)
+    tracks.lane(row, "U", control)
+
+    s.output(out_net, row, OUTPUT, OUTPUT, shift=OUTPUT_SHIFT)
+
+
+def tgl_and(s, tracks, row, control, complement, out_net, pad):
+    """TGL AND: B passes a transmission gate; the pull-down shares the pMOS gate's net.
+
+    The pMOS gate's lane-U pad lies at pad, far enough left that its Metal1 does not run
+    beside the control's lane-L wire, which would couple the two tracks' nets.
+    """
+    s.nmos(row, FIRST_GATE, SECOND_GATE)
+    s.pmos(row, FIRST_GATE)
+    s.to_vss(row, LAST_VSS)
+
+    tracks.strip(row, "n", "B", strip=PROPAGATE)
+    tracks.strip(row, "p", "B", strip=PROPAGATE)
+
+    s.gate_pad(row, FIRST_GATE, "L")
+    s.lane_wire(row, "L", tracks.x(control), FIRST_GATE)
+    tracks.lane(row, "L", control)
+
+    # The pMOS gate and the pull-down meet in a poly jog along the top of the channel
+    top = LANE["U"] + 0.15
+    s.poly(pad - 0.15, top - 0.13, SECOND_GATE + 0.065, top, row)
+    s.gate_line(row, SECOND_GATE, N_STRIP[1], top)
+    s.gate_pad(row, pad, "U")
+    # at least a pad's length of wire, for the Metal1 area rule where the track is overhead
+    s.lane_wire(row, "U", min(tracks.x(complement), pad - 0.25), pad)
+    tracks.lane(row, "U", complement)
+
+    s.output(out_net, row, OUTPUT, OUTPUT, shift=OUTPUT_SHIFT)
+
+
 def dec2to4_lp(device_dir):
     """asdec_dec2to4_lp: 2-4LP, DVL gates for D0 and D2 and TGL gates for D1 and D3 (14T)."""
-    s = Slice("asdec_dec2to4_lp", rows=4, width=5.28, device_dir=device_dir)
+    s = Slice("asdec_dec2to4_lp", rows=4, width=3.84, device_dir=device_dir)
     s.frame()
-    tracks = Tracks(s, {"A": 1, "B": 2, "AN": 3}, pins={"A": "A", "B": "B"})
-    # x_entry is where a propagate net climbs from Metal1 to Metal2, right of the tracks
-    x_entry = T.track_x(4)
-    x_inverter, x_gate = 2.64, 3.84
+    tracks = Tracks(s, {"A": 1, "AN": 3, "B": 5}, pins={"A": "A", "B": "B"})
 
-    # D0: AN passes, its inverter in the same row
-    drain = inverter(s, tracks, 0, x_inverter, "A", "L", "AN")
-    s.strip_via(0, drain, "p")
-    mixed_gate(s, tracks, 0, x_gate, "A", "B", "AN", "D0", None, transmission=False)
-    s.m2_horizontal(0, s.geometry.p_level, drain, s.strip_x(x_gate + SHARED, -1))
+    # D0 = A'B': AN from the inverter's drain, under the AN track, along the pMOS level
+    gate = tracks.x("AN") - 0.255
+    inverter(s, tracks, 0, gate, "AN", side=+1)
+    s.gate_pad(0, gate, "U")
+    s.level_wire(0, "p", tracks.x("AN"), PROPAGATE)
+    dvl_and(s, tracks, 0, "A", "D0")
 
-    mixed_gate(s, tracks, 1, x_gate, "AN", "A", "B", "D1", x_entry, transmission=True)
-    mixed_gate(s, tracks, 2, x_gate, "AN", "B", "A", "D2", x_entry, transmission=False)
-    mixed_gate(s, tracks, 3, x_gate, "A", "AN", "B", "D3", x_entry, transmission=True)
+    # the A pad stays a Metal1 space diagonally clear of the AN via on lane L
+    tgl_and(s, tracks, 1, "AN", "A", "D1", pad=tracks.x("AN") - 0.38)
+
+    # D2 = AB': A along the pMOS level from its track
+    tracks.strip(2, "p", "A")
+    s.level_wire(2, "p", tracks.x("A"), PROPAGATE)
+    dvl_and(s, tracks, 2, "AN", "D2")
+
+    tgl_and(s, tracks, 3, "A", "AN", "D3", pad=tracks.x("AN"))
 
     tracks.draw()
     return s
