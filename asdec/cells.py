@@ -9,6 +9,8 @@ class Cell:
     nmos: int | None = None
     pmos: int | None = None
     total: int | None = None
+    # input and inverted-input track nets, held to the coupling limit
+    tracks: tuple[str, ...] = ()
 
     def __post_init__(self):
         if self.total is None:
@@ -17,12 +19,18 @@ class Cell:
 
 CELLS = {
     # SLICES
-    "asdec_dec2to4_cmos": Cell("2-4 line decoder, static CMOS NOR2", 10, 10),
-    "asdec_dec2to4_cmos_inv": Cell("inverting 2-4 line decoder, static CMOS NAND2", 10, 10),
-    "asdec_dec2to4_lp": Cell("2-4 line decoder, mixed logic 2-4LP", 9, 5),
-    "asdec_dec2to4_hp": Cell("2-4 line decoder, mixed logic 2-4HP", 9, 6),
-    "asdec_dec2to4_lpi": Cell("inverting 2-4 line decoder, mixed logic 2-4LPI", 5, 9),
-    "asdec_dec2to4_hpi": Cell("inverting 2-4 line decoder, mixed logic 2-4HPI", 6, 9),
+    "asdec_dec2to4_cmos": Cell("2-4 line decoder, static CMOS NOR2", 10, 10,
+                               tracks=("A", "B", "AN", "BN")),
+    "asdec_dec2to4_cmos_inv": Cell("inverting 2-4 line decoder, static CMOS NAND2", 10, 10,
+                                   tracks=("A", "B", "AN", "BN")),
+    "asdec_dec2to4_lp": Cell("2-4 line decoder, mixed logic 2-4LP", 9, 5,
+                             tracks=("A", "B", "AN")),
+    "asdec_dec2to4_hp": Cell("2-4 line decoder, mixed logic 2-4HP", 9, 6,
+                             tracks=("A", "B", "AN")),
+    "asdec_dec2to4_lpi": Cell("inverting 2-4 line decoder, mixed logic 2-4LPI", 5, 9,
+                              tracks=("A", "B", "AN")),
+    "asdec_dec2to4_hpi": Cell("inverting 2-4 line decoder, mixed logic 2-4HPI", 6, 9,
+                              tracks=("A", "B", "AN")),
     "asdec_postdec_nor2": Cell("postdecoder NOR2", 2, 2),
     "asdec_postdec_nand2": Cell("postdecoder NAND2", 2, 2),
     "asdec_mux2_tg": Cell("2-1 multiplexer, transmission gates", 3, 3),
