@@ -8,7 +8,7 @@ SLICES := asdec_dec2to4_cmos asdec_dec2to4_lp
 CONFIGS := signoff/asdec.toml signoff/arrays.toml
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all gds tiles lef views pictures check validate test extract count clean
+.PHONY: all gds tiles pair-schematic lef views pictures check validate test extract count coupling margins clean
 
 all: gds tiles lef
 
@@ -18,6 +18,11 @@ gds:
 
 tiles: gds
 	$(PYTHON) -m asdec.tiles --gds build/gds $(SLICES)
+	$(PYTHON) -m asdec.tiles --gds build/gds --pairs $(SLICES)
+
+# Rewrites the committed schematic of the pair tile from the slices' schematics and LEF
+pair-schematic:
+	$(PYTHON) -m asdec.tiles --pairs-schematic $(SLICES)
 
 lef: gds
 	$(PYTHON) -m asdec.lef --out build/lef $(SLICES:%=build/gds/%.gds)
@@ -34,9 +39,9 @@ pictures: tiles
 check: all
 	$(STAGE) validate $(MAKE) --no-print-directory validate
 	$(STAGE) unit-tests $(MAKE) --no-print-directory test
-	$(STAGE) extract-count $(MAKE) --no-print-directory count
-	$(STAGE) signoff-asdec $(SIGNOFF) run signoff/asdec.toml
-	$(STAGE) signoff-arrays $(SIGNOFF) run signoff/arrays.toml
+	$(STAGE) extract-count $(MAKE) --no-print-directory count coupling
+	$(STAGE) edge-margins $(MAKE) --no-print-directory margins
+	SIGNOFF=$(SIGNOFF) scripts/signoff-all $(CONFIGS)
 
 validate:
 	for file in $(CONFIGS) $(LIMITS); do $(SIGNOFF) validate $$file || exit 1; done
@@ -49,6 +54,12 @@ extract:
 
 count: extract
 	$(PYTHON) -m asdec.count --netlists build/extracted $(SLICES)
+
+coupling: extract
+	$(PYTHON) -m asdec.coupling --netlists build/extracted --pending signoff/pending $(SLICES)
+
+margins: gds
+	$(PYTHON) -m asdec.margins $(SLICES:%=build/gds/%.gds)
 
 clean:
 	rm -rf build
