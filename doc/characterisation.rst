@@ -1,11 +1,11 @@
 Characterisation
 ================
 
-The characteriser is not written yet, and this note sets the rules that it,
-the benches and the Liberty writer will follow. The rules come from the
-Characterisation section of the Asdec architecture plan, with the fixes of
-the design review of the plan and of the second review's cases S1 and S2. The
-Design review note lists all of them.
+None of what this note describes is built yet. The characteriser, the benches
+and the Liberty writer are not written, and this note sets the rules they will
+follow. The rules come from the Characterisation section of the Asdec
+architecture plan, with the fixes of the design review of the plan and of the
+later cases S1, S2, T2 and T3. The Design review note lists all of them.
 
 Runs
 ----
@@ -60,10 +60,10 @@ Leakage
 -------
 
 Standby leakage of an input state is the current drawn from VDD plus the
-current drawn from the inputs that are held high. Current that flows into an
-input held low is never subtracted, because that current was drawn from VDD or
-from a high input first, and a net sum would cancel it (Design review note,
-case S1). The leakage bench and the Liberty leakage values use this one
+current drawn from each input that is held high. We never take the net input
+current. Current that flows into an input held low was drawn from VDD or from a
+high input first, so subtracting it would cancel real leakage (Design review
+note, case S1). The leakage bench and the Liberty leakage values use this one
 definition.
 
 We measure each state two ways.
@@ -95,13 +95,45 @@ Pass paths
 NLDM gives each pin one capacitance, so the cell that drives the propagate
 input of a DVL or TGL gate, or a data input of asdec_mux2_tg, never sees the
 load that hangs behind the conducting pass device. That is a limit of these
-views. We bound it in two ways (Design review note, case S2).
+views, and we bound it rather than fold it into the pin (Design review note,
+cases S2 and T3).
 
-- Every output reached through a pass path carries a small max_capacitance in
-  Liberty.
-- A propagate pin's capacitance is measured with that load attached to the
-  output and the pass path on.
+- Every output reached through a pass path has max_capacitance = 5 fF in
+  Liberty. That covers the DVL and TGL outputs, asdec_mux2_tg and
+  asdec_demux2_pt. Timing analysis then refuses any larger load.
+- Pin capacitance stays charge over swing with the output unloaded, the
+  definition that ``signoff`` re-simulates. We do not raise a propagate pin's
+  capacitance by the load behind it, because ``signoff`` compares pin
+  capacitance with its own figure within a factor of 1.35.
 
-Neither ``signoff``'s straight-ramp re-simulation nor the rings, which load
-each output with a single inverter, show the hidden load, so these two rules
-are the only guard against it.
+A kit sg13g2_inv_1 that drives a propagate input can then carry up to the
+limit's load more than its tables show. That slows the inverter and the slew
+that the pass gate receives, so a stage of inverter and pass gate at the limit
+is about 20 ps slower than the two tables say. This is the bound we state for
+users of the Liberty views.
+
+Ring prediction
+---------------
+
+Each ring's period is predicted from its stage delays and compared with a
+transient of the whole extracted ring. The two must agree within 10% at typ
+and slow, the corners where Liberty exists.
+
+- A stage entered at a control input or through a static gate is walked with
+  the Liberty tables of the slice and the stage inverter. Each stage's slew
+  feeds the next, and its load is the next stage's pin capacitance plus the
+  extracted wire, until the slews repeat.
+- A stage entered at a propagate input is predicted from a two-stage bench of
+  the extracted inverter driving the extracted slice at the ring's load. The
+  inverter there carries the next stage's gate through the pass device, which
+  the tables cannot show, and the walk comes out too fast (Design review note,
+  case T2). asdec_demux2_pt has no Y arcs and is predicted the same way.
+
+Columns
+-------
+
+The 4-16 columns carry no Liberty. In asdec_dec4to16_lp and asdec_dec4to16_hp
+the predecoders' pass outputs each drive four postdecoder inputs and a Metal2
+line the column's full height, far beyond the pass-path limit. Each column is
+judged instead by its own 256-transition paper bench at typ and slow, with its
+inputs driven through real inverters (Design review note, case T3).

@@ -6,9 +6,22 @@ reviewers who had only the requirements and the plan. Each one hunted a single
 kind of failure across the whole design, namely ordinary operation, limits and
 mode changes, and budgets. Their ten findings, R1 to R10, each came with a
 failing case that was measured or computed, and the plan now carries the
-fixes. A second review added two cases, S1 and S2, that hold for the plan as it
-stands. They were found by reading the plan, and nothing was simulated for
-them.
+fixes.
+
+Three later rounds added fifteen findings, and the plan carries their fixes
+too.
+
+- S1 to S5 came from the second round. S1 to S4 were found by reading the plan
+  and the specification, and nothing was simulated for them. S5 came from the
+  first layouts, which also showed that the review's own figures for R1 and R6
+  did not add up.
+- T1 to T5 came from the third round. One reviewer read the second round's
+  changes, the whole test die with its digital part and the open risks, and
+  ran small ngspice cases with the kit's models and one throwaway
+  ``signoff run``.
+- U1 to U5 came from the fourth round. One reviewer read the changes made
+  after the third round and ran ``signoff validate`` on throwaway
+  configurations.
 
 The table gives each finding with the test or run that covers it and what the
 current build has of it. "Built" means that the covering check runs in
@@ -73,8 +86,8 @@ current build has of it. "Built" means that the covering check runs in
    * - R6
      - The die lacks kit-cell leakage arrays and pad places
      - high
-     - Seven kit-cell arrays, ten pad places a side and a die of about
-       1.2 mm.
+     - Seven kit-cell arrays, each on an analog pad of its own, in the pad
+       ring that T4 sets.
      - The die's LVS, with every array on its own analog pad.
      - Not built. Waits for the die.
    * - R7
@@ -120,18 +133,145 @@ current build has of it. "Built" means that the covering check runs in
    * - S2
      - Liberty hides the output load from the cell that drives a pass input
      - high
-     - A small max_capacitance on pass-path outputs, and the propagate pins'
-       capacitance measured with that load attached and the path on.
-     - The liberty check on every cell with a pass path, and a unit test that
-       the writer refuses a pass-path output without a max_capacitance.
+     - max_capacitance = 5 fF on every pass-path output. Pin capacitance
+       stays charge over swing with the output unloaded.
+     - The liberty check reading max_capacitance on those outputs, a unit
+       test that the writer refuses a pass-path output without one, and the
+       ring prediction rows.
      - Not built. Waits for Liberty.
+   * - S3
+     - The die cannot measure delay beside the kit-cell equivalents
+     - high
+     - Each kit-cell equivalent gets the two rings of the slice it is
+       compared with, built the same way, and a reference ring holds only the
+       stage inverters and the enable stage.
+     - The die's LVS with every ring listed, and the prediction rows of the
+       kit-cell rings.
+     - Not built. The 14 kit-cell rings and the reference ring stand in
+       ``signoff/pending``.
+   * - S4
+     - Slices that abut well with themselves can break spacing beside a
+       different slice
+     - medium
+     - Every drawn shape apart from rails, tap strips, NWell and implants
+       keeps half its spacing rule from each edge of the slice, and a pair
+       tile puts every ordered pair of different slices side by side with kit
+       inverters at both ends.
+     - The edge-margin measurement ``asdec.margins`` with
+       ``tests/test_margins.py``, run on every slice in ``make check``, and
+       DRC and LVS of the pair tile asdec_tile_pairs in
+       ``signoff/arrays.toml``.
+     - Built.
+   * - S5
+     - Spec rows of the arrays configuration that name no corner run cold in
+       CI
+     - medium
+     - Every spec row of ``signoff/arrays.toml`` names its corners. Rows that
+       rest on Liberty and the columns' benches run at typ and slow, and the
+       leakage arrays at all three corners.
+     - ``signoff validate`` in ``make check``, and a corner list on every row
+       added to ``signoff/arrays.toml``.
+     - Built. The configuration has no spec row yet.
+   * - T1
+     - An analog die configuration without a bench fails every run
+     - high
+     - An analog die gets a locked limits file with the three analog corners
+       once its own plan has chosen its kind, and one bench. That bench is a
+       DC operating point of the extracted die, in which each array pad's
+       current lies between N times its cell's least and greatest leakage.
+     - ``signoff run signoff/die.toml``, with the cut-supply fault caught by
+       LVS and by the bench.
+     - Not built. The die's pad-current bench stands in ``signoff/pending``.
+   * - T2
+     - The Liberty walk predicts rings through a propagate path too fast
+     - high
+     - A stage entered at a propagate input is predicted from a two-stage
+       bench of the extracted inverter driving the extracted slice at the
+       ring's load. Control and static paths keep the Liberty walk.
+     - The ring prediction rows at typ and slow.
+     - Not built. The rule is in the Characterisation note, and the ring rows
+       stand in ``signoff/pending``.
+   * - T3
+     - The pass-path max_capacitance is below the load of the columns' own
+       predecoded lines
+     - medium
+     - The limit stays for users of the Liberty views, with its bound
+       corrected to about 20 ps per stage. The columns carry no Liberty and
+       are judged by their own bench, whose inputs are driven through real
+       inverters.
+     - The columns' 256-transition benches at typ and slow.
+     - Not built. The rule is in the Characterisation note, and the columns'
+       bench stands in ``signoff/pending``.
+   * - T4
+     - Bond pads do not fit the die with ten pad places a side
+     - medium
+     - Nine places a side, a pad ring of 1080 um and a core of 720 um, about
+       1.22 mm with the bond pads outside the IO cells.
+     - The die's DRC with density.
+     - Not built. Waits for the die.
+   * - T5
+     - A one-row slice stacked on an even-height slice shorts VDD to VSS
+     - medium
+     - Stacking follows the rails, so a slice's bottom rail carries the same
+       supply as the top rail of the slice below it. A one-row slice goes
+       unflipped above an even-height slice and mirrored below one.
+     - A unit test of the stacking rule in ``tests/test_tiles.py``, and the
+       pair tile's LVS in ``signoff/arrays.toml``.
+     - Built in part. The pair tile stacks by the rail rule, and its LVS
+       covers the case once a one-row slice exists, which stands in
+       ``signoff/pending``.
+   * - U1
+     - The macros' fast-corner Liberty is neither built nor checked in CI
+     - high
+     - The macros carry the typical and slow Liberty that CI builds. At the
+       fast corner ``signoff`` times them on the typical view with its 10%
+       derate.
+     - ``signoff run signoff/scan.toml`` timing at its three corners.
+     - Not built. Waits for the scan block.
+   * - U2
+     - The CI budget has no margin, and the die stage is shorter than the
+       pad-ring probe alone
+     - high
+     - The die stage's budget comes from the probe and the plan shows the
+       total over the limit. The die's own plan measures the probe on 2 cores
+       and cuts work before the die is drawn.
+     - The stage times that ``.ci/run`` prints, with their table in the
+       results note.
+     - Built for the stages that exist.
+   * - U3
+     - A locked analog die limits file rules out a block die
+     - medium
+     - The die's limits file is written and locked once the die's own plan
+       has chosen its kind. A block die keeps its pad-current bench in an
+       analog configuration.
+     - ``signoff lock`` through ``signoff run``, and ``signoff validate`` on
+       every limits file in ``make check``.
+     - Built. No die limits file is locked.
+   * - U4
+     - Gating on OPEN lets the other configurations run as if the central
+       slices had passed, and macros without netlists fail the block's LVS
+     - medium
+     - A FAIL of ``signoff/asdec.toml`` ends CI, and with OPEN the others
+       still run with the central rows printed first. Every macro gives its
+       schematic as netlist, and the configurations run in the order asdec,
+       periphery, arrays, scan, die.
+     - ``scripts/signoff-all``, which runs ``signoff/asdec.toml`` first and
+       stops on its FAIL, with ``tests/test_signoff_order.py``.
+     - Built in part. The macro netlists wait for the scan block.
+   * - U5
+     - A pass output's max_capacitance leaves little wire to its capture flop
+     - medium
+     - A placement script puts every capture flop against its slice's output
+       edge, and the die's document states the wire bound.
+     - The block's electrical check in ``signoff run signoff/scan.toml``.
+     - Not built. Waits for the scan block and its placement script.
 
 Notes on the findings
 ---------------------
 
 **R1.** A 104-transistor column has 64 arcs. Looped in one ngspice process, a
-25-point table took 65 s per arc on a schematic stand-in, and three columns at
-two corners would take between 64 minutes and 3.6 hours on 2 cores before
+25-point table took 65 s per arc on a schematic stand-in. Three columns at two
+corners make 384 arcs, which would take about 3.5 hours on 2 cores before
 anything else ran. ``.ci/run`` prints each stage's wall time now, and the
 results note compares a run pinned to two cores with the plan's budgets. The
 Liberty, simulation and die stages are not built, so their budgets stay
@@ -177,9 +317,42 @@ into a low input is therefore never subtracted.
 only the unloaded capacitance of A0 in Liberty. About 0.7 x 3 kOhm x 100 fF
 = 210 ps is missing from the path, and the DVL and TGL propagate inputs have
 the same gap. ``signoff``'s re-simulation drives ideal ramps and cannot see
-it. The rings load each output with one inverter only, so they do not measure
-it either, although the plan counts on them for it.
+it. We bound the load instead of adding it to the pin, because ``signoff``
+compares pin capacitance with its own figure within a factor of 1.35.
 
-After this round the plan gained its open risks and the die's digital part
-placed and routed by OpenROAD. Both belong to the die, and the design review of
-the plan leaves them to the review of the die's own plan before it is drawn.
+**S3.** Before the fix all 24 rings were of our slices. After fabrication a
+2-4LP ring would give its period with no measured kit-cell 2-4 decoder beside
+it, and the delay comparison would rest on simulation alone.
+
+**S4.** Take a slice X with Metal1 0.16 um from its left edge and 0.02 um from
+its right, and a slice Y the reverse. X beside X and Y beside Y leave 0.18 um
+and pass, while X beside Y leaves 0.04 um and fails, although that placement
+is legal.
+
+**T1.** ``signoff run --only spec`` on a minimal analog die configuration
+reported that it had no spec row and ended in FAIL, while ``signoff
+validate`` passed the same file.
+
+**T2.** A transmission-gate mux stage of a kit-size inverter and the gate,
+with 1 fF of wire per node, took 73.3 and 70.8 ps per edge at typ. The walk
+with the gate's unloaded pin capacitance gave 52.7 and 52.3 ps, which is 28%
+and 26% low, and slow came out the same. Through the pass device the inverter
+also carries the next inverter's gate, and its slower slew slows the gate.
+
+**T3.** Every output of 2-4LPI and three of 2-4HPI are pass outputs. In a
+column each drives four postdecoder inputs and a Metal2 line the column's
+full height, 18 to 22 fF in all.
+
+**T5.** Stacked by the older rule of mirroring each slice relative to the one
+below, a one-row slice meets an even-height slice once with VSS on VDD, and
+its ptap strip lands inside the lower slice's NWell.
+
+**U4.** With one central DRC or LVS item pending, ``signoff/asdec.toml`` ended
+OPEN and the other configurations ran as if the central slices had passed.
+Without netlists ``signoff`` trusts a macro's inside only after a whole
+passing DRC and LVS run, so every central macro failed the block's LVS.
+
+**U5.** A capture sg13g2_sdfrbpq_1 D pin is 2.59 fF at slow and the
+platform's wire is 0.194 fF/um at max RC, which leaves about 12 um of wire
+under the limit. A flop placed 25 um away would fail the block's electrical
+check.
