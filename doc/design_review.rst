@@ -217,9 +217,9 @@ current build has of it. "Built" means that the covering check runs in
        unflipped above an even-height slice and mirrored below one.
      - A unit test of the stacking rule in ``tests/test_tiles.py``, and the
        pair tile's LVS in ``signoff/arrays.toml``.
-     - Built in part. The pair tile stacks by the rail rule, and its LVS
-       covers the case once a one-row slice exists, which stands in
-       ``signoff/pending``.
+     - Built in part. The pair tile stacks each ordered pair of slices of
+       equal width by the rail rule, and its LVS covers the case once a
+       one-row slice exists, which stands in ``signoff/pending``.
    * - U1
      - The macros' fast-corner Liberty is neither built nor checked in CI
      - high

@@ -178,9 +178,12 @@ The abutment tiles in ``signoff/arrays.toml`` check the legal placements.
   both sides, mirrored in the odd rows as a placer would.
 - One pair tile, asdec_tile_pairs, places every ordered pair of different
   slices side by side in one row, each pair meeting once, with an sg13g2_inv_1
-  beside the end slices' rows at both ends. The slices of equal width are also
-  stacked on one another by the rail rule. The order is computed by
-  ``asdec.tiles``, and the tile grows as slices are added.
+  beside the end slices' rows at both ends. Right of the row, each ordered
+  pair of slices of equal width stands as a stack of two by the rail rule. The
+  order is computed by ``asdec.tiles``, and the tile grows as slices are added.
+- The stacks are pairs rather than one column in pair order, because such a
+  column can put a one-row slice between two even-height slices, where neither
+  orientation keeps the rail rule.
 
 Kit-cell equivalents
 --------------------

@@ -183,44 +183,48 @@ def test_row_of_every_pair_with_kit_cells_at_both_ends(made_up):
     assert kits == pytest.approx([-kit_width, ROW_END])
 
 
-def test_equal_widths_stack_in_a_column_clear_of_the_row(made_up):
+def test_equal_widths_stack_in_pairs_clear_of_the_row(made_up):
     build_pair_tile(made_up, ["one_a", "one_b", "two"], made_up)
     layout, top, found, _ = placed(made_up)
     kit_width = layout.cell("sg13g2_inv_1").dbbox_per_layer(layout.find_layer(*T.LAYERS["prBoundary"])).width()
     row_edge = ROW_END + kit_width
 
-    column = slices_in(found, row_edge, 1000)
-    assert [(name, trans.is_mirror()) for name, trans in column] == [
-        ("one_a", False), ("one_b", True), ("one_a", False)]
-    assert [trans.disp.y for _, trans in column] == pytest.approx([0, 2 * T.PITCH, 2 * T.PITCH])
-
-    x = column[0][1].disp.x
-    assert {trans.disp.x for _, trans in column} == {x}
-    steps = (x - row_edge) / T.GRID
+    # each ordered pair once, the upper one-row slice mirrored onto the lower one's VDD
+    stacks = slices_in(found, row_edge, 1000)
+    assert [(name, trans.is_mirror()) for name, trans in stacks] == [
+        ("one_a", False), ("one_b", True), ("one_b", False), ("one_a", True)]
+    assert [trans.disp.y for _, trans in stacks] == pytest.approx([0, 2 * T.PITCH] * 2)
+    first, second = stacks[0][1].disp.x, stacks[2][1].disp.x
+    assert stacks[1][1].disp.x == first and stacks[3][1].disp.x == second
+    steps = (first - row_edge) / T.GRID
     assert steps == pytest.approx(round(steps))
 
     nwell = db.Region(top.begin_shapes_rec(layout.find_layer(*T.LAYERS["NWell"])))
     row_well = nwell & db.Region(db.DBox(-10, -10, row_edge + 1, 100).to_itype(layout.dbu))
-    column_well = nwell - row_well
-    assert row_well.bbox().right + round(CLEARANCE / layout.dbu) <= column_well.bbox().left
+    stack_well = nwell - row_well
+    assert row_well.bbox().right + round(CLEARANCE / layout.dbu) <= stack_well.bbox().left
     # one grid step less would break the clearance
-    assert row_well.bbox().right + round(CLEARANCE / layout.dbu) > column_well.bbox().left - round(T.GRID / layout.dbu)
+    assert row_well.bbox().right + round(CLEARANCE / layout.dbu) > stack_well.bbox().left - round(T.GRID / layout.dbu)
 
 
 def test_pins_labelled_per_instance_supplies_kept(made_up):
     build_pair_tile(made_up, ["one_a", "one_b", "two"], made_up)
     _, _, _, labels = placed(made_up)
-    assert {"A_0", "A_6", "A_C0_0", "A_C0_2", "A_L0", "Y_R0", "VDD", "VSS"} <= labels
-    assert not {"A", "A_7", "A_C0_3", "A_L1", "VDD_0", "VSS_C0_1"} & labels
+    assert {"A_0", "A_6", "A_C0_0", "A_C1_1", "A_L0", "Y_R0", "VDD", "VSS"} <= labels
+    assert not {"A", "A_7", "A_C0_2", "A_C2_0", "A_L1", "VDD_0", "VSS_C0_1"} & labels
 
 
-def test_column_the_rule_cannot_make_refused(tmp_path, capsys):
-    # two, one, two: the one-row slice would sit between two even-height slices
+def test_one_row_and_even_height_stack_both_ways(tmp_path):
+    # in one column, two, one, two would put the one-row slice between even-height ones
     tiny(tmp_path, "one", 1, 2.88)
     tiny(tmp_path, "two", 2, 2.88)
-    assert main(["--gds", str(tmp_path), "--pairs", "two", "one"]) == 1
-    assert "two cannot go on one: neither orientation puts VDD at its bottom" in capsys.readouterr().err
-    assert not (tmp_path / f"{PAIR_TILE}.gds").exists()
+    assert main(["--gds", str(tmp_path), "--pairs", "two", "one"]) == 0
+    layout = db.Layout()
+    layout.read(str(tmp_path / f"{PAIR_TILE}.gds"))
+    found = [(inst.cell.name, inst.dcplx_trans) for inst in layout.cell(PAIR_TILE).each_inst()]
+    stacks = slices_in(found, 3 * 2.88, 1000)
+    assert [(name, trans.is_mirror()) for name, trans in stacks] == [
+        ("two", False), ("one", False), ("one", True), ("two", False)]
 
 
 def test_shared_cell_drawn_differently_refused(tmp_path):
@@ -266,10 +270,11 @@ def test_schematic_of_made_up_cells(tmp_path):
     assert "make pair-schematic" in lines[1]
     instances = [line.split()[0] for line in lines if line.startswith("X")]
     assert instances == [f"X{index}" for index in range(7)] + ["XL0", "XL1", "XR0", "XR1",
-                                                               "XC0_0", "XC0_1", "XC0_2"]
+                                                               "XC0_0", "XC0_1", "XC1_0", "XC1_1"]
     assert "X1 A_1 Y_1 VDD VSS one_a" in lines
     assert "XR1 Y_R1 A_R1 VDD VSS sg13g2_inv_1" in lines
     assert "XC0_1 A_C0_1 Y_C0_1 VDD VSS one_b" in lines
+    assert "XC1_1 A_C1_1 Y_C1_1 VDD VSS one_a" in lines
     assert [line for line in lines if line.startswith(".include")] == [
         ".include two.spice", ".include one_a.spice", ".include one_b.spice"]
 

@@ -13,7 +13,11 @@ On a fresh machine, from the repository's root:
     make          # builds the slices, their abutment tiles and LEF
     make check    # unit tests, then signoff on every configuration
 
-`make check` is the test command. `.ci/run` installs the Python packages into `.venv` and runs it.
+`make check` is the test command. It runs the unit tests, counts each slice's transistors, measures
+the coupling between its input tracks and the margins of its shapes from its edges, and then runs
+`signoff` on every configuration through `scripts/signoff-all`. `signoff/asdec.toml` goes first, and
+when it fails no other configuration runs. `.ci/run` installs the Python packages into `.venv` and
+runs `make check`.
 
 ## Sign-off
 
@@ -25,9 +29,11 @@ every part of the release that is not built yet. No release is made while it hol
 | configuration | holds |
 |---|---|
 | signoff/asdec.toml | the slices, with their Liberty corners and planted faults |
-| signoff/arrays.toml | the abutment tiles, and later the columns, kit-cell equivalents, arrays and rings |
+| signoff/arrays.toml | the abutment tiles and the pair tile, and later the columns, kit-cell equivalents, arrays and rings |
 
 The `*.limits.toml` files are the specification's part and are locked copies. They are never edited here.
+`signoff/periphery.limits.toml` is locked already, and `signoff/periphery.toml` comes with the
+postdecoder slices.
 
 ## Tools
 
@@ -38,6 +44,6 @@ The `*.limits.toml` files are the specification's part and are locked copies. Th
 
 ## Documents
 
-doc/template.rst gives the row template and each slice's pins, doc/characterisation.rst the rules the
+doc/template.rst gives the row template, the edge margins and each slice's tracks and pins, doc/characterisation.rst the rules the
 characterisation follows, doc/design_review.rst the review findings and what covers each, and
-doc/results.rst the measured stage times.
+doc/results.rst the slices' measured figures and the CI stage times.
