@@ -78,6 +78,45 @@ def device(tokens, where):
     return model, multiplier(parameters.get("m", "1"), where)
 
 
+def elements(text, path, cell):
+    """Element lines of a netlist as (where, tokens, ours), ours for those inside the cell's .subckt.
+
+    Dot-commands are checked and consumed. An unknown one, a nested, unclosed or repeated
+    .subckt, and a netlist without the cell all fail.
+    """
+    found = False
+    inside = None
+    for number, line in statements(text, path):
+        where = f"{path}:{number}"
+        tokens = line.split()
+        head = tokens[0].lower()
+
+        if not head.startswith("."):
+            yield where, tokens, inside == cell
+            continue
+        if head not in DOT_COMMANDS:
+            raise CountError(f"{where}: unparsed line: {line}")
+        if head == ".subckt":
+            if len(tokens) < 2:
+                raise CountError(f"{where}: .subckt without a name")
+            if inside is not None:
+                raise CountError(f"{where}: .subckt {tokens[1]} inside .subckt {inside}")
+            inside = tokens[1]
+            if inside == cell:
+                if found:
+                    raise CountError(f"{where}: second .subckt {cell}")
+                found = True
+        elif head == ".ends":
+            if inside is None:
+                raise CountError(f"{where}: .ends outside a .subckt")
+            inside = None
+
+    if inside is not None:
+        raise CountError(f"{path}: .subckt {inside} has no .ends")
+    if not found:
+        raise CountError(f"{path}: no .subckt {cell}")
+
+
 def count_devices(path, cell):
     path = Path(path)
     try:
@@ -86,50 +125,19 @@ def count_devices(path, cell):
         raise CountError(f"cannot read {path}: {error}") from None
 
     count = Count()
-    found = False
-    inside = None
-    for number, line in statements(text, path):
-        where = f"{path}:{number}"
-        tokens = line.split()
+    for where, tokens, ours in elements(text, path, cell):
         head = tokens[0].lower()
-
-        if head.startswith("."):
-            if head not in DOT_COMMANDS:
-                raise CountError(f"{where}: unparsed line: {line}")
-            if head == ".subckt":
-                if len(tokens) < 2:
-                    raise CountError(f"{where}: .subckt without a name")
-                if inside is not None:
-                    raise CountError(f"{where}: .subckt {tokens[1]} inside .subckt {inside}")
-                inside = tokens[1]
-                if inside == cell:
-                    if found:
-                        raise CountError(f"{where}: second .subckt {cell}")
-                    found = True
-            elif head == ".ends":
-                if inside is None:
-                    raise CountError(f"{where}: .ends outside a .subckt")
-                inside = None
-            continue
-
         if head[0] in "cr":
             continue
+        if head[0] not in "xm":
+            raise CountError(f"{where}: unparsed line: {' '.join(tokens)}")
+        model, m = device(tokens, where)
+        if ours:
+            if model == "sg13_lv_nmos":
+                count.nmos += m
+            else:
+                count.pmos += m
 
-        if head[0] in "xm":
-            model, m = device(tokens, where)
-            if inside == cell:
-                if model == "sg13_lv_nmos":
-                    count.nmos += m
-                else:
-                    count.pmos += m
-            continue
-
-        raise CountError(f"{where}: unparsed line: {line}")
-
-    if inside is not None:
-        raise CountError(f"{path}: .subckt {inside} has no .ends")
-    if not found:
-        raise CountError(f"{path}: no .subckt {cell}")
     if count.total == 0:
         raise CountError(f"{path}: .subckt {cell} holds no devices")
     return count

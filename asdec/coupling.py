@@ -6,7 +6,7 @@ from itertools import combinations
 from pathlib import Path
 
 from asdec.cells import CELLS
-from asdec.count import DOT_COMMANDS, CountError, Parser, device, statements
+from asdec.count import CountError, Parser, device, elements
 from asdec.magic import magicrc
 
 LIMIT = 1.0  # fF
@@ -36,7 +36,7 @@ def femtofarads(value, where):
 
 # NETLIST
 def read_subckt(path, cell):
-    """Capacitors of the cell's .subckt as (net, net, fF, where), and every net it names.
+    """Capacitors of the cell's .subckt as (net, net, fF, where), and every net they and its devices name.
 
     Net names are case-folded, as ngspice reads them.
     """
@@ -46,73 +46,31 @@ def read_subckt(path, cell):
     except (OSError, UnicodeDecodeError) as error:
         raise CouplingError(f"cannot read {path}: {error}") from None
 
-    try:
-        lines = statements(text, path)
-    except CountError as error:
-        raise CouplingError(str(error)) from None
-
     capacitors = []
     nets = set()
-    found = False
-    inside = None
-    for number, line in lines:
-        where = f"{path}:{number}"
-        tokens = line.split()
-        head = tokens[0].lower()
-        ours = inside == cell
-
-        if head.startswith("."):
-            if head not in DOT_COMMANDS:
-                raise CouplingError(f"{where}: unparsed line: {line}")
-            if head == ".subckt":
-                if len(tokens) < 2:
-                    raise CouplingError(f"{where}: .subckt without a name")
-                if inside is not None:
-                    raise CouplingError(f"{where}: .subckt {tokens[1]} inside .subckt {inside}")
-                inside = tokens[1]
-                if inside == cell:
-                    if found:
-                        raise CouplingError(f"{where}: second .subckt {cell}")
-                    found = True
-                    nets.update(port.casefold() for port in tokens[2:] if "=" not in port)
-            elif head == ".ends":
-                if inside is None:
-                    raise CouplingError(f"{where}: .ends outside a .subckt")
-                inside = None
-            continue
-
-        if head[0] == "c":
-            if len(tokens) != 4:
-                raise CouplingError(f"{where}: unparsed line: {line}")
-            first, second = tokens[1].casefold(), tokens[2].casefold()
-            value = femtofarads(tokens[3], where)
-            if ours:
-                capacitors.append((first, second, value, where))
-                nets.update((first, second))
-            continue
-
-        if head[0] == "r":
-            if len(tokens) < 4:
-                raise CouplingError(f"{where}: unparsed line: {line}")
-            if ours:
-                nets.update(net.casefold() for net in tokens[1:3])
-            continue
-
-        if head[0] in "xm":
-            try:
+    try:
+        for where, tokens, ours in elements(text, path, cell):
+            kind = tokens[0][0].lower()
+            if kind == "c":
+                if len(tokens) != 4:
+                    raise CouplingError(f"{where}: unparsed line: {' '.join(tokens)}")
+                value = femtofarads(tokens[3], where)
+                ends = (tokens[1].casefold(), tokens[2].casefold())
+                if ours:
+                    capacitors.append((*ends, value, where))
+            elif kind == "r":
+                if len(tokens) < 4:
+                    raise CouplingError(f"{where}: unparsed line: {' '.join(tokens)}")
+                ends = (tokens[1].casefold(), tokens[2].casefold())
+            elif kind in "xm":
                 device(tokens, where)
-            except CountError as error:
-                raise CouplingError(str(error)) from None
+                ends = tuple(net.casefold() for net in tokens[1:5])
+            else:
+                raise CouplingError(f"{where}: unparsed line: {' '.join(tokens)}")
             if ours:
-                nets.update(net.casefold() for net in tokens[1:5])
-            continue
-
-        raise CouplingError(f"{where}: unparsed line: {line}")
-
-    if inside is not None:
-        raise CouplingError(f"{path}: .subckt {inside} has no .ends")
-    if not found:
-        raise CouplingError(f"{path}: no .subckt {cell}")
+                nets.update(ends)
+    except CountError as error:
+        raise CouplingError(str(error)) from None
     return capacitors, nets
 
 
