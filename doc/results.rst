@@ -1,14 +1,145 @@
 Results
 =======
 
+Slice redraw
+------------
+
+The first two slices had their devices right of a channel that held only the
+Metal2 tracks. We redrew both with the devices under the tracks, each row
+ending in its output gate, and the tracks spread two grid steps apart where
+they share rows. The template note describes the floorplan.
+
+The figures before come from ``signoff run signoff/asdec.toml`` and
+``signoff extract signoff/asdec.toml`` on commit f4aa76d, the figures after
+from the same two commands on commit 88ce580. The largest coupling is the sum
+of the extracted capacitors between two input or inverted-input nets, as
+``python -m asdec.coupling`` prints it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - Width (um)
+     - LEF area (um2)
+     - ``area_um2``
+     - ``wiring_fF``
+     - Largest coupling
+   * - asdec_dec2to4_lp before
+     - 5.28
+     - 79.8
+     - 89.6
+     - 16.2
+     - B and AN, 2.98 fF
+   * - asdec_dec2to4_lp after
+     - 3.84
+     - 58.1
+     - 67.2
+     - 11.1
+     - A and AN, 1.22 fF
+   * - asdec_dec2to4_cmos before
+     - 5.76
+     - 87.1
+     - 97.1
+     - 16.2
+     - B and AN, 2.16 fF
+   * - asdec_dec2to4_cmos after
+     - 4.32
+     - 65.3
+     - 74.7
+     - 12.2
+     - AN and BN, 0.88 fF
+
+Both slices reach the widths that the template repair asked for, 8 grid steps
+for 2-4LP and 9 for the 20T. The kit cells they replace, two sg13g2_inv_1 and
+four sg13g2_nor2_1, cover 39.9 um2, so the 20T still takes 1.64 times their
+area. A row of the 20T holds an inverter and a NOR2 in 3.36 um of kit cells,
+and the rest of our width goes to the four tracks and the output's Metal2.
+
+Neither slice meets the 8 fF wiring bound, and 2-4LP also misses the 1 fF
+track coupling bound. Both stand in ``signoff/pending`` with these figures.
+
+- 2-4LP needs its three tracks in all four rows, because A, B and AN each
+  drive a gate or a pass device in every row. In 3.84 um they fit only two
+  grid steps apart, so A and AN face each other over 11.6 um. The kit's Metal2
+  sidewall rule gives 0.66 fF for that alone (40.981 aF/um over a 0.727 um
+  effective gap), and the rest of the 1.22 fF is fringe from each track to the
+  other net's Metal1 below, which Magic counts out to 8 um.
+- In both slices every row's gate sits at the right, so the lane wires that
+  reach it cross most of the slice. The tracks, the lane wires and the output
+  Metal2 make up most of the wiring.
+
+Edge margins
+------------
+
+``make margins`` on commit 88ce580 gives the least margin of each layer from
+any slice edge. Every layer keeps its margin, the Activ of both slices exactly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Required (um)
+     - asdec_dec2to4_lp (um)
+     - asdec_dec2to4_cmos (um)
+   * - Activ
+     - 0.105
+     - 0.105
+     - 0.105
+   * - GatPoly
+     - 0.09
+     - 0.360
+     - 0.360
+   * - Cont
+     - 0.09
+     - 0.175
+     - 0.175
+   * - Metal1
+     - 0.09
+     - 0.125
+     - 0.125
+   * - Via1
+     - 0.11
+     - 0.575
+     - 0.160
+   * - Metal2, and the left margin
+     - 0.105 and 0.48
+     - 0.620
+     - 0.620
+
+Coupling against a second calculation
+-------------------------------------
+
+``tests/test_coupling.py`` draws two parallel Metal2 lines 10 um long,
+extracts them with Magic and the kit's rules, reads the netlist with
+``asdec.coupling`` and compares it with the sidewall rule read from the kit's
+extraction file. One run of that test gave these values. The test holds them
+within 15%, which a double count or a missed capacitor would break.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spacing (um)
+     - Magic (fF)
+     - Sidewall rule (fF)
+   * - 0.21
+     - 2.277
+     - 2.315
+   * - 0.76
+     - 0.561
+     - 0.564
+   * - 2.0
+     - 0.208
+     - 0.208
+
 CI stage times
 --------------
 
 We hold every CI stage to the budget that the Asdec architecture plan gives it
 for a 2-core machine, and ``.ci/run`` prints each stage's wall time. The times
-below come from one ``.ci/run`` of commit 85c6962 on a clean clone with an empty
-HOME, pinned to two cores with ``taskset -c 0,1`` on an 8-core machine. The
-whole run took 56 s and passed.
+below come from one ``.ci/run`` of commit 452a76e on a clean clone with an
+empty HOME and a read-only copy of the shared folder beside it, pinned to two
+cores with ``taskset -c 0,1`` on an 8-core machine. The whole run took about
+90 s and passed.
 
 .. list-table::
    :header-rows: 1
@@ -20,33 +151,37 @@ whole run took 56 s and passed.
    * - Install, unit tests
      - 3 min
      - install, unit-tests
-     - 14 s
+     - 23 s
    * - Build and extract the cells, tiles and arrays
      - 4 min
-     - build, extract-count
-     - 2 s
+     - build, extract-count, edge-margins
+     - 6 s
    * - Liberty of 12 slices at 2 corners
-     - 16 min
+     - 14 min
      - not built
      -
-   * - ``signoff run signoff/asdec.toml``
-     - 10 min
+   * - ``signoff run`` on asdec.toml and periphery.toml
+     - 8 min
      - validate, signoff-asdec
-     - 21 s
+     - 32 s
    * - ``signoff run signoff/arrays.toml``
-     - 12 min
+     - 10 min
      - signoff-arrays
-     - 18 s
+     - 27 s
+   * - Scan block
+     - 9 min
+     - not built
+     -
    * - Die build and ``signoff run signoff/die.toml``
-     - 12 min
+     - 23 min or more
      - not built
      -
 
-The run holds two slices (asdec_dec2to4_cmos and asdec_dec2to4_lp), their six
-tiles and the planted A/B swap. The signoff stages cover DRC, LVS, extraction,
-the LEF checks and the fault, and no simulation yet, so these times say
-nothing about the characterisation budget. Each stage's time is measured again
-as its parts land.
+The run holds two slices, their six tiles, the pair tile and the planted A/B
+swap. The signoff stages cover DRC, LVS, extraction, the LEF checks and the
+fault, and no simulation yet, so these times say nothing about the
+characterisation budget. periphery.toml does not exist yet. Each stage's time
+is measured again as its parts land.
 
 Pinning to two cores limits the processes to two cores but not to a 2-core
 machine's memory or disk. We did not look at how many workers ``signoff``
