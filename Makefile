@@ -4,7 +4,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 STAGE := scripts/stage
 
-SLICES := asdec_dec2to4_cmos asdec_dec2to4_lp
+SLICES := asdec_dec2to4_cmos asdec_dec2to4_cmos_inv asdec_dec2to4_lp asdec_dec2to4_hp \
+	asdec_dec2to4_lpi asdec_dec2to4_hpi
 CONFIGS := signoff/asdec.toml signoff/arrays.toml
 LIMITS := $(wildcard signoff/*.limits.toml)
 

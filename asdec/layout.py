@@ -246,15 +246,16 @@ class Slice:
         self.pin(net, "Metal2", box)
         return x
 
-    def output(self, net, row, x_n, x_p, shift=0.0):
+    def output(self, net, row, x_n, x_p, shift=(0.0, 0.0)):
         """Output from the nMOS strip at x_n and the pMOS strip at x_p to a Metal2 pin at the right edge.
 
-        shift moves the vias and the Metal2 right of the strips, away from a track.
+        shift moves the nMOS and pMOS vias and their Metal2 right of the strips, away from a track.
         """
         middle = T.PITCH / 2
-        x_n, x_p = x_n + shift, x_p + shift
-        self.strip_via(row, x_n, "n", x_n - shift)
-        self.strip_via(row, x_p, "p", x_p - shift)
+        strip_n, strip_p = x_n, x_p
+        x_n, x_p = x_n + shift[0], x_p + shift[1]
+        self.strip_via(row, x_n, "n", strip_n)
+        self.strip_via(row, x_p, "p", strip_p)
         self.m2_vertical(row, x_n, N_LEVEL, middle)
         self.m2_vertical(row, x_p, middle, P_LEVEL)
         y = middle

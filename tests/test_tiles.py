@@ -241,7 +241,8 @@ def test_missing_slice_refused(made_up, capsys):
 
 # PAIR SCHEMATIC
 def makefile_slices():
-    found = re.search(r"^SLICES := (.+)$", (ROOT / "Makefile").read_text(), re.MULTILINE)
+    text = (ROOT / "Makefile").read_text().replace("\\\n", " ")
+    found = re.search(r"^SLICES := (.+)$", text, re.MULTILINE)
     return found.group(1).split()
 
 
