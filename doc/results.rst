@@ -68,6 +68,51 @@ track coupling bound. Both stand in ``signoff/pending`` with these figures.
   reach it cross most of the slice. The tracks, the lane wires and the output
   Metal2 make up most of the wiring.
 
+The other central slices
+------------------------
+
+The four slices added after the redraw use its floorplan. The figures come from
+``signoff run signoff/asdec.toml`` and ``python -m asdec.coupling`` on commit
+a25bd87, which gives the first two slices the figures above unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - Width (um)
+     - LEF area (um2)
+     - ``area_um2``
+     - ``wiring_fF``
+     - Largest coupling
+   * - asdec_dec2to4_cmos_inv
+     - 4.32
+     - 65.3
+     - 74.7
+     - 12.2
+     - AN and BN, 0.88 fF
+   * - asdec_dec2to4_hp
+     - 3.84
+     - 58.1
+     - 67.2
+     - 10.7
+     - A and AN, 0.89 fF
+   * - asdec_dec2to4_lpi
+     - 3.84
+     - 58.1
+     - 67.2
+     - 11.5
+     - A and AN, 1.07 fF
+   * - asdec_dec2to4_hpi
+     - 3.84
+     - 58.1
+     - 67.2
+     - 11.1
+     - B and AN, 0.86 fF
+
+2-4HP and 2-4HPI meet the 1 fF coupling bound because their AN track spans
+three rows, not four. 2-4LPI misses it as 2-4LP does, and no slice meets the
+8 fF wiring bound. Each miss stands in ``signoff/pending`` with its figure.
+
 Edge margins
 ------------
 

@@ -222,7 +222,7 @@ Slices
 The sizes and pin tables below are those of the LEF abstracts that
 ``asdec.lef`` writes from the slices' GDS and Verilog models. Spans are in um
 from the slice's lower left corner. ``make pictures`` draws each slice as a PNG
-in ``build/pictures``.
+in ``build/pictures``, and the Cells note gives each slice's devices.
 
 .. list-table::
    :header-rows: 1
@@ -233,12 +233,24 @@ in ``build/pictures``.
    * - asdec_dec2to4_cmos
      - Two inverters and four static NOR2 gates (20 transistors)
      - 4.320 x 15.120 um
+   * - asdec_dec2to4_cmos_inv
+     - Two inverters and four static NAND2 gates (20 transistors)
+     - 4.320 x 15.120 um
    * - asdec_dec2to4_lp
      - DVL gates for D0 and D2, TGL gates for D1 and D3 (14 transistors)
      - 3.840 x 15.120 um
+   * - asdec_dec2to4_hp
+     - 2-4LP with a static NOR2 for D0 (15 transistors)
+     - 3.840 x 15.120 um
+   * - asdec_dec2to4_lpi
+     - TGL gates for I0 and I2, DVL gates for I1 and I3 (14 transistors)
+     - 3.840 x 15.120 um
+   * - asdec_dec2to4_hpi
+     - 2-4LPI with a static NAND2 for I3 (15 transistors)
+     - 3.840 x 15.120 um
 
-The outputs, VDD and VSS are the same in both slices apart from the output
-pins' left ends.
+The outputs, VDD and VSS are the same in all six slices apart from the output
+pins' left ends. The inverting slices name their outputs I0 to I3.
 
 .. list-table::
    :header-rows: 1
@@ -265,81 +277,130 @@ pins' left ends.
      - rails below row 0, between rows 1 and 2 and above row 3
      - -0.220 to 0.220, 7.340 to 7.780 and 14.900 to 15.340
 
-asdec_dec2to4_cmos
-~~~~~~~~~~~~~~~~~~
+The 20T slices
+~~~~~~~~~~~~~~
 
-The NOR2 of each row has its gates at x = 3.30 and 3.81 um. The inverter of A
-sits in row 1 with its drain under the AN track, and the inverter of B in row 2
-with its drain under the BN track. The output pins start at x = 3.455 um.
+The static gate of each row has its gates at x = 3.30 and 3.81 um, the first
+input on lane L and the second on lane U. In asdec_dec2to4_cmos the inverter of
+A sits in row 1 and that of B in row 2, each with its drain under its output's
+track. asdec_dec2to4_cmos_inv has the same rows upside down, with NAND2 gates.
+The output pins start at x = 3.455 um. Both slices use tracks 1 (AN), 2 (A),
+3 (BN) and 5 (B), with these spans.
 
 .. list-table::
    :header-rows: 1
 
-   * - Track
+   * - Slice
+     - Track
      - Net
      - Pin
      - x span
      - y span
      - Rows
-   * - 1
+   * - asdec_dec2to4_cmos
+     - 1
      - AN
      - no
      - 0.620 to 0.820
      - 4.775 to 13.745
      - 1 to 3
-   * - 2
+   * -
+     - 2
      - A
      - input
      - 1.100 to 1.300
      - 1.375 to 6.185
      - 0 and 1
-   * - 3
+   * -
+     - 3
      - BN
      - no
      - 1.580 to 1.780
      - 5.530 to 13.380
      - 1 to 3
-   * - 5
+   * -
+     - 5
      - B
      - input
      - 2.540 to 2.740
      - 1.740 to 9.590
      - 0 to 2
+   * - asdec_dec2to4_cmos_inv
+     - 1
+     - AN
+     - no
+     - 0.620 to 0.820
+     - 1.375 to 10.345
+     - 0 to 2
+   * -
+     - 2
+     - A
+     - input
+     - 1.100 to 1.300
+     - 8.935 to 13.745
+     - 2 and 3
+   * -
+     - 3
+     - BN
+     - no
+     - 1.580 to 1.780
+     - 1.740 to 9.590
+     - 0 to 2
+   * -
+     - 5
+     - B
+     - input
+     - 2.540 to 2.740
+     - 5.530 to 13.380
+     - 1 to 3
 
-asdec_dec2to4_lp
-~~~~~~~~~~~~~~~~
+The mixed-logic slices
+~~~~~~~~~~~~~~~~~~~~~~
 
-Every row ends in the same five columns. From x = 2.565 um they are the
-propagate strip, a gate, the output strip, a second gate and a VSS strip, at
-the 0.51 um pitch. The propagate strip lies 0.075 um left of the B track, which
-feeds it directly in the TGL rows. The output vias sit 0.095 um right of the
-output strips, away from the B track, and the output pins start at
-x = 3.070 um. The one inverter sits in row 0 with its drain under the AN track.
+Every row of the four mixed-logic slices ends in the same five columns. From
+x = 2.565 um they are the propagate strip, a gate, the output strip, a second
+gate and a supply strip, at the 0.51 um pitch. The propagate strip lies 0.075 um
+left of the B track, which feeds it directly in the TGL rows. The output vias
+sit 0.095 um right of the output strips, away from the B track, and the output
+pins start at x = 3.070 um.
+
+- The OR gates of 2-4LPI and 2-4HPI use the columns of the AND gates of 2-4LP,
+  with pMOS pull-ups where 2-4LP has nMOS pull-downs. Their transmission gates
+  join the pull-up to the nMOS side in a poly jog along the bottom of the
+  channel, where 2-4LP joins the pull-down to the pMOS side along the top.
+- The static NOR2 of 2-4HP and NAND2 of 2-4HPI use the same columns, B on the
+  first gate and A on the second.
+- The one inverter has its gate at x = 1.425 um and its drain under the AN
+  track. It sits in the row whose gate takes AN on a strip or pad nearby, in
+  row 0 of 2-4LP, row 1 of 2-4HP, row 3 of 2-4LPI and row 0 of 2-4HPI. In the
+  HP forms no row outside the AN track's three rows needs AN.
+
+All four use tracks 1 (A), 3 (AN) and 5 (B). A and B are input pins, and AN is
+an obstruction.
 
 .. list-table::
    :header-rows: 1
 
-   * - Track
-     - Net
-     - Pin
-     - x span
-     - y span
-     - Rows
-   * - 1
+   * - Slice
      - A
-     - input
-     - 0.620 to 0.820
-     - 1.740 to 13.745
-     - 0 to 3
-   * - 3
      - AN
-     - no
-     - 1.580 to 1.780
-     - 0.785 to 13.380
-     - 0 to 3
-   * - 5
      - B
-     - input
-     - 2.540 to 2.740
-     - 1.375 to 14.335
-     - 0 to 3
+   * - asdec_dec2to4_lp
+     - 1.740 to 13.745, rows 0 to 3
+     - 0.785 to 13.380, rows 0 to 3
+     - 1.375 to 14.335, rows 0 to 3
+   * - asdec_dec2to4_hp
+     - 1.740 to 13.745, rows 0 to 3
+     - 4.775 to 13.380, rows 1 to 3
+     - 1.375 to 14.335, rows 0 to 3
+   * - asdec_dec2to4_lpi
+     - 1.740 to 13.380, rows 0 to 3
+     - 1.375 to 14.335, rows 0 to 3
+     - 0.785 to 13.745, rows 0 to 3
+   * - asdec_dec2to4_hpi
+     - 1.740 to 13.380, rows 0 to 3
+     - 0.785 to 9.590, rows 0 to 2
+     - 0.785 to 13.745, rows 0 to 3
+
+The tracks' x spans are 0.620 to 0.820 for A, 1.580 to 1.780 for AN and 2.540
+to 2.740 for B.

@@ -28,7 +28,7 @@ every part of the release that is not built yet. No release is made while it hol
 
 | configuration | holds |
 |---|---|
-| signoff/asdec.toml | the slices, with their Liberty corners and planted faults |
+| signoff/asdec.toml | the six central 2-4 slices, with their Liberty corners and planted faults |
 | signoff/arrays.toml | the abutment tiles and the pair tile, and later the columns, kit-cell equivalents, arrays and rings |
 
 The `*.limits.toml` files are the specification's part and are locked copies. They are never edited here.
