@@ -1,5 +1,5 @@
 * 14T 2-4LP of "Design of Low-Power High-Performance 2-4 and 4-16
-* Mixed-Logic Line Decoders" (Balobas and Konofaos), Section III
+* Mixed-Logic Line Decoders" (Balobas and Konofaos), Section III.A
 .subckt asdec_dec2to4_lp A B D0 D1 D2 D3 VDD VSS
 
 * INVERTER

@@ -265,7 +265,7 @@ def dec2to4_lp(device_dir):
     """asdec_dec2to4_lp: 2-4LP, DVL gates for D0 and D2 and TGL gates for D1 and D3 (14T)."""
     s = Slice("asdec_dec2to4_lp", rows=4, width=3.84, device_dir=device_dir)
     s.frame()
-    tracks = Tracks(s, {"A": 1, "AN": 3, "B": 5}, pins={"A": "A", "B": "B"})
+    tracks = Tracks(s, MIXED_TRACKS, pins={"A": "A", "B": "B"})
 
     # D0 = A'B': AN from the inverter's drain along the pMOS level
     inverter_row(s, tracks, 0)
