@@ -6,12 +6,13 @@ STAGE := scripts/stage
 
 SLICES := asdec_dec2to4_cmos asdec_dec2to4_cmos_inv asdec_dec2to4_lp asdec_dec2to4_hp \
 	asdec_dec2to4_lpi asdec_dec2to4_hpi
+KIT := kit_dec2to4_nor kit_dec2to4_nand
 CONFIGS := signoff/asdec.toml signoff/arrays.toml
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all gds tiles pair-schematic lef views pictures check validate test extract count coupling margins clean
+.PHONY: all gds tiles kit pair-schematic lef views pictures check validate test extract count coupling margins clean
 
-all: gds tiles lef
+all: gds tiles lef kit
 
 # LAYOUT
 gds:
@@ -20,6 +21,10 @@ gds:
 tiles: gds
 	$(PYTHON) -m asdec.tiles --gds build/gds $(SLICES)
 	$(PYTHON) -m asdec.tiles --gds build/gds --pairs $(SLICES)
+
+# Kit-cell equivalents of the slices, for comparison after extraction
+kit:
+	$(PYTHON) -m asdec.kit --out build/gds $(KIT)
 
 # Rewrites the committed schematic of the pair tile from the slices' schematics and LEF
 pair-schematic:
@@ -59,8 +64,8 @@ count: extract
 coupling: extract
 	$(PYTHON) -m asdec.coupling --netlists build/extracted --pending signoff/pending $(SLICES)
 
-margins: gds
-	$(PYTHON) -m asdec.margins $(SLICES:%=build/gds/%.gds)
+margins: gds kit
+	$(PYTHON) -m asdec.margins $(SLICES:%=build/gds/%.gds) $(KIT:%=build/gds/%.gds)
 
 clean:
 	rm -rf build

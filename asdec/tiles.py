@@ -81,21 +81,32 @@ def kit_gds():
     return path
 
 
-class Kit:
-    """The kit's own sg13g2_inv_1 copied into a layout under its own name, so that every
-    inverter placed is an instance of the kit cell."""
+def read_kit():
+    library = db.Layout()
+    library.read(str(kit_gds()))
+    return library
 
-    def __init__(self, layout):
-        library = db.Layout()
-        library.read(str(kit_gds()))
+
+class Kit:
+    """One of the kit's own cells copied into a layout under its own name, so that every copy
+    placed is an instance of the kit cell. A builder that takes several cells reads the
+    library once and passes it in."""
+
+    def __init__(self, layout, name=KIT_CELL, library=None):
+        if library is None:
+            library = read_kit()
+        source = library.cell(name)
+        if source is None:
+            raise RuntimeError(f"no cell {name} in the kit cell library")
         self.layout = layout
-        self.cell = layout.create_cell(KIT_CELL)
-        self.cell.copy_tree(library.cell(KIT_CELL))
+        self.name = name
+        self.cell = layout.create_cell(name)
+        self.cell.copy_tree(source)
         self.width = self.cell.dbbox_per_layer(layout.find_layer(*T.LAYERS["prBoundary"])).width()
         self.pins = read_pins(layout, self.cell)
 
     def beside(self, top, rows, x, side):
-        """One inverter at x beside each of the rows, as in a placed row."""
+        """One copy at x beside each of the rows, as in a placed row."""
         for row in range(rows):
             trans = row_trans(row, x)
             top.insert(db.DCellInstArray(self.cell.cell_index(), trans))

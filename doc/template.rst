@@ -198,11 +198,16 @@ cell instances with our own wiring, never a copy of a kit cell.
   20T slice of the same form has its inverters.
 - A and B arrive on the same Metal2 tracks as in the slice they are compared
   with, and the inverted inputs run on Metal2 tracks too. Vias drop from the
-  tracks onto the kit cells' Metal1 pins.
+  tracks onto the kit cells' Metal1 pins, or onto a short Metal1 pad beside a
+  pin where a track covers a pin of another net.
 - Each output leaves on Metal2 at the right edge at the middle of its row, as a
   slice's output does.
-- The block is as wide as its widest row of kit cells and a grid step for the
-  left margin, so that area and wiring load compare at the same pitch.
+- A kit gate's input pins lie just below the row's middle, so an output can
+  drop to its pin only right of the gate's right-hand input via. Each row
+  therefore ends in an sg13g2_fill_1, and fill cells close every other gap, so
+  that every row's rails, wells and taps run the block's full width.
+- With the left margin that makes the 2-4 blocks 4.32 um wide, as wide as the
+  20T slices, so that area and wiring load compare at the same pitch.
 
 Joined supplies
 ---------------

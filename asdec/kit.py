@@ -1,0 +1,321 @@
+"""Kit-cell equivalents of the 2-4 decoder slices, built of sg13g2_stdcell instances on the
+slice template with our own Metal2 tracks and output pins."""
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from asdec import template as T
+from asdec.layout import M2_WIDTH, VIA, VIA_END, VIA_SIDE, Slice, row_trans
+from asdec.lef import SUPPLIES
+from asdec.tiles import Kit, label_pins, read_kit
+
+INVERTER = "sg13g2_inv_1"
+NOR = "sg13g2_nor2_1"
+NAND = "sg13g2_nand2_1"
+FILLS = ("sg13g2_fill_2", "sg13g2_fill_1")
+
+ROWS = 4
+# A gate's right input pin lies just below the row's middle, so each output drops to its pin
+# past that pin's via. That takes one site more than the margin, inv_1 and the gate.
+WIDTH = 4.32
+TRACKS = {"AN": 1, "A": 2, "B": 5, "BN": 7}
+INPUTS = ("A", "B")
+
+# VIA PLACEMENT
+HALF = VIA / 2
+SIDE = HALF + VIA_SIDE      # via centre from a Metal1 edge that holds it by the side rule
+END = HALF + VIA_END        # via centre from a Metal1 edge that holds it by the endcap
+PAD = M2_WIDTH / 2
+M2_SPACE = 0.21         # Mn.b
+# Outputs run to their drop at this height above VSS, clear of the input vias below
+ROUTE = 2.34
+
+# Metal1 of the nand2_1's output along its nMOS drain, in cell coordinates. It is not part of
+# the pin shape, but it is the one side of the output that Metal1 can leave from.
+NAND_DRAIN = db.DBox(1.34, 0.62, 1.60, 1.245)
+
+
+class KitError(Exception):
+    pass
+
+
+def enclosed(metal1, x, y):
+    """Metal1 holds a via at (x, y) by the side rule all round and by the endcap on two
+    opposite sides."""
+    sides = [round(value, 6) for value in (x - HALF - metal1.left, metal1.right - x - HALF,
+                                           y - HALF - metal1.bottom, metal1.top - y - HALF)]
+    if min(sides) < VIA_SIDE:
+        return False
+    return min(sides[:2]) >= VIA_END or min(sides[2:]) >= VIA_END
+
+
+@dataclass
+class Placed:
+    """A kit cell placed at x in a row; its shapes are given in the row's own frame."""
+    kit: Kit
+    x: float
+
+    def pin(self, net):
+        boxes = self.kit.pins[net]["Metal1"]
+        if len(boxes) != 1:
+            raise KitError(f"{self.kit.name}: {len(boxes)} Metal1 pin shapes of {net}, not one")
+        return boxes[0].to_dtype(self.kit.layout.dbu).moved(db.DVector(self.x, 0))
+
+    def metal1(self, box):
+        """A box of the kit cell's own Metal1, refused unless the cell draws Metal1 over all of it."""
+        layout = self.kit.layout
+        drawn = db.Region(self.kit.cell.begin_shapes_rec(layout.find_layer(*T.LAYERS["Metal1"])))
+        wanted = db.Region(box.to_itype(layout.dbu))
+        if not (wanted - drawn).is_empty():
+            raise KitError(f"{self.kit.name} has no Metal1 over all of {box}")
+        return box.moved(db.DVector(self.x, 0))
+
+
+class Block(Slice):
+    """Rows of kit cells on the slice template, with our tracks, vias and output pins."""
+
+    def __init__(self, name, library):
+        self.library = library
+        self.kits = {}
+        self.spans = {}
+        super().__init__(name, ROWS, WIDTH, device_dir=".")
+        self.box("prBoundary", 0, 0, self.width, self.height)
+
+    def _load_devices(self):
+        # the kit cells bring every device, so Magic draws none
+        pass
+
+    # KIT CELLS
+    def kit(self, name):
+        if name not in self.kits:
+            self.kits[name] = Kit(self.layout, name, self.library)
+        return self.kits[name]
+
+    def place(self, row, name, x):
+        if not T.width_ok(x):
+            raise KitError(f"{self.name}: {name} at x = {x} is off the {T.GRID} um site")
+        kit = self.kit(name)
+        trans = row_trans(row, x)
+        self.cell.insert(db.DCellInstArray(kit.cell.cell_index(), trans))
+        label_pins(self.layout, self.cell, {net: kit.pins[net] for net in SUPPLIES}, trans, "")
+        return Placed(kit, x)
+
+    def row(self, row, *cells):
+        """The logic cells at their x, left to right, and fill cells in every gap, widest first."""
+        placed = []
+        x = 0.0
+        for name, at in cells + ((None, self.width),):
+            gap = at - x
+            if gap < -1e-6:
+                raise KitError(f"{self.name}: row {row} overlaps or overflows at x = {at}")
+            for fill in FILLS:
+                width = self.kit(fill).width
+                while gap >= width - 1e-6:
+                    self.place(row, fill, x)
+                    x += width
+                    gap -= width
+            if name is not None:
+                placed.append(self.place(row, name, at))
+                x = at + placed[-1].kit.width
+        return placed
+
+    # WIRING, in the row's own frame
+    def via(self, row, x, y, metal1):
+        if not enclosed(metal1, x, y):
+            raise KitError(f"{self.name}: row {row}: Metal1 {metal1} does not hold a via at ({x}, {y})")
+        self.box("Via1", x - HALF, y - HALF, x + HALF, y + HALF, row)
+
+    def extend(self, row, x, y, metal1):
+        """Metal1 from the kit's metal1 along y to a via of ours at x."""
+        box = db.DBox(min(x - END, metal1.left), y - SIDE, max(x + END, metal1.right), y + SIDE)
+        self.m1(box.left, box.bottom, box.right, box.top, row)
+        return box
+
+    def connect(self, row, net, x, y, metal1, piece=None):
+        """A via at (x, y) and Metal2 along y to the net's track, or to one piece of it where
+        the track is in two pieces."""
+        self.via(row, x, y, metal1)
+        track = T.track_x(TRACKS[net])
+        box = self.m2(min(x - END, track - PAD), y - PAD, max(x + END, track + PAD), y + PAD, row)
+        self.spans.setdefault((net, piece), []).extend([box.bottom, box.top])
+
+    def output(self, row, net, x, y, metal1, drop):
+        """A via at (x, y), Metal2 along y to drop and down to the row's middle, and the pin from
+        there to the right edge."""
+        self.via(row, x, y, metal1)
+        middle = T.PITCH / 2
+        if abs(x - drop) < 1e-6:
+            self.m2(drop - PAD, min(y - END, middle - PAD), drop + PAD, max(y + END, middle + PAD), row)
+        else:
+            self.m2(min(x - END, drop - PAD), y - PAD, max(x + END, drop + PAD), y + PAD, row)
+            self.m2(drop - PAD, min(y, middle) - PAD, drop + PAD, max(y, middle) + PAD, row)
+        box = self.row_trans(row) * db.DBox(drop - PAD, middle - PAD, self.width, middle + PAD)
+        self.m2(box.left, box.bottom, box.right, box.top)
+        self.pin(net, "Metal2", (box.left, box.bottom, box.right, box.top))
+
+    def tracks(self):
+        """Each track from its lowest Metal2 to its highest; A and B are the input pins."""
+        for (net, _), ys in self.spans.items():
+            if net in INPUTS:
+                self.input_track(net, TRACKS[net], min(ys), max(ys))
+            else:
+                x = T.track_x(TRACKS[net])
+                self.m2(x - PAD, min(ys), x + PAD, max(ys))
+
+
+def low(pin):
+    """y of a via at the bottom of an input pin, held by the endcap."""
+    return pin.bottom + END
+
+
+def past(edge):
+    """x of an output's drop 0.01 um more than a Metal2 space right of edge."""
+    return edge + M2_SPACE + 0.01 + PAD
+
+
+# INVERTERS
+def inverter(block, row, cell, net, out, pieces=None):
+    """An inv_1 fed from net's track beside its input. Its output joins out's track at the foot
+    of the output pin or, with pieces, at both ends of the pin, where two pieces of out's track
+    start towards the rows in pieces. The pin then carries out under the row's own output."""
+    given, made = cell.pin("A"), cell.pin("Y")
+    x = given.right - SIDE if T.track_x(TRACKS[net]) > given.right else given.left + SIDE
+    block.connect(row, net, x, low(given), given)
+    centre = made.center().x
+    if pieces is None:
+        block.connect(row, out, centre, made.bottom + END, made)
+    else:
+        block.connect(row, out, centre, made.bottom + END, made, piece=pieces[0])
+        block.connect(row, out, centre, made.top - END, made, piece=pieces[1])
+
+
+# NOR FORM
+def dec2to4_nor(library):
+    """kit_dec2to4_nor: D0 = NOR(A, B) to D3 = NOR(AN, BN) in rows 0 to 3."""
+    b = Block("kit_dec2to4_nor", library)
+    bn_track = T.track_x(TRACKS["BN"]) + PAD
+
+    # D0. The B track covers the gate's A pin, so A joins that pin from a via just left of
+    # it, a Metal2 space clear of B.
+    (gate,) = b.row(0, (NOR, 1.92))
+    first, second, out = gate.pin("A"), gate.pin("B"), gate.pin("Y")
+    x = first.left - 0.14
+    b.connect(0, "A", x, low(first), b.extend(0, x, low(first), first))
+    b.connect(0, "B", second.left + SIDE, low(second), second)
+    b.output(0, "D0", out.center().x, ROUTE, out, drop=past(second.left + SIDE + END))
+
+    # D1 beside the inverter of A. B covers the gate's A pin here too, so A joins it on
+    # Metal1 0.19 um clear of AN.
+    inv, gate = b.row(1, (INVERTER, 0.48), (NOR, 1.92))
+    inverter(b, 1, inv, "A", "AN")
+    first, second, out = gate.pin("A"), gate.pin("B"), gate.pin("Y")
+    x = inv.pin("Y").right + 0.335
+    b.connect(1, "A", x, low(first), b.extend(1, x, low(first), first))
+    b.connect(1, "BN", second.right - SIDE, low(second), second, piece=1)
+    b.output(1, "D1", out.center().x, ROUTE, out, drop=past(bn_track))
+
+    # D2 left of the inverter of B, whose output pin carries BN under D2's output
+    gate, inv = b.row(2, (NOR, 0.48), (INVERTER, 2.40))
+    first, second, out = gate.pin("A"), gate.pin("B"), gate.pin("Y")
+    b.connect(2, "AN", first.left + SIDE, low(first), first)
+    b.connect(2, "B", second.right - SIDE, low(second), second)
+    inverter(b, 2, inv, "B", "BN", pieces=(1, 3))
+    b.output(2, "D2", out.center().x, ROUTE, out, drop=past(inv.pin("A").left + SIDE + END))
+
+    # D3. BN covers the output pin, so the output leaves under it on Metal1.
+    (gate,) = b.row(3, (NOR, 1.92))
+    first, second, out = gate.pin("A"), gate.pin("B"), gate.pin("Y")
+    b.connect(3, "AN", first.left + SIDE, low(first), first)
+    b.connect(3, "BN", second.right - SIDE, low(second), second, piece=3)
+    x = past(bn_track)
+    b.output(3, "D3", x, 2.60, b.extend(3, x, 2.60, out), drop=x)
+
+    b.tracks()
+    return b
+
+
+# NAND FORM
+def dec2to4_nand(library):
+    """kit_dec2to4_nand: I0 = NAND(AN, BN) to I3 = NAND(A, B) in rows 0 to 3.
+
+    The nand2_1 has its B pin on the left and A on the right, with the output pin between
+    them. Where a track covers the output pin, the output leaves on Metal1 from the nMOS
+    drain, through a via level with the middle of the drain's lower part.
+    """
+    b = Block("kit_dec2to4_nand", library)
+    bn_track = T.track_x(TRACKS["BN"]) + PAD
+    level = 0.84            # middle of the drain's lower Metal1
+
+    # I0
+    (gate,) = b.row(0, (NAND, 1.92))
+    first, second = gate.pin("B"), gate.pin("A")
+    b.connect(0, "AN", first.left + SIDE, low(first), first)
+    b.connect(0, "BN", second.right - SIDE, low(second), second, piece=0)
+    x = past(bn_track)
+    b.output(0, "I0", x, level, b.extend(0, x, level, gate.metal1(NAND_DRAIN)), drop=x)
+
+    # I1 left of the inverter of B, whose output pin carries BN under I1's output
+    gate, inv = b.row(1, (NAND, 0.48), (INVERTER, 2.40))
+    first, second, out = gate.pin("B"), gate.pin("A"), gate.pin("Y")
+    b.connect(1, "AN", first.left + SIDE, low(first), first)
+    b.connect(1, "B", second.right - SIDE, low(second), second)
+    inverter(b, 1, inv, "B", "BN", pieces=(2, 0))
+    b.output(1, "I1", out.center().x, ROUTE, out, drop=past(inv.pin("A").left + SIDE + END))
+
+    # I2 beside the inverter of A. B covers the gate's B pin, so A joins it on Metal1
+    # 0.19 um clear of AN.
+    inv, gate = b.row(2, (INVERTER, 0.48), (NAND, 1.92))
+    inverter(b, 2, inv, "A", "AN")
+    first, second = gate.pin("B"), gate.pin("A")
+    x = inv.pin("Y").right + 0.335
+    b.connect(2, "A", x, low(first), b.extend(2, x, low(first), first))
+    b.connect(2, "BN", second.right - SIDE, low(second), second, piece=2)
+    x = past(bn_track)
+    b.output(2, "I2", x, level, b.extend(2, x, level, gate.metal1(NAND_DRAIN)), drop=x)
+
+    # I3
+    (gate,) = b.row(3, (NAND, 0.96))
+    first, second = gate.pin("B"), gate.pin("A")
+    b.connect(3, "A", first.left + SIDE, low(first), first)
+    b.connect(3, "B", second.right - SIDE, low(second), second)
+    x = past(T.track_x(TRACKS["B"]) + PAD)
+    b.output(3, "I3", x, level, b.extend(3, x, level, gate.metal1(NAND_DRAIN)), drop=x)
+
+    b.tracks()
+    return b
+
+
+BLOCKS = {
+    "kit_dec2to4_nor": dec2to4_nor,
+    "kit_dec2to4_nand": dec2to4_nand,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="asdec.kit")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("--out", default="build/gds")
+    args = parser.parse_args(argv)
+
+    unknown = [cell for cell in args.cells if cell not in BLOCKS]
+    if unknown:
+        print(f"asdec.kit: no block named {' '.join(unknown)}; known: {' '.join(BLOCKS)}", file=sys.stderr)
+        return 1
+    try:
+        library = read_kit()
+        for cell in args.cells:
+            block = BLOCKS[cell](library)
+            print(block.write(Path(args.out) / f"{cell}.gds"))
+    # klayout and a missing kit library both report as a RuntimeError
+    except (KitError, RuntimeError) as error:
+        print(f"asdec.kit: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,168 @@
+import shutil
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from asdec import template as T
+from asdec.kit import NAND, NAND_DRAIN, NOR, WIDTH, Block, KitError, enclosed, main
+from asdec.tiles import Kit, cell_content, read_kit
+
+CASES = Path(__file__).resolve().parent / "cases" / "kit"
+LIBRARY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+FILL_1, FILL_2, INVERTER = "sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_inv_1"
+
+# kit cells of each row, left to right, at their x in um
+ROWS = {
+    "kit_dec2to4_nor": [
+        [(FILL_2, 0), (FILL_2, 0.96), (NOR, 1.92), (FILL_1, 3.84)],
+        [(FILL_1, 0), (INVERTER, 0.48), (NOR, 1.92), (FILL_1, 3.84)],
+        [(FILL_1, 0), (NOR, 0.48), (INVERTER, 2.40), (FILL_1, 3.84)],
+        [(FILL_2, 0), (FILL_2, 0.96), (NOR, 1.92), (FILL_1, 3.84)],
+    ],
+    "kit_dec2to4_nand": [
+        [(FILL_2, 0), (FILL_2, 0.96), (NAND, 1.92), (FILL_1, 3.84)],
+        [(FILL_1, 0), (NAND, 0.48), (INVERTER, 2.40), (FILL_1, 3.84)],
+        [(FILL_1, 0), (INVERTER, 0.48), (NAND, 1.92), (FILL_1, 3.84)],
+        [(FILL_2, 0), (NAND, 0.96), (FILL_2, 2.88), (FILL_1, 3.84)],
+    ],
+}
+OUTPUTS = {"kit_dec2to4_nor": "D", "kit_dec2to4_nand": "I"}
+
+
+@pytest.fixture(scope="module")
+def library():
+    return read_kit()
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("kit")
+    assert main(["--out", str(out), *ROWS]) == 0
+    found = {}
+    for name in ROWS:
+        layout = db.Layout()
+        layout.read(str(out / f"{name}.gds"))
+        found[name] = layout
+    return found
+
+
+def pins(layout, top, layer):
+    """Pin shapes of a layer by the label on them."""
+    boxes = [shape.dbox for shape in top.shapes(layout.layer(*T.LAYERS[f"{layer}.pin"])).each()]
+    found = {}
+    for shape in top.shapes(layout.layer(*T.LAYERS[f"{layer}.text"])).each():
+        point = shape.dtext.trans.disp.to_p()
+        found.setdefault(shape.dtext.string, []).extend(box for box in boxes if box.contains(point))
+    return found
+
+
+# BLOCKS
+@pytest.mark.parametrize("name", ROWS)
+def test_kit_cells_in_their_rows(built, name):
+    layout = built[name]
+    top = layout.cell(name)
+    placed = sorted((round(inst.dcplx_trans.disp.y, 3), round(inst.dcplx_trans.disp.x, 3), inst.cell.name,
+                     inst.dcplx_trans.is_mirror()) for inst in top.each_inst())
+    expected = sorted((round(T.PITCH * (row + row % 2), 3), x, cell, row % 2 == 1)
+                      for row, cells in enumerate(ROWS[name]) for cell, x in cells)
+    assert placed == expected
+
+
+@pytest.mark.parametrize("name", ROWS)
+def test_no_kit_shapes_copied(built, library, name):
+    layout = built[name]
+    top = layout.cell(name)
+    assert {cell.name for cell in layout.each_cell()} == {name, FILL_1, FILL_2, INVERTER, NOR if "nor" in name else NAND}
+    for cell in layout.each_cell():
+        if cell.name != name:
+            assert cell_content(cell) == cell_content(library.cell(cell.name))
+    for layer in ("Activ", "GatPoly", "Cont", "NWell", "pSD"):
+        assert top.shapes(layout.layer(*T.LAYERS[layer])).is_empty()
+
+
+@pytest.mark.parametrize("name", ROWS)
+def test_input_tracks_where_the_slices_have_them(built, name):
+    layout = built[name]
+    found = pins(layout, layout.cell(name), "Metal2")
+    for net, x in (("A", 1.20), ("B", 2.64)):
+        (box,) = found[net]
+        assert (box.center().x, box.width()) == (pytest.approx(x), pytest.approx(T.PIN_WIDTH))
+
+
+@pytest.mark.parametrize("name", ROWS)
+def test_outputs_leave_at_the_right_edge_mid_row(built, name):
+    layout = built[name]
+    found = pins(layout, layout.cell(name), "Metal2")
+    for row in range(4):
+        (box,) = found[f"{OUTPUTS[name]}{row}"]
+        assert box.right == pytest.approx(WIDTH)
+        assert box.center().y == pytest.approx(T.row_middle(row))
+        assert box.height() == pytest.approx(T.PIN_WIDTH)
+
+
+# LIMITS
+@pytest.mark.parametrize("box, x, y, ok", [
+    ((0, 0, 0.21, 0.29), 0.105, 0.145, True),      # side rule across, endcap along
+    ((0, 0, 0.21, 0.29), 0.106, 0.145, False),     # 0.009 um on one side
+    ((0, 0, 0.29, 0.21), 0.145, 0.105, True),
+    ((0, 0, 0.289, 0.289), 0.1445, 0.1445, False),  # 0.0495 um all round, no endcap
+])
+def test_via_enclosure(box, x, y, ok):
+    assert enclosed(db.DBox(*box), x, y) is ok
+
+
+def test_kit_cell_off_the_site_refused(library):
+    block = Block("offsite", library)
+    block.place(0, NOR, 0.48)
+    with pytest.raises(KitError, match="off the 0.48 um site"):
+        block.place(1, NOR, 0.481)
+
+
+def test_row_past_the_edge_refused(library):
+    block = Block("overflow", library)
+    assert [placed.x for placed in block.row(0, (NOR, WIDTH - 1.92))] == [WIDTH - 1.92]
+    with pytest.raises(KitError, match="overflows"):
+        block.row(1, (NOR, WIDTH - 1.44))
+
+
+def test_metal1_the_kit_does_not_draw_refused(library):
+    block = Block("drain", library)
+    (gate,) = block.row(0, (NAND, 0.96))
+    assert gate.metal1(NAND_DRAIN).left == pytest.approx(0.96 + NAND_DRAIN.left)
+    with pytest.raises(KitError, match="no Metal1 over all of"):
+        gate.metal1(NAND_DRAIN.enlarged(0.001, 0))
+
+
+# INPUTS
+def test_missing_pdk_root_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert main(["--out", str(tmp_path), "kit_dec2to4_nor"]) == 1
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
+def test_wrong_kit_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert main(["--out", str(tmp_path), "kit_dec2to4_nor"]) == 1
+    assert "no kit cell library" in capsys.readouterr().err
+
+
+def test_garbled_library_fails(tmp_path, monkeypatch, capsys):
+    path = tmp_path / "pdk" / LIBRARY
+    path.parent.mkdir(parents=True)
+    shutil.copy(CASES / "truncated_library.bin", path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    assert main(["--out", str(tmp_path), "kit_dec2to4_nand"]) == 1
+    assert "end-of-file" in capsys.readouterr().err
+
+
+def test_cell_the_kit_lacks_refused(library):
+    with pytest.raises(RuntimeError, match="no cell nokit_inv_1 in the kit cell library"):
+        Kit(db.Layout(), "nokit_inv_1", library)
+
+
+def test_unknown_block_refused(tmp_path, capsys):
+    assert main(["--out", str(tmp_path), "kit_dec2to4_nor", "nokit_dec2to4"]) == 1
+    assert "no block named nokit_dec2to4" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
