@@ -113,6 +113,36 @@ a25bd87, which gives the first two slices the figures above unchanged.
 three rows, not four. 2-4LPI misses it as 2-4LP does, and no slice meets the
 8 fF wiring bound. Each miss stands in ``signoff/pending`` with its figure.
 
+Kit-cell equivalents
+--------------------
+
+The kit-cell blocks of the two 20T decoders sit on the same template, so their
+figures compare with the slices' directly. ``signoff run signoff/arrays.toml``
+on commit f336b6e gives these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Width (um)
+     - ``area_um2``
+     - ``wiring_fF``
+     - Slice of the same form
+   * - kit_dec2to4_nor
+     - 4.32
+     - 74.7
+     - 12.2
+     - asdec_dec2to4_cmos, 74.7 um2 and 12.2 fF
+   * - kit_dec2to4_nand
+     - 4.32
+     - 74.7
+     - 13.4
+     - asdec_dec2to4_cmos_inv, 74.7 um2 and 12.2 fF
+
+On the template, the kit cells need the same width as our 20T slices, and their
+wiring is no lighter. The comparison of delay, power and leakage waits for the
+paper and leakage benches.
+
 Edge margins
 ------------
 

@@ -10,7 +10,7 @@ measured for delay and standby leakage beside their kit-cell equivalents.
 
 On a fresh machine, from the repository's root:
 
-    make          # builds the slices, their abutment tiles and LEF
+    make          # builds the slices, their abutment tiles, the kit-cell blocks and LEF
     make check    # unit tests, then signoff on every configuration
 
 `make check` is the test command. It runs the unit tests, counts each slice's transistors, measures
@@ -29,7 +29,7 @@ every part of the release that is not built yet. No release is made while it hol
 | configuration | holds |
 |---|---|
 | signoff/asdec.toml | the six central 2-4 slices, with their Liberty corners and planted faults |
-| signoff/arrays.toml | the abutment tiles and the pair tile, and later the columns, kit-cell equivalents, arrays and rings |
+| signoff/arrays.toml | the abutment tiles, the pair tile and the kit-cell equivalents of the 20T decoders, and later the columns, the other equivalents, arrays and rings |
 
 The `*.limits.toml` files are the specification's part and are locked copies. They are never edited here.
 `signoff/periphery.limits.toml` is locked already, and `signoff/periphery.toml` comes with the
