@@ -211,10 +211,10 @@ CI stage times
 
 We hold every CI stage to the budget that the Asdec architecture plan gives it
 for a 2-core machine, and ``.ci/run`` prints each stage's wall time. The times
-below come from one ``.ci/run`` of commit 452a76e on a clean clone with an
+below come from one ``.ci/run`` of commit 83423e6 on a clean clone with an
 empty HOME and a read-only copy of the shared folder beside it, pinned to two
 cores with ``taskset -c 0,1`` on an 8-core machine. The whole run took about
-90 s and passed.
+95 s and passed.
 
 .. list-table::
    :header-rows: 1
@@ -226,11 +226,11 @@ cores with ``taskset -c 0,1`` on an 8-core machine. The whole run took about
    * - Install, unit tests
      - 3 min
      - install, unit-tests
-     - 23 s
+     - 21 s
    * - Build and extract the cells, tiles and arrays
      - 4 min
      - build, extract-count, edge-margins
-     - 6 s
+     - 8 s
    * - Liberty of 12 slices at 2 corners
      - 14 min
      - not built
@@ -238,11 +238,11 @@ cores with ``taskset -c 0,1`` on an 8-core machine. The whole run took about
    * - ``signoff run`` on asdec.toml and periphery.toml
      - 8 min
      - validate, signoff-asdec
-     - 32 s
+     - 31 s
    * - ``signoff run signoff/arrays.toml``
      - 10 min
      - signoff-arrays
-     - 27 s
+     - 33 s
    * - Scan block
      - 9 min
      - not built
@@ -252,8 +252,8 @@ cores with ``taskset -c 0,1`` on an 8-core machine. The whole run took about
      - not built
      -
 
-The run holds two slices, their six tiles, the pair tile and the planted A/B
-swap. The signoff stages cover DRC, LVS, extraction, the LEF checks and the
+The run holds the six central slices, their 18 tiles, the pair tile, the two
+kit-cell blocks and the planted A/B swap. The signoff stages cover DRC, LVS, extraction, the LEF checks and the
 fault, and no simulation yet, so these times say nothing about the
 characterisation budget. periphery.toml does not exist yet. Each stage's time
 is measured again as its parts land.
