@@ -261,6 +261,25 @@ def inverter_row(s, tracks, row):
     s.gate_pad(row, INVERTER_GATE, "U")
 
 
+def d2_d3(s, tracks):
+    """Rows 2 and 3 of 2-4LP and 2-4HP: D2 = AB' with A along the pMOS level from its track,
+    and D3 = AB."""
+    tracks.strip(2, "p", "A")
+    s.level_wire(2, "p", tracks.x("A"), PROPAGATE)
+    dvl(s, tracks, 2, "AN", "D2", inverting=False)
+    tgl(s, tracks, 3, "A", "AN", "D3", pad=tracks.x("AN"), inverting=False)
+
+
+def i1_i2(s, tracks):
+    """Rows 1 and 2 of 2-4LPI and 2-4HPI: I1 = A + B' with A along the nMOS level from its
+    track, and I2 = A' + B."""
+    tracks.strip(1, "n", "A")
+    s.level_wire(1, "n", tracks.x("A"), PROPAGATE)
+    dvl(s, tracks, 1, "AN", "I1", inverting=True)
+    # the A pad stays a Metal1 space diagonally clear of the AN via on lane U
+    tgl(s, tracks, 2, "AN", "A", "I2", pad=tracks.x("AN") - 0.38, inverting=True)
+
+
 def dec2to4_lp(device_dir):
     """asdec_dec2to4_lp: 2-4LP, DVL gates for D0 and D2 and TGL gates for D1 and D3 (14T)."""
     s = Slice("asdec_dec2to4_lp", rows=4, width=3.84, device_dir=device_dir)
@@ -275,12 +294,7 @@ def dec2to4_lp(device_dir):
     # the A pad stays a Metal1 space diagonally clear of the AN via on lane L
     tgl(s, tracks, 1, "AN", "A", "D1", pad=tracks.x("AN") - 0.38, inverting=False)
 
-    # D2 = AB': A along the pMOS level from its track
-    tracks.strip(2, "p", "A")
-    s.level_wire(2, "p", tracks.x("A"), PROPAGATE)
-    dvl(s, tracks, 2, "AN", "D2", inverting=False)
-
-    tgl(s, tracks, 3, "A", "AN", "D3", pad=tracks.x("AN"), inverting=False)
+    d2_d3(s, tracks)
 
     tracks.draw()
     return s
@@ -298,11 +312,7 @@ def dec2to4_hp(device_dir):
     inverter_row(s, tracks, 1)
     tgl(s, tracks, 1, "AN", "A", "D1", pad=INVERTER_GATE, inverting=False, from_strip=True)
 
-    tracks.strip(2, "p", "A")
-    s.level_wire(2, "p", tracks.x("A"), PROPAGATE)
-    dvl(s, tracks, 2, "AN", "D2", inverting=False)
-
-    tgl(s, tracks, 3, "A", "AN", "D3", pad=tracks.x("AN"), inverting=False)
+    d2_d3(s, tracks)
 
     tracks.draw()
     return s
@@ -316,12 +326,7 @@ def dec2to4_lpi(device_dir):
 
     tgl(s, tracks, 0, "A", "AN", "I0", pad=tracks.x("AN"), inverting=True)
 
-    # I1 = A + B': A along the nMOS level from its track
-    tracks.strip(1, "n", "A")
-    s.level_wire(1, "n", tracks.x("A"), PROPAGATE)
-    dvl(s, tracks, 1, "AN", "I1", inverting=True)
-
-    tgl(s, tracks, 2, "AN", "A", "I2", pad=tracks.x("AN") - 0.38, inverting=True)
+    i1_i2(s, tracks)
 
     # I3 = A' + B': AN from the inverter's drain along the nMOS level
     inverter_row(s, tracks, 3)
@@ -342,11 +347,7 @@ def dec2to4_hpi(device_dir):
     inverter_row(s, tracks, 0)
     tgl(s, tracks, 0, "A", "AN", "I0", pad=tracks.x("AN") + 0.24, inverting=True, from_strip=True)
 
-    tracks.strip(1, "n", "A")
-    s.level_wire(1, "n", tracks.x("A"), PROPAGATE)
-    dvl(s, tracks, 1, "AN", "I1", inverting=True)
-
-    tgl(s, tracks, 2, "AN", "A", "I2", pad=tracks.x("AN") - 0.38, inverting=True)
+    i1_i2(s, tracks)
 
     static_right(s, tracks, 3, "I3", nand=True)
 
