@@ -10,9 +10,9 @@ KIT := kit_dec2to4_nor kit_dec2to4_nand
 CONFIGS := signoff/asdec.toml signoff/arrays.toml
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all gds tiles kit pair-schematic lef views pictures check validate test extract count coupling margins clean
+.PHONY: all gds tiles kit pair-schematic lef lib specify views pictures check validate test extract count coupling margins clean
 
-all: gds tiles lef kit
+all: gds tiles lef kit lib
 
 # LAYOUT
 gds:
@@ -33,9 +33,19 @@ pair-schematic:
 lef: gds
 	$(PYTHON) -m asdec.lef --out build/lef $(SLICES:%=build/gds/%.gds)
 
+# LIBERTY, on the netlists of signoff extract at the corners of the central slices' limits
+lib: extract
+	$(PYTHON) -m asdec.characterise --limits signoff/asdec.limits.toml --out build/lib $(SLICES)
+
+# Rewrites the Verilog models' specify blocks from the committed typical Liberty
+specify:
+	$(PYTHON) -m asdec.verilog --lib lib/asdec_typ_1p20V_25C.lib $(SLICES)
+
 # Copies the rebuilt views over the committed ones
-views: lef
+views: lef lib
 	cp $(SLICES:%=build/lef/%.lef) lef/
+	cp build/lib/*.lib lib/
+	$(MAKE) --no-print-directory specify
 
 pictures: tiles
 	mkdir -p build/pictures
@@ -55,7 +65,7 @@ validate:
 test:
 	$(PYTHON) -m pytest -q tests
 
-extract:
+extract: gds
 	$(SIGNOFF) extract signoff/asdec.toml
 
 count: extract

@@ -11,26 +11,36 @@ class Cell:
     total: int | None = None
     # input and inverted-input track nets, held to the coupling limit
     tracks: tuple[str, ...] = ()
+    # Liberty function of each output, and the outputs reached through a pass path
+    outputs: tuple[tuple[str, str], ...] = ()
+    passed: tuple[str, ...] = ()
 
     def __post_init__(self):
         if self.total is None:
             object.__setattr__(self, "total", self.nmos + self.pmos)
 
 
+DECODE = (("D0", "!A & !B"), ("D1", "!A & B"), ("D2", "A & !B"), ("D3", "A & B"))
+DECODE_INVERTED = (("I0", "A | B"), ("I1", "A | !B"), ("I2", "!A | B"), ("I3", "!A | !B"))
+
 CELLS = {
     # SLICES
     "asdec_dec2to4_cmos": Cell("2-4 line decoder, static CMOS NOR2", 10, 10,
-                               tracks=("A", "B", "AN", "BN")),
+                               tracks=("A", "B", "AN", "BN"), outputs=DECODE),
     "asdec_dec2to4_cmos_inv": Cell("inverting 2-4 line decoder, static CMOS NAND2", 10, 10,
-                                   tracks=("A", "B", "AN", "BN")),
+                                   tracks=("A", "B", "AN", "BN"), outputs=DECODE_INVERTED),
     "asdec_dec2to4_lp": Cell("2-4 line decoder, mixed logic 2-4LP", 9, 5,
-                             tracks=("A", "B", "AN")),
+                             tracks=("A", "B", "AN"), outputs=DECODE,
+                             passed=("D0", "D1", "D2", "D3")),
     "asdec_dec2to4_hp": Cell("2-4 line decoder, mixed logic 2-4HP", 9, 6,
-                             tracks=("A", "B", "AN")),
+                             tracks=("A", "B", "AN"), outputs=DECODE,
+                             passed=("D1", "D2", "D3")),
     "asdec_dec2to4_lpi": Cell("inverting 2-4 line decoder, mixed logic 2-4LPI", 5, 9,
-                              tracks=("A", "B", "AN")),
+                              tracks=("A", "B", "AN"), outputs=DECODE_INVERTED,
+                              passed=("I0", "I1", "I2", "I3")),
     "asdec_dec2to4_hpi": Cell("inverting 2-4 line decoder, mixed logic 2-4HPI", 6, 9,
-                              tracks=("A", "B", "AN")),
+                              tracks=("A", "B", "AN"), outputs=DECODE_INVERTED,
+                              passed=("I0", "I1", "I2")),
     "asdec_postdec_nor2": Cell("postdecoder NOR2", 2, 2),
     "asdec_postdec_nand2": Cell("postdecoder NAND2", 2, 2),
     "asdec_mux2_tg": Cell("2-1 multiplexer, transmission gates", 3, 3),

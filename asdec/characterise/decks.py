@@ -1,0 +1,176 @@
+"""ngspice decks for the arcs, pin capacitances and leakage of one cell at one corner."""
+
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from asdec.characterise.ngspice import CharacteriseError
+
+# TABLE INDICES, ns and pF
+SLEWS = (0.01, 0.04, 0.1, 0.25, 0.6)
+LOADS_STATIC = (0.001, 0.003, 0.008, 0.016, 0.03)
+# a pass output is held to 5 fF (Design review note, cases S2 and T3)
+LOADS_PASSED = (0.0005, 0.001, 0.002, 0.0035, 0.005)
+
+# THRESHOLDS, the kit's
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+# A straight ramp crosses 20% to 80% in 60% of its full time
+RAMP = SLEW_HIGH - SLEW_LOW
+
+START = 0.1             # ns before the first edge
+SETTLE = 3.0            # ns after each ramp, enough at the slow corner and the largest load
+STEP = 0.005            # ns, the longest time step
+TAIL = 0.05             # ns run past the last window, which rounding would otherwise cut
+CAPACITANCE_SLEW = 0.04
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def section(self):
+        return f"mos_{self.process}"
+
+
+def corners(limits):
+    """The [[corner]] entries of a limits file."""
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"cannot read {limits}: {error}") from None
+    found = {}
+    for entry in data.get("corner", []):
+        try:
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+        except KeyError as error:
+            raise CharacteriseError(f"{limits}: a corner without {error}") from None
+        found[corner.name] = corner
+    if not found:
+        raise CharacteriseError(f"{limits}: no [[corner]]")
+    return found
+
+
+def ports(netlist, cell):
+    """The port order of the cell's .subckt line in the extracted netlist."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise CharacteriseError(f"cannot read {netlist}: {error}") from None
+    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise CharacteriseError(f"{netlist}: no .subckt {cell}")
+    return found.group(1).split()
+
+
+def ramp_time(slew):
+    return slew / RAMP
+
+
+def edges(slew):
+    """Start times of the rising and the falling input ramp, and the end of the run, in ns."""
+    ramp = ramp_time(slew)
+    rise = START
+    fall = rise + ramp + SETTLE
+    return rise, fall, fall + ramp + SETTLE
+
+
+def pulse(slew, vdd):
+    """PWL points of an input that rises, settles, falls and settles."""
+    ramp = ramp_time(slew)
+    rise, fall, _ = edges(slew)
+    points = [(0, 0), (rise, 0), (rise + ramp, vdd), (fall, vdd), (fall + ramp, 0)]
+    return " ".join(f"{time:.6g}n {level:.6g}" for time, level in points)
+
+
+def header(cell, corner, netlist, title):
+    return "\n".join([
+        f"* {title}",
+        f".lib cornerMOSlv.lib {corner.section}",
+        f".include {Path(netlist).resolve()}",
+        f".temp {corner.temp:g}",
+        ".option abstol=1e-15",
+        f"vdd vdd 0 {corner.vdd:g}",
+        "vss vss 0 0",
+    ])
+
+
+def instance(cell, order, inputs):
+    """The cell with each input on its source v<pin>, each other port on its own net."""
+    nodes = []
+    for port in order:
+        if port in ("VDD", "VSS"):
+            nodes.append(port.lower())
+        elif port in inputs:
+            nodes.append(f"in_{port.lower()}")
+        else:
+            nodes.append(port.lower())
+    return f"xcell {' '.join(nodes)} {cell}"
+
+
+def arc_deck(arc, corner, netlist, loads):
+    """One run for an arc: every slew and load of its table, an input rise and fall in each."""
+    order = ports(netlist, arc.cell)
+    inputs = [arc.pin] + [pin for pin, _ in arc.side]
+    lines = [header(arc.cell, corner, netlist, arc.label)]
+    lines.append(f"vin in_{arc.pin.lower()} 0 pwl({pulse(SLEWS[0], corner.vdd)})")
+    for pin, level in arc.side:
+        lines.append(f"v{pin.lower()} in_{pin.lower()} 0 {corner.vdd * level:g}")
+    lines.append(instance(arc.cell, order, inputs))
+    lines.append(f"cload {arc.output.lower()} 0 {loads[0]}p")
+    side = " + ".join(f"i(v{pin.lower()})" for pin, _ in arc.side) or "0 * i(vin)"
+    # twelve digits keep the times of a long run apart in wrdata
+    lines += [".control", "set numdgt=12"]
+    for i, slew in enumerate(SLEWS):
+        _, _, stop = edges(slew)
+        for j, load in enumerate(loads):
+            lines += [
+                f"alter @vin[pwl] = [ {pulse(slew, corner.vdd).replace('n ', 'e-9 ')} ]",
+                f"alter @cload[capacitance] = {load * 1e-12:.6g}",
+                f"tran {STEP / 5:g}n {stop + TAIL:g}n 0 {STEP:g}n",
+                f"let side = {side}",
+                f"wrdata point_{i}_{j}.txt v(in_{arc.pin.lower()}) v({arc.output.lower()}) i(vdd) i(vin) side",
+            ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def capacitance_deck(cell, corner, netlist, pin, side):
+    """The pin ramped up and down with every output unloaded."""
+    order = ports(netlist, cell)
+    inputs = [pin] + [other for other, _ in side]
+    lines = [header(cell, corner, netlist, f"{cell} {pin} capacitance")]
+    lines.append(f"vin in_{pin.lower()} 0 pwl({pulse(CAPACITANCE_SLEW, corner.vdd)})")
+    for other, level in side:
+        lines.append(f"v{other.lower()} in_{other.lower()} 0 {corner.vdd * level:g}")
+    lines.append(instance(cell, order, inputs))
+    _, _, stop = edges(CAPACITANCE_SLEW)
+    lines += [".control", "set numdgt=12",
+              f"tran {STEP / 5:g}n {stop + TAIL:g}n 0 {STEP:g}n",
+              f"wrdata capacitance.txt v(in_{pin.lower()}) i(vin)",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def leakage_deck(cell, corner, netlist, states):
+    """A DC operating point for each input state, printing the current drawn from VDD and each input."""
+    order = ports(netlist, cell)
+    inputs = [pin for pin, _ in states[0]]
+    lines = [header(cell, corner, netlist, f"{cell} leakage")]
+    for pin in inputs:
+        lines.append(f"v{pin.lower()} in_{pin.lower()} 0 0")
+    lines.append(instance(cell, order, inputs))
+    lines.append(".control")
+    for index, state in enumerate(states):
+        for pin, level in state:
+            lines.append(f"alter v{pin.lower()} dc = {corner.vdd * level:g}")
+        lines.append("op")
+        drawn = [f"-i(vdd)"] + [f"-i(v{pin.lower()})" for pin, level in state if level]
+        lines.append(f"let leakage_{index} = {corner.vdd:g} * ({' + '.join(drawn)})")
+        lines.append(f"print leakage_{index}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)

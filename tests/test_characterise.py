@@ -1,0 +1,156 @@
+import io
+import math
+import threading
+import time
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from asdec.characterise.measure import charge, crossing, delay, slew, worst
+from asdec.characterise.ngspice import CharacteriseError, read_wrdata, run
+from asdec.characterise.pool import run_all
+
+CASES = Path(__file__).resolve().parent / "cases" / "characterise"
+R = 10e3
+C = 10e-15
+RC = R * C
+VDD = 1.2
+
+
+# NGSPICE
+
+@pytest.fixture(scope="module")
+def rc(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rc") / "run"
+    run((CASES / "rc.sp").read_text(), folder)
+    return read_wrdata(folder / "rc.txt", ["in", "out", "i(vin)"])
+
+
+def test_rc_delay(rc):
+    measured = delay(rc["time"], rc["in"], rc["out"], VDD, True, True)
+    assert measured == pytest.approx(RC * math.log(2), rel=0.02)
+
+
+def test_rc_slew(rc):
+    measured = slew(rc["time"], rc["out"], VDD, True)
+    assert measured == pytest.approx(RC * math.log(4), rel=0.02)
+
+
+def test_rc_charge(rc):
+    # The source delivers C x VDD by the end of ten time constants
+    delivered = -charge(rc["time"], rc["i(vin)"], 0.0, 10 * RC)
+    assert delivered == pytest.approx(C * VDD, rel=0.01)
+
+
+def test_missing_include_fails(tmp_path):
+    folder = tmp_path / "run"
+    with pytest.raises(CharacteriseError, match="asdec_absent.spice") as failure:
+        run((CASES / "missing_include.sp").read_text(), folder)
+    assert str(folder) in str(failure.value)
+
+
+def test_step_limit_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="step limit"):
+        run((CASES / "rc.sp").read_text(), tmp_path / "run", steps=100)
+
+
+@pytest.mark.parametrize("root", [None, "empty"])
+def test_missing_kit_fails(root, tmp_path, monkeypatch):
+    if root is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    folder = tmp_path / "run"
+    with pytest.raises(CharacteriseError, match="PDK_ROOT|spiceinit") as failure:
+        run((CASES / "rc.sp").read_text(), folder)
+    assert str(folder) in str(failure.value)
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("empty.txt", "no data"),
+    ("garbled.txt", "not a number"),
+    ("columns.txt", "3 columns"),
+    ("falling.txt", "does not rise"),
+    ("absent.txt", "cannot read"),
+])
+def test_bad_wrdata_fails(case, reason):
+    with pytest.raises(CharacteriseError, match=reason):
+        read_wrdata(CASES / case, ["in", "out"])
+
+
+# MEASURES
+
+T = np.array([0.0, 1.0, 2.0, 3.0])
+V = np.array([0.0, 0.4, 1.0, 0.2])
+
+
+@pytest.mark.parametrize("rising, edge", [(True, 1.0), (False, 0.2)])
+def test_crossing_just_past_the_edge_fails(rising, edge):
+    past = 1e-9 if rising else -1e-9
+    assert crossing(T, V, edge - past, rising) == pytest.approx(2.0 if rising else 3.0, abs=1e-6)
+    with pytest.raises(CharacteriseError):
+        crossing(T, V, edge + past, rising)
+
+
+def test_crossing_after():
+    assert crossing(T, V, 0.5, False) == pytest.approx(2.625)
+    with pytest.raises(CharacteriseError):
+        crossing(T, V, 0.5, True, after=1.5)
+
+
+def test_charge_interpolates_at_both_ends():
+    # The integral of t from 0.5 to 2.5 is exact under the trapezoid rule
+    assert charge(T, T, 0.5, 2.5) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("start, end", [(2.0, 1.0), (1.0, 1.0)])
+def test_reversed_charge_window_fails(start, end):
+    with pytest.raises(CharacteriseError, match="empty or reversed"):
+        charge(T, V, start, end)
+
+
+@pytest.mark.parametrize("values", [
+    [(1.0e-11, "B=0"), (1.2e-11, "B=1")],
+    [(1.2e-11, "B=1"), (1.0e-11, "B=0")],
+])
+def test_worst_keeps_greater(values):
+    assert worst(values) == (1.2e-11, "B=1")
+
+
+def test_worst_keeps_first_of_equals():
+    assert worst([(1.0, "first"), (1.0, "second")]) == (1.0, "first")
+
+
+# POOL
+
+def test_run_all_reports_failure_and_runs_others():
+    ran = []
+    lock = threading.Lock()
+
+    def job(label, fails=False):
+        def call():
+            with lock:
+                ran.append(label)
+            if fails:
+                raise CharacteriseError("no crossing")
+            return label
+        return call
+
+    jobs = [("A0", job("A0")), ("B1", job("B1", fails=True)), ("D2", job("D2"))]
+    out = io.StringIO()
+    with pytest.raises(CharacteriseError, match="1 of 3 jobs failed") as failure:
+        run_all(jobs, workers=2, out=out)
+    assert "B1: no crossing" in str(failure.value)
+    assert sorted(ran) == ["A0", "B1", "D2"]
+    assert len(out.getvalue().splitlines()) == 3
+
+
+def test_run_all_keeps_job_order():
+    # Later jobs finish first
+    jobs = [(f"job{k}", lambda k=k: time.sleep(0.05 * (3 - k)) or k) for k in range(4)]
+    out = io.StringIO()
+    assert run_all(jobs, workers=4, out=out) == [0, 1, 2, 3]
+    lines = [line.split() for line in out.getvalue().splitlines()]
+    assert [count for count, _ in lines] == ["1/4", "2/4", "3/4", "4/4"]
+    assert sorted(label for _, label in lines) == ["job0", "job1", "job2", "job3"]
