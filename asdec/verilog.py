@@ -71,7 +71,7 @@ def paths(library, cell):
 def rewrite(text, cell, lib_name, lines):
     block = "\n".join([f"\n\t// SPECIFY, written by asdec.verilog from {lib_name}", "\tspecify",
                        *lines, "\tendspecify\n"])
-    text = BLOCK.sub("\n", text)
+    text = BLOCK.sub("", text)
     if not END.search(text):
         raise VerilogError(f"the model of {cell} does not end in endmodule")
     return END.sub(block + "\nendmodule\n", text)

@@ -56,7 +56,9 @@ current build has of it. "Built" means that the covering check runs in
      - A check of the load's CV² of 4.32 fJ (3 fF at 1.2 V) on the 00 to 01
        step of 2-4LP, and the paper bench's power against the summed supply
        and pin energies at one point.
-     - Not built. Waits for the paper bench and Liberty.
+     - Built in part. The Liberty internal energy follows the rule, and the
+       arcs check of ``signoff/asdec.toml`` compares it with fresh runs. The
+       paper bench and its checks are not built.
    * - R3
      - A 5 us leakage hold leaves stacked and floating nodes unsettled
      - high
@@ -129,16 +131,17 @@ current build has of it. "Built" means that the covering check runs in
        high only, in the bench and in Liberty.
      - Leakage cases for asdec_mux2_tg at S = 0, A0 = 0, A1 = 1 and for
        2-4LPI at A = B = 0.
-     - Not built. Waits for the leakage bench and Liberty.
+     - Built in part. The Liberty leakage of every input state uses the
+       definition. The leakage bench and the cases are not built.
    * - S2
      - Liberty hides the output load from the cell that drives a pass input
      - high
      - max_capacitance = 5 fF on every pass-path output. Pin capacitance
        stays charge over swing with the output unloaded.
-     - The liberty check reading max_capacitance on those outputs, a unit
-       test that the writer refuses a pass-path output without one, and the
+     - ``tests/test_liberty.py``, which reads max_capacitance on every output
+       of both committed Liberty files (5 fF on the pass outputs), and the
        ring prediction rows.
-     - Not built. Waits for Liberty.
+     - Built in part. The ring prediction rows wait for the rings.
    * - S3
      - The die cannot measure delay beside the kit-cell equivalents
      - high

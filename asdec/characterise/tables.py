@@ -11,6 +11,7 @@ from asdec.cells import CELLS
 from asdec.characterise import decks, measure, ngspice
 from asdec.characterise.arcs import arcs, states
 from asdec.characterise.ngspice import CharacteriseError
+from asdec.liberty import worst
 
 ARC_COLUMNS = ["input", "output", "supply", "driven", "side"]
 # the quiet tail of an edge's window, for the leakage drawn meanwhile
@@ -136,6 +137,24 @@ def timing(run):
     }
 
 
+def merged(entries):
+    """One arc of a pin to an output. Where several side states let the pin switch the output,
+    the arc holds the worst of them at every point and no when."""
+    if len(entries) == 1:
+        return entries[0]
+    senses = {entry["sense"] for entry in entries}
+    if len(senses) > 1:
+        raise CharacteriseError(f"{entries[0]['related_pin']} switches an output both ways")
+    first = entries[0]
+    tables = {kind: first["tables"][kind] for kind in first["tables"]}
+    rise_power, fall_power = first["rise_power"], first["fall_power"]
+    for entry in entries[1:]:
+        tables = {kind: worst(tables[kind], entry["tables"][kind]) for kind in tables}
+        rise_power = worst(rise_power, entry["rise_power"])
+        fall_power = worst(fall_power, entry["fall_power"])
+    return {**first, "when": "", "tables": tables, "rise_power": rise_power, "fall_power": fall_power}
+
+
 def assemble(cell, corner, arc_runs, capacitances, leakages):
     """The cell's Liberty content at one corner, from its runs."""
     vdd = corner.vdd
@@ -153,22 +172,22 @@ def assemble(cell, corner, arc_runs, capacitances, leakages):
     for name, function in CELLS[cell].outputs:
         outputs[name] = {"function": function, "max_capacitance": loads(cell, name)[-1],
                          "timing": [], "power": []}
+    by_path = {}
     for run in arc_runs:
         arc = run["arc"]
-        rise_pin = inputs[arc.pin]["rise_capacitance"]
-        fall_pin = inputs[arc.pin]["fall_capacitance"]
+        edge_pin = {"rise": inputs[arc.pin]["rise_capacitance"], "fall": inputs[arc.pin]["fall_capacitance"]}
         out_rise_edge = "rise" if arc.positive else "fall"
         out_fall_edge = "fall" if arc.positive else "rise"
-        outputs[arc.output]["timing"].append({
+        by_path.setdefault((arc.output, arc.pin), []).append({
             "related_pin": arc.pin, "sense": arc.sense, "when": arc.when,
             "loads": run["loads"], "tables": timing(run),
-        })
-        edge_pin = {"rise": rise_pin, "fall": fall_pin}
-        outputs[arc.output]["power"].append({
-            "related_pin": arc.pin, "when": arc.when, "loads": run["loads"],
             "rise_power": energy(run, out_rise_edge, edge_pin[out_rise_edge], vdd),
             "fall_power": energy(run, out_fall_edge, edge_pin[out_fall_edge], vdd),
         })
+    for (output, _), entries in by_path.items():
+        entry = merged(entries)
+        outputs[output]["timing"].append(entry)
+        outputs[output]["power"].append(entry)
 
     leakage = [(" & ".join(pin if level else f"!{pin}" for pin, level in state), value)
                for state, value in leakages]
