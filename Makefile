@@ -10,7 +10,7 @@ KIT := kit_dec2to4_nor kit_dec2to4_nand
 CONFIGS := signoff/asdec.toml signoff/arrays.toml
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all gds tiles kit pair-schematic lef lib specify views pictures check validate test extract count coupling margins clean
+.PHONY: all gds tiles kit pair-schematic lef lib specify reference views pictures check validate test extract count coupling margins clean
 
 all: gds tiles lef kit lib
 
@@ -36,6 +36,13 @@ lef: gds
 # LIBERTY, on the netlists of signoff extract at the corners of the central slices' limits
 lib: extract
 	$(PYTHON) -m asdec.characterise --limits signoff/asdec.limits.toml --out build/lib $(SLICES)
+
+# Our method on sg13g2_inv_1 and sg13g2_nor2_1 against the kit's typical tables; it gates nothing
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+reference: gds
+	$(SIGNOFF) extract signoff/asdec.toml sg13g2_inv_1 sg13g2_nor2_1
+	$(PYTHON) -m asdec.characterise.reference --kit-lib $(KIT_LIB) --netlists build/extracted \
+		--work build/reference sg13g2_inv_1 sg13g2_nor2_1
 
 # Rewrites the Verilog models' specify blocks from the committed typical Liberty
 specify:

@@ -53,3 +53,9 @@ CELLS = {
     "asdec_dec4to16_hp": Cell("4-16 line decoder, mixed logic 4-16HP", total=94),
     "asdec_dec4to16_cmos": Cell("4-16 line decoder, static CMOS", total=104),
 }
+
+# KIT CELLS, characterised only to compare our method with the kit's Liberty
+KIT_CELLS = {
+    "sg13g2_inv_1": Cell("kit inverter", 1, 1, outputs=(("Y", "!A"),)),
+    "sg13g2_nor2_1": Cell("kit NOR2", 2, 2, outputs=(("Y", "!(A | B)"),)),
+}

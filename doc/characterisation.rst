@@ -1,20 +1,23 @@
 Characterisation
 ================
 
-None of what this note describes is built yet. The characteriser, the benches
-and the Liberty writer are not written, and this note sets the rules they will
-follow. The rules come from the Characterisation section of the Asdec
-architecture plan, with the fixes of the design review of the plan and of the
-later cases S1, S2, T2 and T3. The Design review note lists all of them.
+``make lib`` characterises the six central slices at the two CI corners and
+writes ``lib/asdec_typ_1p20V_25C.lib`` and ``lib/asdec_slow_1p08V_125C.lib``.
+``signoff`` judges those files against fresh simulations of its own, and
+``make check`` rebuilds them and holds them to the committed ones. The leakage
+bench, the paper bench and the ring benches that this note also sets rules for
+are not built yet. The rules come from the Characterisation section of the
+Asdec architecture plan, with the fixes of the design review of the plan and
+of the later cases S1, S2, T2 and T3. The Design review note lists all of them.
 
 Runs
 ----
 
 Every simulation is ngspice 45 with the kit's models, on the netlist that
 ``signoff extract`` writes for the cell. We give each run its own folder under
-``build/char`` and one ngspice process with one thread. A worker pool no wider
-than the machine's cores runs them side by side, so that runs never share
-files or threads.
+``build/char`` and one ngspice process with one thread, limited by the count
+of its stored points. A worker pool no wider than the machine's free cores
+runs them side by side, so that runs never share files or threads.
 
 Each run sets ``PDK=ihp-sg13g2`` for the kit's ``.spiceinit``, because the
 machine's default for that variable names another kit.
@@ -55,6 +58,37 @@ Liberty is written at the two CI corners only. No corner runs the slow process
 cold. The pass-transistor demux's high level falls under its 0.55 VDD margin
 there (0.528 VDD at ss and -40 C in the design review of the plan), so that
 margin is claimed for the corners above and no others.
+
+Liberty
+-------
+
+``asdec.characterise`` runs on the netlist that ``signoff extract`` writes for
+each slice. It finds every timing arc from the Liberty function of each output,
+listed in ``asdec.cells``: each input and output with the side state in which
+the input alone switches the output, which becomes the arc's ``when``. A 2-4
+slice has eight arcs, one for each input and output.
+
+- One ngspice run for each arc covers its whole table, 5 input slews by
+  5 loads. Each table point is one transient in which the input rises, settles,
+  falls and settles, so that one run gives both output edges.
+- The input is a straight ramp, and delays and slews use the kit's thresholds,
+  50% for delay and 20% to 80% for slew. The input slews run from 0.01 to
+  0.6 ns. Static outputs are loaded from 1 to 30 fF and pass outputs from 0.5
+  to 5 fF, the largest load being each output's max_capacitance.
+- Internal energy is the energy drawn from VDD over the edge, less the leakage
+  drawn meanwhile, less the load's C V^2 only where VDD charged the load
+  (design review of the plan, finding R2). VDD charged the load unless the
+  inputs delivered at least half of the load's charge beyond the switching
+  pin's own, which we read at the table's largest load.
+- Pin capacitance is the charge over swing of a pin ramped in 0.04 ns with
+  every output unloaded, at each side state, the larger kept.
+- Leakage is a DC operating point of every input state, with the definition
+  below, and the cell's leakage is their mean.
+- Where several side states let one pin switch one output, the arc keeps the
+  slower table at every point and no ``when``. No 2-4 slice has such an arc.
+
+``asdec.verilog`` writes each Verilog model's specify block from the typical
+Liberty, at the second slew and the middle load of each table.
 
 Leakage
 -------

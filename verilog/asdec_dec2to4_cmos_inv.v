@@ -12,7 +12,7 @@ module asdec_dec2to4_cmos_inv (A, B, I0, I1, I2, I3);
 
 	// SPECIFY, written by asdec.verilog from asdec_typ_1p20V_25C.lib
 	specify
-		if (!B) (A => I0) = (0.0912, 0.1160);
+		if (!B) (A => I0) = (0.0912, 0.1159);
 		if (!A) (B => I0) = (0.0884, 0.1125);
 		if (B) (A => I1) = (0.0916, 0.1159);
 		if (!A) (B => I1) = (0.0507, 0.0662);

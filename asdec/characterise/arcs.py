@@ -6,7 +6,7 @@ from itertools import product
 import sympy
 from liberty.types import parse_boolean_function
 
-from asdec.cells import CELLS
+from asdec.cells import CELLS, KIT_CELLS
 
 
 class ArcError(Exception):
@@ -42,9 +42,17 @@ def value(function, levels):
     return int(found == sympy.true)
 
 
+def cell_entry(cell):
+    """The cell's entry in CELLS, or in KIT_CELLS for a kit cell."""
+    for found in (CELLS, KIT_CELLS):
+        if cell in found:
+            return found[cell]
+    raise ArcError(f"{cell}: asdec.cells has no such cell")
+
+
 def functions(cell):
     """Each output's parsed function and the inputs that all of them read, in name order."""
-    outputs = CELLS[cell].outputs
+    outputs = cell_entry(cell).outputs
     if not outputs:
         raise ArcError(f"{cell}: asdec.cells gives no output functions")
     parsed = {name: parse_boolean_function(text) for name, text in outputs}

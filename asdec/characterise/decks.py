@@ -19,7 +19,10 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 RAMP = SLEW_HIGH - SLEW_LOW
 
 START = 0.1             # ns before the first edge
-SETTLE = 3.0            # ns after each ramp, enough at the slow corner and the largest load
+# ns after each ramp: five time constants of the weakest pull-up at the slow corner and the
+# load, and time for the series nodes of a static gate to settle before the next edge
+SETTLE = 2.0
+SETTLE_PER_LOAD = 70.0  # ns per pF
 STEP = 0.005            # ns, the longest time step
 TAIL = 0.05             # ns run past the last window, which rounding would otherwise cut
 CAPACITANCE_SLEW = 0.04
@@ -71,18 +74,22 @@ def ramp_time(slew):
     return slew / RAMP
 
 
-def edges(slew):
+def settle(load):
+    return SETTLE + SETTLE_PER_LOAD * load
+
+
+def edges(slew, load=0.0):
     """Start times of the rising and the falling input ramp, and the end of the run, in ns."""
     ramp = ramp_time(slew)
     rise = START
-    fall = rise + ramp + SETTLE
-    return rise, fall, fall + ramp + SETTLE
+    fall = rise + ramp + settle(load)
+    return rise, fall, fall + ramp + settle(load)
 
 
-def pulse(slew, vdd):
+def pulse(slew, vdd, load=0.0):
     """PWL points of an input that rises, settles, falls and settles."""
     ramp = ramp_time(slew)
-    rise, fall, _ = edges(slew)
+    rise, fall, _ = edges(slew, load)
     points = [(0, 0), (rise, 0), (rise + ramp, vdd), (fall, vdd), (fall + ramp, 0)]
     return " ".join(f"{time:.6g}n {level:.6g}" for time, level in points)
 
@@ -117,7 +124,7 @@ def arc_deck(arc, corner, netlist, loads):
     order = ports(netlist, arc.cell)
     inputs = [arc.pin] + [pin for pin, _ in arc.side]
     lines = [header(arc.cell, corner, netlist, arc.label)]
-    lines.append(f"vin in_{arc.pin.lower()} 0 pwl({pulse(SLEWS[0], corner.vdd)})")
+    lines.append(f"vin in_{arc.pin.lower()} 0 pwl({pulse(SLEWS[0], corner.vdd, loads[0])})")
     for pin, level in arc.side:
         lines.append(f"v{pin.lower()} in_{pin.lower()} 0 {corner.vdd * level:g}")
     lines.append(instance(arc.cell, order, inputs))
@@ -126,10 +133,10 @@ def arc_deck(arc, corner, netlist, loads):
     # twelve digits keep the times of a long run apart in wrdata
     lines += [".control", "set numdgt=12"]
     for i, slew in enumerate(SLEWS):
-        _, _, stop = edges(slew)
         for j, load in enumerate(loads):
+            _, _, stop = edges(slew, load)
             lines += [
-                f"alter @vin[pwl] = [ {pulse(slew, corner.vdd).replace('n ', 'e-9 ')} ]",
+                f"alter @vin[pwl] = [ {pulse(slew, corner.vdd, load).replace('n ', 'e-9 ')} ]",
                 f"alter @cload[capacitance] = {load * 1e-12:.6g}",
                 f"tran {STEP / 5:g}n {stop + TAIL:g}n 0 {STEP:g}n",
                 f"let side = {side}",

@@ -7,9 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from asdec.cells import CELLS
 from asdec.characterise import decks, measure, ngspice
-from asdec.characterise.arcs import arcs, states
+from asdec.characterise.arcs import arcs, cell_entry, states
 from asdec.characterise.ngspice import CharacteriseError
 from asdec.liberty import worst
 
@@ -19,7 +18,7 @@ QUIET = 0.3
 
 
 def loads(cell, output):
-    return decks.LOADS_PASSED if output in CELLS[cell].passed else decks.LOADS_STATIC
+    return decks.LOADS_PASSED if output in cell_entry(cell).passed else decks.LOADS_STATIC
 
 
 # RUNS
@@ -31,9 +30,9 @@ def arc_run(arc, corner, netlist, folder):
     vdd = corner.vdd
     points = {"rise": {}, "fall": {}}
     for i, slew in enumerate(decks.SLEWS):
-        rise, fall, stop = decks.edges(slew)
         ramp = decks.ramp_time(slew)
         for j, load in enumerate(table_loads):
+            rise, fall, stop = decks.edges(slew, load)
             wave = ngspice.read_wrdata(folder / f"point_{i}_{j}.txt", ARC_COLUMNS)
             time = wave["time"] * 1e9
             for edge, start, end in (("rise", rise, fall), ("fall", fall, stop)):
@@ -169,7 +168,7 @@ def assemble(cell, corner, arc_runs, capacitances, leakages):
         inputs[name] = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": max(rise, fall)}
 
     outputs = {}
-    for name, function in CELLS[cell].outputs:
+    for name, function in cell_entry(cell).outputs:
         outputs[name] = {"function": function, "max_capacitance": loads(cell, name)[-1],
                          "timing": [], "power": []}
     by_path = {}

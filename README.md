@@ -10,7 +10,7 @@ measured for delay and standby leakage beside their kit-cell equivalents.
 
 On a fresh machine, from the repository's root:
 
-    make          # builds the slices, their abutment tiles, the kit-cell blocks and LEF
+    make          # builds the slices, their tiles, the kit-cell blocks, LEF and Liberty
     make check    # unit tests, then signoff on every configuration
 
 `make check` is the test command. It runs the unit tests, counts each slice's transistors, measures
@@ -18,6 +18,10 @@ the coupling between its input tracks and the margins of its shapes from its edg
 `signoff` on every configuration through `scripts/signoff-all`. `signoff/asdec.toml` goes first, and
 when it fails no other configuration runs. `.ci/run` installs the Python packages into `.venv` and
 runs `make check`.
+
+`make lib` characterises the central slices at the CI corners into `build/lib`, and `make views`
+copies the rebuilt LEF and Liberty over the committed ones and rewrites the Verilog models' specify
+blocks from the typical Liberty.
 
 ## Sign-off
 
@@ -39,6 +43,7 @@ postdecoder slices.
 
 - Magic 8.3 with the kit's magicrc, for the device generators
 - KLayout's Python module `klayout` (installed into `.venv`)
+- ngspice 45 with the kit's models, for the characterisation
 - `signoff`, with the netgen, Magic and KLayout decks it calls
 - `PDK_ROOT` pointing at a tree that holds `ihp-sg13g2`
 
