@@ -1,4 +1,4 @@
-# Asdec: `make` builds the library, `make check` judges it.
+# Asdec: `make` builds the library, `make check` judges what it built.
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -59,7 +59,7 @@ pictures: tiles
 	for cell in $(SLICES); do $(PYTHON) -m asdec.picture build/gds/$$cell.gds build/pictures/$$cell.png; done
 
 # CHECKS
-check: all
+check:
 	$(STAGE) validate $(MAKE) --no-print-directory validate
 	$(STAGE) unit-tests $(MAKE) --no-print-directory test
 	$(STAGE) extract-count $(MAKE) --no-print-directory count coupling

@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from asdec.characterise import reference
 from asdec.characterise.arcs import arcs
 from asdec.characterise.ngspice import CharacteriseError
 from asdec.characterise.reference import (bilinear, errors, kit_arc, kit_cell, kit_table, main, median,
@@ -125,3 +126,10 @@ def test_unreadable_liberty_fails(tmp_path, capsys):
 def test_other_time_unit_fails(tmp_path, capsys):
     assert run(tmp_path, CASES / "picoseconds.lib", tmp_path) == 1
     assert "time_unit" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("values", [[0.1, -0.2, 0.05], [0.05, -0.2, 0.1]])
+def test_report_line_gives_least_and_greatest_in_either_order(values):
+    line = reference.percent(values).split()
+    assert line[0] == "3"
+    assert (line[3], line[4]) == ("-20.0", "+10.0")

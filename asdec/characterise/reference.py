@@ -171,11 +171,13 @@ def compare(library, runs):
 # REPORT
 def percent(values):
     absolute = median([abs(value) for value in values]) * 100
-    return f"{len(values):6d} {absolute:14.1f} {median(values) * 100:+13.1f}"
+    return (f"{len(values):6d} {absolute:14.1f} {median(values) * 100:+13.1f}"
+            f" {min(values) * 100:+8.1f} {max(values) * 100:+8.1f}")
 
 
 def report(cell, found, out=sys.stdout):
-    print(f"{'arc':36s} {'kind':16s} {'points':>6s} {'median |error|':>14s} {'median error':>13s}", file=out)
+    print(f"{'arc':36s} {'kind':16s} {'points':>6s} {'median |error|':>14s} {'median error':>13s}"
+          f" {'least':>8s} {'greatest':>8s}", file=out)
     for arc, kind, points in found:
         if arc.cell == cell:
             print(f"{arc.label:36s} {kind:16s} {percent(points)}", file=out)

@@ -11,7 +11,7 @@ measured for delay and standby leakage beside their kit-cell equivalents.
 On a fresh machine, from the repository's root:
 
     make          # builds the slices, their tiles, the kit-cell blocks, LEF and Liberty
-    make check    # unit tests, then signoff on every configuration
+    make check    # unit tests, then signoff on every configuration, on what make built
 
 `make check` is the test command. It runs the unit tests, counts each slice's transistors, measures
 the coupling between its input tracks and the margins of its shapes from its edges, and then runs
