@@ -90,6 +90,44 @@ slice has eight arcs, one for each input and output.
 ``asdec.verilog`` writes each Verilog model's specify block from the typical
 Liberty, at the second slew and the middle load of each table.
 
+Against the kit's own tables
+----------------------------
+
+``make reference`` runs the same arc runs on the extracted sg13g2_inv_1 and
+sg13g2_nor2_1 at typ and compares each of our table points with the kit's
+typical Liberty, read off its tables by bilinear interpolation. Our 0.01 ns
+slew row lies below the kit's lowest slew and is left out, so each table
+compares 20 points. It gates nothing. The figures below come from one run of
+``make reference`` on commit d4aeeb2. An error is ours less the kit's, over
+the kit's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Delays, median of the absolute error
+     - Delays, median error
+     - Slews, median of the absolute error
+     - Slews, median error
+   * - sg13g2_inv_1
+     - 6.0% of 40 points
+     - +4.5%
+     - 7.7% of 40 points
+     - -1.3%
+   * - sg13g2_nor2_1
+     - 5.0% of 80 points
+     - -1.0%
+     - 5.9% of 80 points
+     - -2.1%
+
+The medians sit within a few percent of the kit's, with no bias in slews.
+Single delays lie from -12.6% to +19.7% of the kit's and single slews from
+-18.2% to +15.3%. The largest errors above the kit's fall at 3 and 8 fF with
+the 0.6 ns input slew, where the kit's load index jumps from 1 to 23.4 fF and
+its values between are a straight line. The largest below fall at 30 fF. We
+did not test how much of the spread that interpolation and the kit's input
+waveform cause, against the simulation itself.
+
 Leakage
 -------
 
