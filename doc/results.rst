@@ -211,10 +211,10 @@ CI stage times
 
 We hold every CI stage to the budget that the Asdec architecture plan gives it
 for a 2-core machine, and ``.ci/run`` prints each stage's wall time. The times
-below come from one ``.ci/run`` of commit 83423e6 on a clean clone with an
+below come from one ``.ci/run`` of commit d4aeeb2 on a clean clone with an
 empty HOME and a read-only copy of the shared folder beside it, pinned to two
 cores with ``taskset -c 0,1`` on an 8-core machine. The whole run took about
-95 s and passed.
+21 minutes and passed.
 
 .. list-table::
    :header-rows: 1
@@ -226,23 +226,23 @@ cores with ``taskset -c 0,1`` on an 8-core machine. The whole run took about
    * - Install, unit tests
      - 3 min
      - install, unit-tests
-     - 21 s
+     - 59 s
    * - Build and extract the cells, tiles and arrays
      - 4 min
-     - build, extract-count, edge-margins
-     - 8 s
+     - build without the Liberty, extract-count, edge-margins
+     - 16 s
    * - Liberty of 12 slices at 2 corners
      - 14 min
-     - not built
-     -
+     - the Liberty within build, 6 slices
+     - 18 min 1 s
    * - ``signoff run`` on asdec.toml and periphery.toml
      - 8 min
      - validate, signoff-asdec
-     - 31 s
+     - 77 s
    * - ``signoff run signoff/arrays.toml``
      - 10 min
      - signoff-arrays
-     - 33 s
+     - 30 s
    * - Scan block
      - 9 min
      - not built
@@ -252,11 +252,15 @@ cores with ``taskset -c 0,1`` on an 8-core machine. The whole run took about
      - not built
      -
 
-The run holds the six central slices, their 18 tiles, the pair tile, the two
-kit-cell blocks and the planted A/B swap. The signoff stages cover DRC, LVS, extraction, the LEF checks and the
-fault, and no simulation yet, so these times say nothing about the
-characterisation budget. periphery.toml does not exist yet. Each stage's time
-is measured again as its parts land.
+The Liberty line is the sum of the two corners that ``asdec.characterise``
+printed, 597 s at typ and 484 s at slow. The six central slices alone take more
+than the budget of all twelve, so the characterisation stands in
+``signoff/pending`` until it fits. ``make lib`` of commit fe6855a, whose
+characterisation commit d4aeeb2 keeps unchanged, took about 5 minutes of wall
+time for both corners on all eight cores. The run holds the six
+central slices, their 18 tiles, the pair tile, the two kit-cell blocks, both
+corners' Liberty and the two planted A/B faults. periphery.toml does not exist
+yet. Each stage's time is measured again as its parts land.
 
 Pinning to two cores limits the processes to two cores but not to a 2-core
 machine's memory or disk. We did not look at how many workers ``signoff``
