@@ -32,10 +32,6 @@ WIRE = {"L": (1.44, 1.60), "U": (1.81, 1.97)}
 LANE_VIA = {"L": 1.52, "U": 1.885}
 
 
-def um(value):
-    return int(round(value / DBU))
-
-
 def row_trans(row, x=0.0):
     """Row-local to slice coordinates; odd rows are mirrored so that their VSS is on top."""
     if row % 2:

@@ -23,7 +23,7 @@ class Arc:
 
     @property
     def when(self):
-        return " & ".join(pin if level else f"!{pin}" for pin, level in self.side)
+        return condition(self.side)
 
     @property
     def sense(self):
@@ -32,6 +32,11 @@ class Arc:
     @property
     def label(self):
         return f"{self.cell} {self.pin}->{self.output} when {self.when or '1'}"
+
+
+def condition(levels):
+    """A Liberty condition of (pin, level) pairs, such as "!A & B"."""
+    return " & ".join(pin if level else f"!{pin}" for pin, level in levels)
 
 
 def value(function, levels):

@@ -1,11 +1,11 @@
 """ngspice decks for the arcs, pin capacitances and leakage of one cell at one corner."""
 
-import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from asdec.characterise.ngspice import CharacteriseError
+from asdec.tiles import TileError, subckt_ports
 
 # TABLE INDICES, ns and pF
 SLEWS = (0.01, 0.04, 0.1, 0.25, 0.6)
@@ -61,13 +61,9 @@ def corners(limits):
 def ports(netlist, cell):
     """The port order of the cell's .subckt line in the extracted netlist."""
     try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise CharacteriseError(f"cannot read {netlist}: {error}") from None
-    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
-    if not found:
-        raise CharacteriseError(f"{netlist}: no .subckt {cell}")
-    return found.group(1).split()
+        return subckt_ports(netlist, cell)
+    except TileError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def ramp_time(slew):
@@ -94,7 +90,7 @@ def pulse(slew, vdd, load=0.0):
     return " ".join(f"{time:.6g}n {level:.6g}" for time, level in points)
 
 
-def header(cell, corner, netlist, title):
+def header(corner, netlist, title):
     return "\n".join([
         f"* {title}",
         f".lib cornerMOSlv.lib {corner.section}",
@@ -123,7 +119,7 @@ def arc_deck(arc, corner, netlist, loads):
     """One run for an arc: every slew and load of its table, an input rise and fall in each."""
     order = ports(netlist, arc.cell)
     inputs = [arc.pin] + [pin for pin, _ in arc.side]
-    lines = [header(arc.cell, corner, netlist, arc.label)]
+    lines = [header(corner, netlist, arc.label)]
     lines.append(f"vin in_{arc.pin.lower()} 0 pwl({pulse(SLEWS[0], corner.vdd, loads[0])})")
     for pin, level in arc.side:
         lines.append(f"v{pin.lower()} in_{pin.lower()} 0 {corner.vdd * level:g}")
@@ -150,7 +146,7 @@ def capacitance_deck(cell, corner, netlist, pin, side):
     """The pin ramped up and down with every output unloaded."""
     order = ports(netlist, cell)
     inputs = [pin] + [other for other, _ in side]
-    lines = [header(cell, corner, netlist, f"{cell} {pin} capacitance")]
+    lines = [header(corner, netlist, f"{cell} {pin} capacitance")]
     lines.append(f"vin in_{pin.lower()} 0 pwl({pulse(CAPACITANCE_SLEW, corner.vdd)})")
     for other, level in side:
         lines.append(f"v{other.lower()} in_{other.lower()} 0 {corner.vdd * level:g}")
@@ -167,7 +163,7 @@ def leakage_deck(cell, corner, netlist, states):
     """A DC operating point for each input state, printing the current drawn from VDD and each input."""
     order = ports(netlist, cell)
     inputs = [pin for pin, _ in states[0]]
-    lines = [header(cell, corner, netlist, f"{cell} leakage")]
+    lines = [header(corner, netlist, f"{cell} leakage")]
     for pin in inputs:
         lines.append(f"v{pin.lower()} in_{pin.lower()} 0 0")
     lines.append(instance(cell, order, inputs))

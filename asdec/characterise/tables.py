@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from asdec.characterise import decks, measure, ngspice
-from asdec.characterise.arcs import arcs, cell_entry, states
+from asdec.characterise.arcs import arcs, cell_entry, condition, states
 from asdec.characterise.ngspice import CharacteriseError
 from asdec.liberty import worst
 
@@ -188,8 +188,7 @@ def assemble(cell, corner, arc_runs, capacitances, leakages):
         outputs[output]["timing"].append(entry)
         outputs[output]["power"].append(entry)
 
-    leakage = [(" & ".join(pin if level else f"!{pin}" for pin, level in state), value)
-               for state, value in leakages]
+    leakage = [(condition(state), value) for state, value in leakages]
     return {"inputs": inputs, "outputs": outputs, "leakage": leakage,
             "cell_leakage": sum(value for _, value in leakage) / len(leakage)}
 
@@ -198,11 +197,12 @@ def jobs(cell, corner, netlist, root):
     """The cell's runs at a corner as (label, callable, kind) for the pool."""
     root = Path(root) / corner.name / cell
     found = []
-    for index, arc in enumerate(arcs(cell)):
+    cell_arcs = arcs(cell)
+    for index, arc in enumerate(cell_arcs):
         folder = root / f"arc_{index}"
         found.append((f"{corner.name} {arc.label}",
                       lambda arc=arc, folder=folder: arc_run(arc, corner, netlist, folder), "arc"))
-    pins = sorted({arc.pin for arc in arcs(cell)})
+    pins = sorted({arc.pin for arc in cell_arcs})
     for pin in pins:
         others = [other for other in pins if other != pin]
         for index, state in enumerate(states(cell)):
