@@ -10,7 +10,7 @@ KIT := kit_dec2to4_nor kit_dec2to4_nand
 CONFIGS := signoff/asdec.toml signoff/arrays.toml
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all gds tiles kit pair-schematic lef lib specify reference views pictures check validate test extract count coupling margins clean
+.PHONY: all gds tiles kit pair-schematic lef lib specify reference views pictures inverter check validate test extract count coupling margins handcheck report clean
 
 all: gds tiles lef kit lib
 
@@ -54,6 +54,15 @@ views: lef lib
 	cp build/lib/*.lib lib/
 	$(MAKE) --no-print-directory specify
 
+# BENCHES
+# Searches the bench inverter's pMOS width again; asdec.bench.paper keeps the result
+inverter:
+	$(PYTHON) -m asdec.bench.inverter
+
+# The comparison table from the last signoff runs of asdec.toml and arrays.toml; it gates nothing
+report:
+	$(PYTHON) -m asdec.report
+
 pictures: tiles
 	mkdir -p build/pictures
 	for cell in $(SLICES); do $(PYTHON) -m asdec.picture build/gds/$$cell.gds build/pictures/$$cell.png; done
@@ -64,6 +73,7 @@ check:
 	$(STAGE) unit-tests $(MAKE) --no-print-directory test
 	$(STAGE) extract-count $(MAKE) --no-print-directory count coupling
 	$(STAGE) edge-margins $(MAKE) --no-print-directory margins
+	$(STAGE) hand-checks $(MAKE) --no-print-directory handcheck
 	SIGNOFF=$(SIGNOFF) scripts/signoff-all $(CONFIGS)
 
 validate:
@@ -80,6 +90,10 @@ count: extract
 
 coupling: extract
 	$(PYTHON) -m asdec.coupling --netlists build/extracted --pending signoff/pending $(SLICES)
+
+handcheck: extract
+	$(PYTHON) -m asdec.bench.check_paper --netlists build/extracted
+	$(PYTHON) -m asdec.bench.check_leakage --netlists build/extracted
 
 margins: gds kit
 	$(PYTHON) -m asdec.margins $(SLICES:%=build/gds/%.gds) $(KIT:%=build/gds/%.gds)

@@ -59,3 +59,10 @@ KIT_CELLS = {
     "sg13g2_inv_1": Cell("kit inverter", 1, 1, outputs=(("Y", "!A"),)),
     "sg13g2_nor2_1": Cell("kit NOR2", 2, 2, outputs=(("Y", "!(A | B)"),)),
 }
+
+# KIT-CELL BLOCKS on our template, benched beside the slices they stand for
+KIT_BLOCKS = {
+    "kit_dec2to4_nor": Cell("kit-cell equivalent of asdec_dec2to4_cmos", 10, 10, outputs=DECODE),
+    "kit_dec2to4_nand": Cell("kit-cell equivalent of asdec_dec2to4_cmos_inv", 10, 10,
+                             outputs=DECODE_INVERTED),
+}

@@ -4,9 +4,10 @@ Characterisation
 ``make lib`` characterises the six central slices at the two CI corners and
 writes ``lib/asdec_typ_1p20V_25C.lib`` and ``lib/asdec_slow_1p08V_125C.lib``.
 ``signoff`` judges those files against fresh simulations of its own, and
-``make check`` rebuilds them and holds them to the committed ones. The leakage
-bench, the paper bench and the ring benches that this note also sets rules for
-are not built yet. The rules come from the Characterisation section of the
+``make check`` rebuilds them and holds them to the committed ones. The paper
+bench and the leakage bench run as spec rows of ``signoff``. The ring benches
+that this note also sets rules for are not built yet. The rules come from the
+Characterisation section of the
 Asdec architecture plan, with the fixes of the design review of the plan and
 of the later cases S1, S2, T2 and T3. The Design review note lists all of them.
 
@@ -151,6 +152,43 @@ Both use abstol = 1e-15 A. A run fails when the last-half and last-quarter
 averages of a hold differ by more than 1%, because the state has then not
 settled. It also fails when the DC and transient results of any state differ by
 more than 5% at a CI corner (design review of the plan, finding R3).
+
+Paper bench
+-----------
+
+The paper bench repeats the setup of "Design of Low-Power High-Performance 2-4
+and 4-16 Mixed-Logic Line Decoders", Section IV.A, on the extracted slice.
+``bench/run paper CELL`` fills in ``bench/paper.sp`` and runs it, and
+``signoff`` starts it once for each corner of the cell's configuration.
+
+- Each input comes from an ideal source through two bench inverters of
+  Wn = 0.74 um and Wp = 0.89 um. ``make inverter`` searches that width at typ
+  as the one at which an inverter that drives its twin has equal rise and fall
+  delay, and a unit test runs the search again.
+- Each output carries 3 fF.
+- The inputs walk a de Bruijn sequence of the four states, which holds each of
+  the 16 ordered pairs of states once. A settling step comes first, and the
+  inputs change every 2 ns.
+
+The bench prints these figures.
+
+- Worst delay, from an input's 50% crossing at the slice's pin to the output's
+  last 50% crossing in that step. Where both inputs change together, we count
+  from the later of the two that crossed before the output. The bench
+  inverters are balanced, so the two crossings lie close.
+- Average power, described in the next section, and the power-delay product
+  as average power times worst delay.
+- Decode errors, the outputs that lie on the wrong side of VDD/2 at the end of
+  a step. Every step is sampled, the settling step too.
+- Swing, the highest low level and the lowest high level of any output at the
+  end of a step, as fractions of VDD.
+
+Spec rows hold decode errors at 0 and both levels within 10% of their rail. A
+swing row bounds its level on both sides of the rail, so that a level just
+beyond the rail is judged as on it. Delay, power and PDP are stretch rows,
+which record the figures for the comparison table and gate nothing. A
+transition whose output does not cross in its step has no delay, and its
+end-of-step sample counts as a decode error, so the errors row fails.
 
 Average power
 -------------

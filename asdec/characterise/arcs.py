@@ -6,7 +6,7 @@ from itertools import product
 import sympy
 from liberty.types import parse_boolean_function
 
-from asdec.cells import CELLS, KIT_CELLS
+from asdec.cells import CELLS, KIT_BLOCKS, KIT_CELLS
 
 
 class ArcError(Exception):
@@ -48,8 +48,8 @@ def value(function, levels):
 
 
 def cell_entry(cell):
-    """The cell's entry in CELLS, or in KIT_CELLS for a kit cell."""
-    for found in (CELLS, KIT_CELLS):
+    """The cell's entry in CELLS, KIT_CELLS or KIT_BLOCKS."""
+    for found in (CELLS, KIT_CELLS, KIT_BLOCKS):
         if cell in found:
             return found[cell]
     raise ArcError(f"{cell}: asdec.cells has no such cell")

@@ -1,0 +1,317 @@
+"""The paper's bench ("Design of Low-Power High-Performance 2-4 and 4-16 Mixed-Logic Line
+Decoders", Section IV.A) on an extracted decoder."""
+
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from asdec.bench.common import BenchError, figure
+from asdec.characterise.arcs import cell_entry, functions, value
+from asdec.characterise.decks import ports
+from asdec.characterise.measure import charge, crossing
+from asdec.characterise.ngspice import CharacteriseError, read_wrdata, run
+
+DECK = Path(__file__).resolve().parents[2] / "bench" / "paper.sp"
+
+# BENCH INVERTER, um; python -m asdec.bench.inverter gave wp_um = 0.89 at typ_1p20V_25C
+BUFFER_WN = 0.74
+BUFFER_WP = 0.89
+
+LOAD = 3e-15            # F on each output, about one sg13g2_nor2_1 input
+STEP = 2e-9             # s between input changes
+EDGE = 20e-12           # s, ramp of the ideal sources
+TIME_STEP = 1e-12
+MAX_STEP = 5e-12        # s, the characterisation's longest step
+THRESHOLD = 0.5
+
+
+# SEQUENCE
+
+def de_bruijn(symbols, order):
+    """The cyclic de Bruijn sequence of the given order over range(symbols), least first."""
+    if symbols < 1 or order < 1:
+        raise BenchError(f"no de Bruijn sequence of order {order} over {symbols} symbols")
+    word = [0] * (symbols * order)
+    found = []
+
+    def extend(t, p):
+        if t > order:
+            if order % p == 0:
+                found.extend(word[1:p + 1])
+            return
+        word[t] = word[t - p]
+        extend(t + 1, p)
+        for symbol in range(word[t - p] + 1, symbols):
+            word[t] = symbol
+            extend(t + 1, t)
+
+    extend(1, 1)
+    return found
+
+
+def sequence(inputs):
+    """Input states from the settling vector on, one for each ordered pair of states.
+
+    A state's number reads the inputs in name order, the first as the most significant bit.
+    """
+    count = 2 ** len(inputs)
+    cycle = de_bruijn(count, 2)
+    numbers = cycle + cycle[:1]
+    return [{pin: (number >> (len(inputs) - 1 - k)) & 1 for k, pin in enumerate(inputs)}
+            for number in numbers]
+
+
+def expected(cell, states):
+    """Each output's level in each state, from the cell's functions."""
+    parsed, _ = functions(cell)
+    return {output: [value(function, state) for state in states]
+            for output, function in parsed.items()}
+
+
+def starts(states):
+    """Start of each state's step in s; the settling vector starts at 0 and lasts one step."""
+    return [k * STEP for k in range(len(states))]
+
+
+def sources(states, vdd):
+    """PWL points of each input's ideal source, a ramp at the start of every change."""
+    points = {pin: [(0.0, level * vdd)] for pin, level in states[0].items()}
+    for start, before, after in zip(starts(states)[1:], states, states[1:]):
+        for pin in after:
+            if after[pin] != before[pin]:
+                points[pin] += [(start, before[pin] * vdd), (start + EDGE, after[pin] * vdd)]
+    return points
+
+
+# DECK
+
+@dataclass(frozen=True)
+class Names:
+    inputs: list
+    outputs: list
+
+
+def names(cell, netlist):
+    _, inputs = functions(cell)
+    outputs = [output for output, _ in cell_entry(cell).outputs]
+    order = ports(netlist, cell)
+    absent = [pin for pin in inputs + outputs + ["VDD", "VSS"] if pin not in order]
+    if absent:
+        raise BenchError(f"{netlist}: {cell} has no port {' '.join(absent)}")
+    extra = [pin for pin in order if pin not in inputs + outputs + ["VDD", "VSS"]]
+    if extra:
+        raise BenchError(f"{netlist}: {cell} has ports the bench does not drive: {' '.join(extra)}")
+    return Names(inputs, outputs), order
+
+
+def vectors(found):
+    """wrdata labels and the expressions behind them."""
+    pairs = [(pin.lower(), f"v({pin.lower()})") for pin in found.inputs + found.outputs]
+    pairs += [("slice", "i(vslice)"), ("buffer", "i(vbuffer)")]
+    pairs += [(f"pin_{pin.lower()}", f"i(vpin_{pin.lower()})") for pin in found.inputs]
+    return pairs
+
+
+def deck(setting, states, with_slice=True, load=LOAD, data="paper.txt"):
+    found, order = names(setting.cell, setting.netlist)
+    vdd = setting.corner.vdd
+
+    inputs = []
+    for pin, points in sources(states, vdd).items():
+        net = pin.lower()
+        pwl = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+        inputs += [f"vsource_{net} source_{net} 0 pwl({pwl})",
+                   f"xfirst_{net} source_{net} middle_{net} vdd_buffer vss bench_inverter",
+                   f"xsecond_{net} middle_{net} driven_{net} vdd_buffer vss bench_inverter",
+                   f"vpin_{net} driven_{net} {net} 0"]
+
+    if with_slice:
+        nodes = {"VDD": "vdd_slice", "VSS": "vss"}
+        cell = [f"xcell {' '.join(nodes.get(port, port.lower()) for port in order)} {setting.cell}"]
+        if load:
+            cell += [f"cload_{output.lower()} {output.lower()} 0 {load:g}" for output in found.outputs]
+        pairs = vectors(found)
+    else:
+        # outputs that nothing drives would leave the loads floating
+        cell = ["* slice and loads removed"]
+        pairs = [pair for pair in vectors(found) if pair[0] not in [o.lower() for o in found.outputs]]
+
+    stop = starts(states)[-1] + STEP
+    template = Template(DECK.read_text())
+    return template.substitute(
+        cell=setting.cell, header=Path(setting.header).resolve(),
+        netlist=Path(setting.netlist).resolve(), vdd=f"{vdd:g}", wn=BUFFER_WN, wp=BUFFER_WP,
+        inputs="\n".join(inputs), slice="\n".join(cell), step=f"{TIME_STEP:g}",
+        stop=f"{stop:g}", max_step=f"{MAX_STEP:g}", data=data,
+        vectors=" ".join(expression for _, expression in pairs)), [label for label, _ in pairs]
+
+
+def read(path, labels):
+    return read_wrdata(path, labels)
+
+
+def simulate(setting, states, folder, with_slice=True, load=LOAD):
+    text, labels = deck(setting, states, with_slice, load)
+    run(text, folder)
+    return read(Path(folder) / "paper.txt", labels)
+
+
+# MEASURES
+
+def energy(wave, label, vdd, start, end):
+    """Energy drawn from a supply over a window, in J; a source delivering current reads negative."""
+    return -vdd * charge(wave["time"], wave[label], start, end)
+
+
+def samples(wave, found, states, vdd):
+    """Each output's level at the end of each step, as a fraction of VDD."""
+    ends = [start + STEP for start in starts(states)]
+    if ends[-1] > wave["time"][-1] * (1 + 1e-9):
+        raise BenchError(f"the waveform ends at {wave['time'][-1]:g} s, before the last step")
+    return {output: [float(np.interp(end, wave["time"], wave[output.lower()])) / vdd for end in ends]
+            for output in found.outputs}
+
+
+def decode_errors(levels, wanted):
+    """Samples on the wrong side of half VDD."""
+    count = 0
+    for output, fractions in levels.items():
+        for fraction, level in zip(fractions, wanted[output]):
+            if (fraction > THRESHOLD) != bool(level):
+                count += 1
+    return count
+
+
+def swing(levels, wanted):
+    """The highest low and the lowest high level over every sample, as fractions of VDD."""
+    lows = [f for output, fractions in levels.items() for f, level in zip(fractions, wanted[output]) if not level]
+    highs = [f for output, fractions in levels.items() for f, level in zip(fractions, wanted[output]) if level]
+    if not lows or not highs:
+        raise BenchError("the sequence holds no low or no high sample of an output")
+    return max(lows), min(highs)
+
+
+def transitions(wave, found, states, wanted, vdd):
+    """(delay, label) of every output that changes, from the latest input crossing before it.
+
+    An output that does not cross within its step is left out and returned as missed; the
+    end-of-step samples count it as a decode error.
+    """
+    t = wave["time"]
+    level = THRESHOLD * vdd
+    delays, missed = [], []
+    for k in range(1, len(states)):
+        start, end = starts(states)[k], starts(states)[k] + STEP
+        changed = [pin for pin in found.inputs if states[k][pin] != states[k - 1][pin]]
+        inputs = []
+        for pin in changed:
+            try:
+                inputs.append(crossing(t, wave[pin.lower()], level, bool(states[k][pin]), start))
+            except CharacteriseError:
+                raise BenchError(f"input {pin} does not switch in step {k}") from None
+        for output in found.outputs:
+            before, after = wanted[output][k - 1], wanted[output][k]
+            if before == after:
+                continue
+            label = f"step {k} {output} {'rise' if after else 'fall'}"
+            out = last_crossing(t, wave[output.lower()], level, bool(after), start, end)
+            earlier = [time for time in inputs if time <= out] if out is not None else []
+            if not earlier:
+                missed.append(label)
+                continue
+            delays.append((out - max(earlier), label))
+    return delays, missed
+
+
+def last_crossing(t, v, level, rising, start, end):
+    """Time of the last crossing of level in the given sense within [start, end], or None."""
+    inside = (t >= start) & (t <= end)
+    if inside.sum() < 2:
+        raise BenchError(f"no samples between {start:g} and {end:g} s")
+    times, values = t[inside], v[inside]
+    before, later = values[:-1], values[1:]
+    crosses = (before < level) & (later >= level) if rising else (before > level) & (later <= level)
+    found = np.flatnonzero(crosses)
+    if not found.size:
+        return None
+    k = found[-1]
+    return float(times[k] + (level - values[k]) * (times[k + 1] - times[k]) / (values[k + 1] - values[k]))
+
+
+def worst_delay(delays):
+    """The greatest (delay, label), the first of equals."""
+    if not delays:
+        raise BenchError("no output transition was measured")
+    greatest = delays[0]
+    for pair in delays[1:]:
+        if pair[0] > greatest[0]:
+            greatest = pair
+    return greatest
+
+
+@dataclass(frozen=True)
+class Result:
+    delay: float            # s
+    delay_label: str
+    power: float            # W
+    energy: float           # J, every supply less the bench without the slice
+    supply: float           # J from the slice's VDD
+    pins: float             # J, VDD times the charge that entered the inputs
+    errors: int
+    swing_low: float
+    swing_high: float
+    missed: list
+
+    @property
+    def pdp(self):
+        return self.power * self.delay
+
+
+def measure(with_slice, without, found, states, wanted, vdd):
+    window = (STEP, starts(states)[-1] + STEP)
+    drawn = [energy(with_slice, label, vdd, *window) for label in ("slice", "buffer")]
+    bare = [energy(without, label, vdd, *window) for label in ("slice", "buffer")]
+    total = sum(drawn) - sum(bare)
+
+    into = 0.0
+    for pin in found.inputs:
+        current = with_slice[f"pin_{pin.lower()}"]
+        into += vdd * charge(with_slice["time"], np.clip(current, 0, None), *window)
+
+    levels = samples(with_slice, found, states, vdd)
+    low, high = swing(levels, wanted)
+    delays, missed = transitions(with_slice, found, states, wanted, vdd)
+    errors = decode_errors(levels, wanted)
+    if missed and not errors:
+        raise BenchError(f"transitions not measured yet every sample decodes: {', '.join(missed)}")
+    delay, label = worst_delay(delays)
+    return Result(delay, label, total / (window[1] - window[0]), total, drawn[0], into,
+                  errors, low, high, missed)
+
+
+def bench(setting, load=LOAD):
+    found, _ = names(setting.cell, setting.netlist)
+    states = sequence(found.inputs)
+    wanted = expected(setting.cell, states)
+    folder = Path(setting.folder)
+    with_slice = simulate(setting, states, folder / "slice", True, load)
+    without = simulate(setting, states, folder / "bare", False, load)
+    return measure(with_slice, without, found, states, wanted, setting.corner.vdd)
+
+
+def main(setting):
+    result = bench(setting)
+    figure("delay_ps", result.delay * 1e12)
+    figure("power_uW", result.power * 1e6)
+    figure("pdp_fJ", result.pdp * 1e15)
+    figure("energy_fJ", result.energy * 1e15)
+    figure("supply_fJ", result.supply * 1e15)
+    figure("pins_fJ", result.pins * 1e15)
+    figure("errors", result.errors)
+    figure("swing_low", result.swing_low)
+    figure("swing_high", result.swing_high)
+    print(f"worst delay: {result.delay_label}")
+    for label in result.missed:
+        print(f"not measured: {label}")

@@ -1,0 +1,182 @@
+"""The comparison table of the paper bench and the leakage bench, from signoff's reports:
+python -m asdec.report. It prints and gates nothing."""
+
+import argparse
+import csv
+import json
+import sys
+from pathlib import Path
+
+# "Design of Low-Power High-Performance 2-4 and 4-16 Mixed-Logic Line Decoders", Section IV.C:
+# percent less than the conventional decoder, a cost negative
+PAPER = {
+    "asdec_dec2to4_lp": {"power": 9.3, "delay": -26.7, "pdp": -15.7},
+    "asdec_dec2to4_hp": {"power": 8.2, "delay": 4.3, "pdp": 15.7},
+    "asdec_dec2to4_lpi": {"power": 13.3, "delay": 11.0, "pdp": 25.0},
+    "asdec_dec2to4_hpi": {"power": 11.2, "delay": 13.2, "pdp": 25.7},
+}
+
+# each slice, its conventional counterpart and the counterpart's kit-cell block
+PAIRS = {
+    "asdec_dec2to4_lp": ("asdec_dec2to4_cmos", "kit_dec2to4_nor"),
+    "asdec_dec2to4_hp": ("asdec_dec2to4_cmos", "kit_dec2to4_nor"),
+    "asdec_dec2to4_lpi": ("asdec_dec2to4_cmos_inv", "kit_dec2to4_nand"),
+    "asdec_dec2to4_hpi": ("asdec_dec2to4_cmos_inv", "kit_dec2to4_nand"),
+    "asdec_dec2to4_cmos": (None, "kit_dec2to4_nor"),
+    "asdec_dec2to4_cmos_inv": (None, "kit_dec2to4_nand"),
+}
+
+# the spec rows' prefixes in each configuration
+PREFIXES = {
+    "asdec": {"asdec_dec2to4_" + short: short for short in ("cmos", "cmos_inv", "lp", "hp", "lpi", "hpi")},
+    "arrays": {"kit_dec2to4_nor": "nor", "kit_dec2to4_nand": "nand"},
+}
+
+MEASURES = ("delay", "power", "pdp")
+STATES = ("00", "01", "10", "11")
+# the paper's gains are judged at the typical corner, the nearest to its averaged runs
+JUDGED = "typ_1p20V_25C"
+
+
+class ReportError(Exception):
+    pass
+
+
+def read_run(folder):
+    """report.json's figures and spec/values.csv's rows of one signoff run."""
+    folder = Path(folder)
+    try:
+        report = json.loads((folder / "report.json").read_text())
+        with open(folder / "spec" / "values.csv", newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except (OSError, json.JSONDecodeError) as error:
+        raise ReportError(f"cannot read the run in {folder}: {error}") from None
+    values = {}
+    for row in rows:
+        try:
+            values[(row["row"], row["where"])] = float(row["value"])
+        except (KeyError, ValueError):
+            raise ReportError(f"{folder}/spec/values.csv: unreadable row {row}") from None
+    return report.get("figures", {}), values
+
+
+def area(figures, cell):
+    found = [value for name, value in figures.items() if name.endswith(f"{cell}.area_um2")]
+    if len(found) != 1:
+        raise ReportError(f"report.json gives {len(found)} area figures for {cell}")
+    return float(found[0])
+
+
+def figures_of(runs, cell, corner):
+    """area, delay, power, PDP and leakage per state of one cell at one corner."""
+    for run, prefixes in PREFIXES.items():
+        if cell in prefixes:
+            figures, values = runs[run]
+            short = prefixes[cell]
+            found = {"area": area(figures, cell)}
+            for name in MEASURES:
+                found[name] = lookup(values, f"{short}_{name}", corner)
+            for state in STATES:
+                found[state] = lookup(values, f"{short}_leakage_{state}", corner)
+            found["leakage"] = sum(found[state] for state in STATES) / len(STATES)
+            return found
+    raise ReportError(f"no configuration holds {cell}")
+
+
+def lookup(values, row, corner):
+    if (row, corner) not in values:
+        raise ReportError(f"spec/values.csv has no {row} at {corner}")
+    return values[(row, corner)]
+
+
+def gain(ours, theirs):
+    """Percent less than the other figure."""
+    return 100.0 * (theirs - ours) / theirs
+
+
+def corners_of(runs):
+    _, values = runs["asdec"]
+    return sorted({corner for _, corner in values}, key=lambda corner: (corner != JUDGED, corner))
+
+
+def misses(runs):
+    """(cell, measure, our gain, the paper's) wherever our gain falls short of the paper's."""
+    found = []
+    for cell, paper in PAPER.items():
+        ours = figures_of(runs, cell, JUDGED)
+        counterpart = figures_of(runs, PAIRS[cell][0], JUDGED)
+        for name in MEASURES:
+            ours_gain = gain(ours[name], counterpart[name])
+            if ours_gain < paper[name]:
+                found.append((cell, name, ours_gain, paper[name]))
+    return found
+
+
+def pending_keys(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error}") from None
+    return {line.split()[0]: line for line in lines if line.strip()}
+
+
+def miss_key(cell, name):
+    return f"brief:paper:{cell}.{name}"
+
+
+def table(runs, pending):
+    lines = []
+    for corner in corners_of(runs):
+        lines += [f"Figures at {corner}", ""]
+        header = f"{'cell':24} {'area um2':>9} {'delay ps':>9} {'power uW':>9} {'PDP fJ':>8}" + \
+            "".join(f" {'leak ' + state + ' pA':>12}" for state in STATES)
+        lines.append(header)
+        for cell in PAIRS:
+            for who in (cell, PAIRS[cell][1]) if PAIRS[cell][0] is None else (cell,):
+                found = figures_of(runs, who, corner)
+                lines.append(f"{who:24} {found['area']:9.1f} {found['delay']:9.1f} {found['power']:9.3f} "
+                             f"{found['pdp']:8.3f}" + "".join(f" {found[state]:12.2f}" for state in STATES))
+        lines += ["", f"Percent less than the counterpart at {corner}, a cost negative, "
+                  "leakage as the mean of the states", ""]
+        lines.append(f"{'slice':24} {'against':24} {'area':>7} {'delay':>7} {'power':>7} {'PDP':>7} "
+                     f"{'leakage':>8} {'paper delay':>12} {'paper power':>12} {'paper PDP':>10}")
+        for cell, (counterpart, kit) in PAIRS.items():
+            ours = figures_of(runs, cell, corner)
+            for other in (counterpart, kit):
+                if other is None:
+                    continue
+                theirs = figures_of(runs, other, corner)
+                row = f"{cell:24} {other:24}" + "".join(
+                    f" {gain(ours[name], theirs[name]):7.1f}" for name in ("area",) + MEASURES)
+                row += f" {gain(ours['leakage'], theirs['leakage']):8.1f}"
+                if other == counterpart:
+                    paper = PAPER[cell]
+                    row += f" {paper['delay']:12.1f} {paper['power']:12.1f} {paper['pdp']:10.1f}"
+                lines.append(row)
+        lines.append("")
+
+    lines += [f"Paper gains missed at {JUDGED}", ""]
+    for cell, name, ours, paper in misses(runs):
+        key = miss_key(cell, name)
+        state = "in signoff/pending" if key in pending else "NOT in signoff/pending"
+        lines.append(f"{key}: {ours:.1f}% against the paper's {paper:.1f}%, {state}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="asdec.report")
+    parser.add_argument("--asdec", default="build/signoff/asdec")
+    parser.add_argument("--arrays", default="build/signoff/arrays")
+    parser.add_argument("--pending", default="signoff/pending")
+    args = parser.parse_args(argv)
+    try:
+        runs = {"asdec": read_run(args.asdec), "arrays": read_run(args.arrays)}
+        print(table(runs, pending_keys(args.pending)))
+    except ReportError as error:
+        print(f"asdec.report: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

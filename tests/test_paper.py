@@ -1,0 +1,210 @@
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from asdec.bench import paper
+from asdec.bench.common import BenchError
+from asdec.characterise.ngspice import CharacteriseError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "paper"
+VDD = 1.2
+CELL = "asdec_dec2to4_lp"
+INPUT_DELAY = 40e-12
+OUTPUT_DELAY = 90e-12
+RAMP = 20e-12
+SAMPLE = 2e-12
+
+
+def spec_row(name):
+    rows = tomllib.loads((ROOT / "signoff" / "asdec.toml").read_text())["spec"]
+    return next(row for row in rows if row["name"] == name)
+
+
+def ramps(levels, delay, vdd=VDD):
+    """Times and levels of a signal that moves to levels[k] at the start of step k plus delay."""
+    t = np.arange(0, len(levels) * paper.STEP + SAMPLE / 2, SAMPLE)
+    v = np.full_like(t, levels[0] * vdd)
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            start = paper.starts([None] * len(levels))[k] + delay
+            ramp = np.clip((t - start) / RAMP, 0, 1)
+            after = t >= start
+            v[after] = (levels[k - 1] + (levels[k] - levels[k - 1]) * ramp[after]) * vdd
+    return t, v
+
+
+@pytest.fixture
+def ideal():
+    """The waveform of a perfect decoder: inputs after INPUT_DELAY, outputs after OUTPUT_DELAY."""
+    found = paper.Names(["A", "B"], ["D0", "D1", "D2", "D3"])
+    states = paper.sequence(found.inputs)
+    wanted = paper.expected(CELL, states)
+    wave = {}
+    for pin in found.inputs:
+        wave["time"], wave[pin.lower()] = ramps([state[pin] for state in states], INPUT_DELAY)
+    for output in found.outputs:
+        _, wave[output.lower()] = ramps(wanted[output], OUTPUT_DELAY)
+    return wave, found, states, wanted
+
+
+# SEQUENCE
+
+@pytest.mark.parametrize("inputs", [["A", "B"], ["A", "B", "C", "D"]])
+def test_sequence_holds_every_transition_once(inputs):
+    states = paper.sequence(inputs)
+    numbers = [sum(state[pin] << (len(inputs) - 1 - k) for k, pin in enumerate(inputs)) for state in states]
+    pairs = list(zip(numbers, numbers[1:]))
+    assert len(pairs) == 4 ** len(inputs)
+    assert len(set(pairs)) == len(pairs)
+
+
+def test_first_input_is_the_most_significant_bit():
+    states = paper.sequence(["A", "B"])
+    assert [(state["A"], state["B"]) for state in states[:4]] == [(0, 0), (0, 0), (0, 1), (0, 0)]
+
+
+def test_expected_levels_decode():
+    states = [{"A": 0, "B": 1}, {"A": 1, "B": 0}]
+    wanted = paper.expected(CELL, states)
+    assert [wanted[output] for output in ("D0", "D1", "D2", "D3")] == [[0, 0], [1, 0], [0, 1], [0, 0]]
+
+
+# MEASURES ON AN IDEAL WAVEFORM
+
+def test_ideal_decoder_has_no_error_and_full_swing(ideal):
+    wave, found, states, wanted = ideal
+    levels = paper.samples(wave, found, states, VDD)
+    assert paper.decode_errors(levels, wanted) == 0
+    assert paper.swing(levels, wanted) == (0.0, 1.0)
+
+
+def test_every_delay_is_measured_from_its_input(ideal):
+    wave, found, states, wanted = ideal
+    delays, missed = paper.transitions(wave, found, states, wanted, VDD)
+    assert not missed
+    assert len(delays) == 2 * sum(1 for k in range(1, len(states)) if states[k] != states[k - 1])
+    assert [value for value, _ in delays] == pytest.approx([OUTPUT_DELAY - INPUT_DELAY] * len(delays), abs=1e-13)
+
+
+def test_planted_decode_error_is_counted(ideal):
+    wave, found, states, wanted = ideal
+    # D1 sticks high through the step after its first rise
+    first = next(k for k in range(len(states)) if wanted["D1"][k])
+    held = list(wanted["D1"])
+    held[first + 1] = 1
+    _, wave["d1"] = ramps(held, OUTPUT_DELAY)
+    levels = paper.samples(wave, found, states, VDD)
+    assert paper.decode_errors(levels, wanted) == 1
+    _, missed = paper.transitions(wave, found, states, wanted, VDD)
+    assert missed == [f"step {first + 1} D1 fall"]
+
+
+@pytest.mark.parametrize("offset, inside", [(-1e-3, True), (1e-3, False)])
+def test_low_level_one_millivolt_either_side_of_the_limit(ideal, offset, inside):
+    wave, found, states, wanted = ideal
+    limit = spec_row("lp_swing_low")["max"]
+    last = paper.starts(states)[-1]
+    low = wave["d1"] < VDD / 2
+    wave["d1"] = np.where((wave["time"] > last) & low, limit * VDD + offset, wave["d1"])
+    assert not wanted["D1"][-1]
+    low_level, _ = paper.swing(paper.samples(wave, found, states, VDD), wanted)
+    assert (low_level <= limit) is inside
+
+
+@pytest.mark.parametrize("offset, inside", [(1e-3, True), (-1e-3, False)])
+def test_high_level_one_millivolt_either_side_of_the_limit(ideal, offset, inside):
+    wave, found, states, wanted = ideal
+    limit = spec_row("lp_swing_high")["min"]
+    last = paper.starts(states)[-1]
+    high = wave["d0"] > VDD / 2
+    wave["d0"] = np.where((wave["time"] > last) & high, limit * VDD + offset, wave["d0"])
+    assert wanted["D0"][-1]
+    _, high_level = paper.swing(paper.samples(wave, found, states, VDD), wanted)
+    assert (high_level >= limit) is inside
+
+
+def test_delay_counts_from_the_later_of_two_inputs(ideal):
+    wave, found, states, wanted = ideal
+    # B late by 30 ps wherever A and B change together
+    _, late = ramps([state["B"] for state in states], INPUT_DELAY + 30e-12)
+    both = [k for k in range(1, len(states)) if all(states[k][p] != states[k - 1][p] for p in ("A", "B"))]
+    assert both
+    for k in both:
+        start = paper.starts(states)[k]
+        inside = (wave["time"] >= start) & (wave["time"] < start + paper.STEP)
+        wave["b"][inside] = late[inside]
+    delays, _ = paper.transitions(wave, found, states, wanted, VDD)
+    together = [value for value, label in delays if int(label.split()[1]) in both]
+    assert together == pytest.approx([OUTPUT_DELAY - INPUT_DELAY - 30e-12] * len(together), abs=1e-13)
+
+
+@pytest.mark.parametrize("order", [[(50e-12, "first"), (80e-12, "second")],
+                                   [(80e-12, "second"), (50e-12, "first")]])
+def test_worst_delay_in_either_order(order):
+    assert paper.worst_delay(order) == (80e-12, "second")
+
+
+def test_no_delay_fails():
+    with pytest.raises(BenchError):
+        paper.worst_delay([])
+
+
+# ENERGY
+
+def test_energy_of_a_steady_current():
+    t = np.linspace(0, 40e-9, 401)
+    wave = {"time": t, "slice": np.full_like(t, -1e-6)}
+    assert paper.energy(wave, "slice", VDD, 2e-9, 34e-9) == pytest.approx(VDD * 1e-6 * 32e-9)
+
+
+def test_power_delay_product():
+    result = paper.Result(100e-12, "", 10e-6, 0, 0, 0, 0, 0, 1, [])
+    assert result.pdp == pytest.approx(1e-15)
+
+
+# WAVEFORM FILES
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(CharacteriseError):
+        paper.read(tmp_path / "paper.txt", ["a"])
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(CharacteriseError):
+        paper.read(CASES / "garbled.txt", ["a", "b"])
+
+
+def test_missing_port_fails():
+    with pytest.raises(BenchError):
+        paper.names(CELL, CASES / "no_d3.spice")
+
+
+# HAND CHECKS
+
+@pytest.mark.parametrize("measured, inside", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
+def test_agreement_just_either_side_of_the_tolerance(measured, inside):
+    from asdec.bench.check_paper import agrees
+    assert agrees(measured, 1.0, 0.10) is inside
+
+
+def test_step_energy_needs_the_step():
+    from asdec.bench.check_paper import step_energy
+    states = [{"A": 0, "B": 0}, {"A": 1, "B": 1}]
+    with pytest.raises(BenchError):
+        step_energy({}, states, VDD, {"A": 0, "B": 0}, {"A": 0, "B": 1})
+
+
+def test_bench_inverter_width_is_the_search_result(tmp_path):
+    from asdec.bench.inverter import search
+    from asdec.characterise.decks import corners
+    corner = corners(ROOT / "signoff" / "asdec.limits.toml")["typ_1p20V_25C"]
+    assert search(corner, tmp_path) == paper.BUFFER_WP
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    from asdec.bench.__main__ import main
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert main(["paper", CELL]) == 1
