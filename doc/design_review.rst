@@ -56,9 +56,11 @@ current build has of it. "Built" means that the covering check runs in
      - A check of the load's CV² of 4.32 fJ (3 fF at 1.2 V) on the 00 to 01
        step of 2-4LP, and the paper bench's power against the summed supply
        and pin energies at one point.
-     - Built in part. The Liberty internal energy follows the rule, and the
-       arcs check of ``signoff/asdec.toml`` compares it with fresh runs. The
-       paper bench and its checks are not built.
+     - Built. The paper bench counts both supplies less the bench without
+       the slice, and ``make handcheck`` holds the 00 to 01 step's load
+       energy to C V^2 and the bench's energy to the summed supply and pin
+       energies. The Liberty internal energy follows the rule, and the arcs
+       check of ``signoff/asdec.toml`` compares it with fresh runs.
    * - R3
      - A 5 us leakage hold leaves stacked and floating nodes unsettled
      - high
@@ -67,7 +69,12 @@ current build has of it. "Built" means that the covering check runs in
      - Leakage cases for a NOR2 in state 11 entered from 10, the line driver
        with OE low and the demux at A = S = 1, at typ, slow and the cold
        corner.
-     - Not built. Waits for the leakage bench.
+     - Built in part. The leakage bench holds every state 200 us at typ and
+       slow, fails a hold whose averages differ by more than 1%, and enters
+       each state from the one before. A unit test walks a NOR2 through its
+       states and sees state 11, entered from 10, fail with a 5 us hold. The
+       line driver and the demux are not built, and the cold corner waits for
+       ``make corners``.
    * - R4
      - An analog configuration with two corners does not run
      - high
@@ -131,8 +138,11 @@ current build has of it. "Built" means that the covering check runs in
        high only, in the bench and in Liberty.
      - Leakage cases for asdec_mux2_tg at S = 0, A0 = 0, A1 = 1 and for
        2-4LPI at A = B = 0.
-     - Built in part. The Liberty leakage of every input state uses the
-       definition. The leakage bench and the cases are not built.
+     - Built in part. The leakage bench and the Liberty use the definition.
+       In the leakage bench of ``signoff run`` on commit 0637c2d, 2-4LPI at
+       A = B = 0 and typ draws 236.5 pA from VDD, and its two low inputs sink
+       221.0 pA of it, so the net input current would read 15.4 pA. A unit
+       test holds the same on a NOR2. asdec_mux2_tg is not built.
    * - S2
      - Liberty hides the output load from the cell that drives a pass input
      - high

@@ -140,8 +140,227 @@ on commit f336b6e gives these.
      - asdec_dec2to4_cmos_inv, 74.7 um2 and 12.2 fF
 
 On the template, the kit cells need the same width as our 20T slices, and their
-wiring is no lighter. The comparison of delay, power and leakage waits for the
-paper and leakage benches.
+wiring is no lighter. The paper and leakage benches below compare them in
+delay, power and leakage.
+
+Paper bench and leakage
+-----------------------
+
+The figures come from ``signoff run signoff/asdec.toml`` and
+``signoff run signoff/arrays.toml`` in one ``.ci/run`` of commit 0637c2d on a
+clean clone, as ``make report`` printed them there. Every central slice and both kit-cell blocks decode all 16
+transitions at both corners without an error, and every output ends each step
+within 0.01% of VDD of its rail. DC and transient leakage agree within 0.17% in
+every state, and every hold settles within 0.16%.
+
+.. list-table:: Paper bench, worst delay (ps), average power (uW) and PDP (fJ)
+   :header-rows: 1
+
+   * - Cell
+     - Delay typ
+     - Power typ
+     - PDP typ
+     - Delay slow
+     - Power slow
+     - PDP slow
+   * - asdec_dec2to4_lp
+     - 124.0
+     - 10.214
+     - 1.266
+     - 197.0
+     - 8.215
+     - 1.619
+   * - asdec_dec2to4_hp
+     - 110.1
+     - 10.044
+     - 1.106
+     - 171.4
+     - 8.060
+     - 1.382
+   * - asdec_dec2to4_cmos
+     - 116.7
+     - 11.183
+     - 1.305
+     - 187.0
+     - 8.941
+     - 1.672
+   * - kit_dec2to4_nor
+     - 116.7
+     - 10.746
+     - 1.254
+     - 186.9
+     - 8.584
+     - 1.604
+   * - asdec_dec2to4_lpi
+     - 120.3
+     - 10.288
+     - 1.238
+     - 196.3
+     - 8.257
+     - 1.620
+   * - asdec_dec2to4_hpi
+     - 94.4
+     - 10.158
+     - 0.959
+     - 153.3
+     - 8.140
+     - 1.248
+   * - asdec_dec2to4_cmos_inv
+     - 106.0
+     - 11.240
+     - 1.191
+     - 171.3
+     - 8.979
+     - 1.538
+   * - kit_dec2to4_nand
+     - 105.4
+     - 11.087
+     - 1.169
+     - 170.5
+     - 8.858
+     - 1.510
+
+.. list-table:: Standby leakage per input state AB (pA, DC)
+   :header-rows: 1
+
+   * - Cell
+     - 00 typ
+     - 01 typ
+     - 10 typ
+     - 11 typ
+     - 00 slow
+     - 01 slow
+     - 10 slow
+     - 11 slow
+   * - asdec_dec2to4_lp
+     - 139.3
+     - 250.3
+     - 173.5
+     - 284.5
+     - 1048
+     - 1475
+     - 1366
+     - 1793
+   * - asdec_dec2to4_hp
+     - 154.6
+     - 242.8
+     - 234.4
+     - 295.3
+     - 1053
+     - 1615
+     - 1582
+     - 1790
+   * - asdec_dec2to4_cmos, kit_dec2to4_nor
+     - 315.4
+     - 349.6
+     - 349.6
+     - 383.8
+     - 1743
+     - 2061
+     - 2061
+     - 2379
+   * - asdec_dec2to4_lpi
+     - 236.5
+     - 189.2
+     - 270.6
+     - 223.4
+     - 1479
+     - 1016
+     - 1796
+     - 1334
+   * - asdec_dec2to4_hpi
+     - 239.1
+     - 225.0
+     - 268.8
+     - 243.2
+     - 1506
+     - 1136
+     - 1785
+     - 1337
+   * - asdec_dec2to4_cmos_inv, kit_dec2to4_nand
+     - 308.0
+     - 342.2
+     - 342.2
+     - 376.4
+     - 1399
+     - 1717
+     - 1717
+     - 2035
+
+Our 20T slices and the kit-cell blocks hold the same devices in the same
+circuit, and their leakage agrees to five digits. The blocks draw 4.1% and
+1.4% less power than our 20T and 20T inverting slices, with the same delay
+within 0.6 ps. Their wiring totals are no lighter, so the gap lies in the
+switching nets and was not traced further.
+
+The paper compares each mixed-logic slice with its 20T counterpart (Section
+IV.C). The table gives the percentage by which each slice is smaller, faster
+or lower at typ than its counterpart, ours first and the paper's second. A
+negative value is a cost. Leakage is the mean of the four states, which the
+paper does not give. The kit-cell blocks stand where the 20T slices stand in
+the table, and ``make report`` prints those gains too.
+
+.. list-table:: Gains at typ against the 20T counterpart, ours and the paper's (%)
+   :header-rows: 1
+
+   * - Slice
+     - Area
+     - Delay
+     - Power
+     - PDP
+     - Leakage
+   * - asdec_dec2to4_lp
+     - 10.0
+     - -6.2 and -26.7
+     - 8.7 and 9.3
+     - 3.0 and -15.7
+     - 39.4
+   * - asdec_dec2to4_hp
+     - 10.0
+     - 5.7 and 4.3
+     - 10.2 and 8.2
+     - 15.3 and 15.7
+     - 33.7
+   * - asdec_dec2to4_lpi
+     - 10.0
+     - -13.5 and 11.0
+     - 8.5 and 13.3
+     - -3.9 and 25.0
+     - 32.8
+   * - asdec_dec2to4_hpi
+     - 10.0
+     - 10.9 and 13.2
+     - 9.6 and 11.2
+     - 19.5 and 25.7
+     - 28.7
+
+Eight of the twelve gains fall short of the paper's, each by its own row in
+``signoff/pending``. 2-4LPI misses the most. Its worst delay is I3 falling
+when A and B rise together, and we have not analysed why it is slower than the
+20T's worst. The mixed-logic slices leak 29% to 39% less than the 20T, because
+fewer devices sit between VDD and VSS and gate leakage scales with the device
+count.
+
+Hand checks
+-----------
+
+``make handcheck`` runs hand checks on the extracted 2-4LP and 20T at typ. The
+figures are from its run in the same ``.ci/run``.
+
+- The 00 to 01 step of 2-4LP draws 4.529 fJ more with 3 fF on every output than
+  with none. C V^2 of the one output that rises is 4.320 fJ (design review of
+  the plan, finding R2), 4.8% less, and the check holds the two within 10%.
+- The bench's energy over the sequence of 2-4LP, 326.9 fJ, lies 7.7% below the
+  sum of its VDD energy (90.7 fJ) and VDD times the charge that entered its
+  inputs (263.7 fJ). The input buffers draw their own short-circuit energy,
+  which the sum leaves out and the difference of the two benches holds in
+  part. The check holds them within 15%.
+- The DC leakage of the 20T at A = 0, B = 1 is 349.560 pA, and the sum of the
+  currents that ngspice gives for its devices is 349.606 pA, 0.013% apart. The
+  seven off channels carry 185.2 pA of it, gate tunnelling in every device
+  163.9 pA and the junctions 0.4 pA. The check holds them within 2%.
+
+A unit test holds the product of power and delay to the PDP figure.
 
 Edge margins
 ------------

@@ -14,10 +14,14 @@ On a fresh machine, from the repository's root:
     make check    # unit tests, then signoff on every configuration, on what make built
 
 `make check` is the test command. It runs the unit tests, counts each slice's transistors, measures
-the coupling between its input tracks and the margins of its shapes from its edges, and then runs
-`signoff` on every configuration through `scripts/signoff-all`. `signoff/asdec.toml` goes first, and
-when it fails no other configuration runs. `.ci/run` installs the Python packages into `.venv` and
-runs `make check`.
+the coupling between its input tracks and the margins of its shapes from its edges, runs the benches'
+hand checks, and then runs `signoff` on every configuration through `scripts/signoff-all`.
+`signoff/asdec.toml` goes first, and when it fails no other configuration runs. `.ci/run` installs
+the Python packages into `.venv`, runs `make check` and prints the comparison table.
+
+`signoff` runs the paper bench and the leakage bench (`bench/run`) as spec rows of each
+configuration. `make report` prints the comparison table of the slices, their 20T counterparts,
+the kit-cell blocks and the paper's gains from the last runs. It gates nothing.
 
 `make lib` characterises the central slices at the CI corners into `build/lib`, and `make views`
 copies the rebuilt LEF and Liberty over the committed ones and rewrites the Verilog models' specify
@@ -49,6 +53,6 @@ postdecoder slices.
 
 ## Documents
 
-doc/template.rst gives the row template, the edge margins and each slice's tracks and pins, doc/characterisation.rst the rules the
-characterisation follows, doc/design_review.rst the review findings and what covers each, and
+doc/template.rst gives the row template, the edge margins and each slice's tracks and pins, doc/characterisation.rst the rules that the
+characterisation and the benches follow, doc/design_review.rst the review findings and what covers each, and
 doc/results.rst the slices' measured figures and the CI stage times.
