@@ -6,8 +6,10 @@ STAGE := scripts/stage
 
 SLICES := asdec_dec2to4_cmos asdec_dec2to4_cmos_inv asdec_dec2to4_lp asdec_dec2to4_hp \
 	asdec_dec2to4_lpi asdec_dec2to4_hpi
-KIT := kit_dec2to4_nor kit_dec2to4_nand
-CONFIGS := signoff/asdec.toml signoff/arrays.toml
+PERIPHERY := asdec_postdec_nor2 asdec_postdec_nand2
+CELLS := $(SLICES) $(PERIPHERY)
+KIT := kit_dec2to4_nor kit_dec2to4_nand kit_nor2 kit_nand2
+CONFIGS := signoff/asdec.toml signoff/periphery.toml signoff/arrays.toml
 LIMITS := $(wildcard signoff/*.limits.toml)
 
 .PHONY: all gds tiles kit pair-schematic lef lib specify reference views pictures inverter check validate test extract count coupling margins handcheck report clean
@@ -16,11 +18,11 @@ all: gds tiles lef kit lib
 
 # LAYOUT
 gds:
-	$(PYTHON) -m asdec.build --out build/gds --devices build/devices $(SLICES)
+	$(PYTHON) -m asdec.build --out build/gds --devices build/devices $(CELLS)
 
 tiles: gds
-	$(PYTHON) -m asdec.tiles --gds build/gds $(SLICES)
-	$(PYTHON) -m asdec.tiles --gds build/gds --pairs $(SLICES)
+	$(PYTHON) -m asdec.tiles --gds build/gds $(CELLS)
+	$(PYTHON) -m asdec.tiles --gds build/gds --pairs $(CELLS)
 
 # Kit-cell equivalents of the slices, for comparison after extraction
 kit:
@@ -28,14 +30,16 @@ kit:
 
 # Rewrites the committed schematic of the pair tile from the slices' schematics and LEF
 pair-schematic:
-	$(PYTHON) -m asdec.tiles --pairs-schematic $(SLICES)
+	$(PYTHON) -m asdec.tiles --pairs-schematic $(CELLS)
 
 lef: gds
-	$(PYTHON) -m asdec.lef --out build/lef $(SLICES:%=build/gds/%.gds)
+	$(PYTHON) -m asdec.lef --out build/lef $(CELLS:%=build/gds/%.gds)
 
-# LIBERTY, on the netlists of signoff extract at the corners of the central slices' limits
+# LIBERTY, on the netlists of signoff extract, at the corners of each configuration's limits
 lib: extract
 	$(PYTHON) -m asdec.characterise --limits signoff/asdec.limits.toml --out build/lib $(SLICES)
+	$(PYTHON) -m asdec.characterise --limits signoff/periphery.limits.toml --prefix asdec_periphery \
+		--out build/lib $(PERIPHERY)
 
 # Our method on sg13g2_inv_1 and sg13g2_nor2_1 against the kit's typical tables; it gates nothing
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -47,10 +51,11 @@ reference: gds
 # Rewrites the Verilog models' specify blocks from the committed typical Liberty
 specify:
 	$(PYTHON) -m asdec.verilog --lib lib/asdec_typ_1p20V_25C.lib $(SLICES)
+	$(PYTHON) -m asdec.verilog --lib lib/asdec_periphery_typ_1p20V_25C.lib $(PERIPHERY)
 
 # Copies the rebuilt views over the committed ones
 views: lef lib
-	cp $(SLICES:%=build/lef/%.lef) lef/
+	cp $(CELLS:%=build/lef/%.lef) lef/
 	cp build/lib/*.lib lib/
 	$(MAKE) --no-print-directory specify
 
@@ -65,7 +70,7 @@ report:
 
 pictures: tiles
 	mkdir -p build/pictures
-	for cell in $(SLICES); do $(PYTHON) -m asdec.picture build/gds/$$cell.gds build/pictures/$$cell.png; done
+	for cell in $(CELLS); do $(PYTHON) -m asdec.picture build/gds/$$cell.gds build/pictures/$$cell.png; done
 
 # CHECKS
 check:
@@ -84,19 +89,20 @@ test:
 
 extract: gds
 	$(SIGNOFF) extract signoff/asdec.toml
+	$(SIGNOFF) extract signoff/periphery.toml
 
 count: extract
-	$(PYTHON) -m asdec.count --netlists build/extracted $(SLICES)
+	$(PYTHON) -m asdec.count --netlists build/extracted $(CELLS)
 
 coupling: extract
-	$(PYTHON) -m asdec.coupling --netlists build/extracted --pending signoff/pending $(SLICES)
+	$(PYTHON) -m asdec.coupling --netlists build/extracted --pending signoff/pending $(CELLS)
 
 handcheck: extract
 	$(PYTHON) -m asdec.bench.check_paper --netlists build/extracted
 	$(PYTHON) -m asdec.bench.check_leakage --netlists build/extracted
 
 margins: gds kit
-	$(PYTHON) -m asdec.margins $(SLICES:%=build/gds/%.gds) $(KIT:%=build/gds/%.gds)
+	$(PYTHON) -m asdec.margins $(CELLS:%=build/gds/%.gds) $(KIT:%=build/gds/%.gds)
 
 clean:
 	rm -rf build

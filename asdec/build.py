@@ -4,9 +4,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from asdec.slices import decoders
+from asdec.slices import decoders, postdecoders
 
-SLICES = dict(decoders.SLICES)
+SLICES = {**decoders.SLICES, **postdecoders.SLICES}
 
 
 def main(argv=None):

@@ -14,6 +14,8 @@ class Cell:
     # Liberty function of each output, and the outputs reached through a pass path
     outputs: tuple[tuple[str, str], ...] = ()
     passed: tuple[str, ...] = ()
+    # the columns are judged by their own bench and carry no Liberty
+    liberty: bool = True
 
     def __post_init__(self):
         if self.total is None:
@@ -22,6 +24,19 @@ class Cell:
 
 DECODE = (("D0", "!A & !B"), ("D1", "!A & B"), ("D2", "A & !B"), ("D3", "A & B"))
 DECODE_INVERTED = (("I0", "A | B"), ("I1", "A | !B"), ("I2", "!A | B"), ("I3", "!A | !B"))
+
+
+def minterms(inputs, prefix):
+    """Output k selected for k read from the inputs, the first the most significant."""
+    count = len(inputs)
+    found = []
+    for k in range(2 ** count):
+        levels = [(k >> (count - 1 - bit)) & 1 for bit in range(count)]
+        found.append((f"{prefix}{k}", " & ".join(pin if level else f"!{pin}" for pin, level in zip(inputs, levels))))
+    return tuple(found)
+
+
+DECODE_4TO16 = minterms(("A", "B", "C", "D"), "D")
 
 CELLS = {
     # SLICES
@@ -41,17 +56,20 @@ CELLS = {
     "asdec_dec2to4_hpi": Cell("inverting 2-4 line decoder, mixed logic 2-4HPI", 6, 9,
                               tracks=("A", "B", "AN"), outputs=DECODE_INVERTED,
                               passed=("I0", "I1", "I2")),
-    "asdec_postdec_nor2": Cell("postdecoder NOR2", 2, 2),
-    "asdec_postdec_nand2": Cell("postdecoder NAND2", 2, 2),
+    "asdec_postdec_nor2": Cell("postdecoder NOR2", 2, 2, tracks=("A", "B"), outputs=(("Y", "!(A | B)"),)),
+    "asdec_postdec_nand2": Cell("postdecoder NAND2", 2, 2, tracks=("A", "B"), outputs=(("Y", "!(A & B)"),)),
     "asdec_mux2_tg": Cell("2-1 multiplexer, transmission gates", 3, 3),
     "asdec_demux2_pt": Cell("1-2 demultiplexer, pass transistors", 5, 1),
     "asdec_demux2_cmos": Cell("1-2 demultiplexer, static CMOS", 7, 7),
     "asdec_linedrv_tri": Cell("tristate line driver", 6, 6),
 
     # COLUMNS, planned as totals only
-    "asdec_dec4to16_lp": Cell("4-16 line decoder, mixed logic 4-16LP", total=92),
-    "asdec_dec4to16_hp": Cell("4-16 line decoder, mixed logic 4-16HP", total=94),
-    "asdec_dec4to16_cmos": Cell("4-16 line decoder, static CMOS", total=104),
+    "asdec_dec4to16_lp": Cell("4-16 line decoder, mixed logic 4-16LP", total=92, outputs=DECODE_4TO16,
+                            liberty=False),
+    "asdec_dec4to16_hp": Cell("4-16 line decoder, mixed logic 4-16HP", total=94, outputs=DECODE_4TO16,
+                            liberty=False),
+    "asdec_dec4to16_cmos": Cell("4-16 line decoder, static CMOS", total=104, outputs=DECODE_4TO16,
+                              liberty=False),
 }
 
 # KIT CELLS, characterised only to compare our method with the kit's Liberty
@@ -65,4 +83,6 @@ KIT_BLOCKS = {
     "kit_dec2to4_nor": Cell("kit-cell equivalent of asdec_dec2to4_cmos", 10, 10, outputs=DECODE),
     "kit_dec2to4_nand": Cell("kit-cell equivalent of asdec_dec2to4_cmos_inv", 10, 10,
                              outputs=DECODE_INVERTED),
+    "kit_nor2": Cell("kit-cell equivalent of asdec_postdec_nor2", 2, 2, outputs=(("Y", "!(A | B)"),)),
+    "kit_nand2": Cell("kit-cell equivalent of asdec_postdec_nand2", 2, 2, outputs=(("Y", "!(A & B)"),)),
 }

@@ -1,5 +1,5 @@
-"""Kit-cell equivalents of the 2-4 decoder slices, built of sg13g2_stdcell instances on the
-slice template with our own Metal2 tracks and output pins."""
+"""Kit-cell equivalents of the 2-4 decoder and postdecoder slices, built of sg13g2_stdcell
+instances on the slice template with our own Metal2 tracks and output pins."""
 
 import argparse
 import sys
@@ -9,8 +9,9 @@ from pathlib import Path
 import klayout.db as db
 
 from asdec import template as T
-from asdec.layout import M2_WIDTH, VIA, VIA_END, VIA_SIDE, Slice, row_trans
+from asdec.layout import M2_WIDTH, VIA, VIA_END, VIA_SIDE, Slice, row_trans, write_gds
 from asdec.lef import SUPPLIES
+from asdec.slices.postdecoders import PIN_SPAN, POSTDECODER_TRACKS
 from asdec.tiles import Kit, label_pins, read_kit
 
 INVERTER = "sg13g2_inv_1"
@@ -25,6 +26,12 @@ WIDTH = 4.32
 TRACKS = {"AN": 1, "A": 2, "B": 5, "BN": 7}
 INPUTS = ("A", "B")
 
+# The postdecoder blocks take the slices' tracks. The nor2_1 fits the slices' width beside its
+# fill. The nand2_1 has its output pin between its inputs, so the output drops right of B's via
+# and needs one site more.
+NOR2_WIDTH = 2.40
+NAND2_WIDTH = 2.88
+
 # VIA PLACEMENT
 HALF = VIA / 2
 SIDE = HALF + VIA_SIDE      # via centre from a Metal1 edge that holds it by the side rule
@@ -37,6 +44,7 @@ ROUTE = 2.34
 # Metal1 of the nand2_1's output along its nMOS drain, in cell coordinates. It is not part of
 # the pin shape, but it is the one side of the output that Metal1 can leave from.
 NAND_DRAIN = db.DBox(1.34, 0.62, 1.60, 1.245)
+DRAIN_LEVEL = 0.84      # middle of the drain's lower Metal1
 
 
 class KitError(Exception):
@@ -76,18 +84,24 @@ class Placed:
 
 
 class Block(Slice):
-    """Rows of kit cells on the slice template, with our tracks, vias and output pins."""
+    """Rows of kit cells on the slice template, with our tracks, vias and output pins. tracks
+    gives each net's track number."""
 
-    def __init__(self, name, library):
+    def __init__(self, name, library, rows=ROWS, width=WIDTH, tracks=TRACKS):
         self.library = library
+        self.positions = tracks
         self.kits = {}
         self.spans = {}
-        super().__init__(name, ROWS, WIDTH, device_dir=".")
+        super().__init__(name, rows, width, device_dir=".")
         self.box("prBoundary", 0, 0, self.width, self.height)
 
     def _load_devices(self):
         # the kit cells bring every device, so Magic draws none
         pass
+
+    def write(self, path):
+        # a fill cell read for its width and never placed would be a second top cell
+        return write_gds(self.layout, path, self.cell)
 
     # KIT CELLS
     def kit(self, name):
@@ -124,6 +138,9 @@ class Block(Slice):
         return placed
 
     # WIRING, in the row's own frame
+    def track(self, net):
+        return T.track_x(self.positions[net])
+
     def via(self, row, x, y, metal1):
         if not enclosed(metal1, x, y):
             raise KitError(f"{self.name}: row {row}: Metal1 {metal1} does not hold a via at ({x}, {y})")
@@ -135,12 +152,16 @@ class Block(Slice):
         self.m1(box.left, box.bottom, box.right, box.top, row)
         return box
 
-    def connect(self, row, net, x, y, metal1, piece=None):
+    def connect(self, row, net, x, y, metal1, piece=None, upright=False):
         """A via at (x, y) and Metal2 along y to the net's track, or to one piece of it where
-        the track is in two pieces."""
+        the track is in two pieces. An upright pad holds the via by the endcap along the track
+        instead of across it, for a via that the left margin keeps from an endcap across."""
         self.via(row, x, y, metal1)
-        track = T.track_x(TRACKS[net])
-        box = self.m2(min(x - END, track - PAD), y - PAD, max(x + END, track + PAD), y + PAD, row)
+        track = self.track(net)
+        if upright:
+            box = self.m2(min(x, track) - PAD, y - END, max(x, track) + PAD, y + END, row)
+        else:
+            box = self.m2(min(x - END, track - PAD), y - PAD, max(x + END, track + PAD), y + PAD, row)
         self.spans.setdefault((net, piece), []).extend([box.bottom, box.top])
 
     def output(self, row, net, x, y, metal1, drop):
@@ -157,14 +178,18 @@ class Block(Slice):
         self.m2(box.left, box.bottom, box.right, box.top)
         self.pin(net, "Metal2", (box.left, box.bottom, box.right, box.top))
 
-    def tracks(self):
-        """Each track from its lowest Metal2 to its highest; A and B are the input pins."""
+    def tracks(self, least=None):
+        """Each track from its lowest Metal2 to its highest, and over least = (y1, y2) at least;
+        A and B are the input pins."""
         for (net, _), ys in self.spans.items():
+            low, high = min(ys), max(ys)
+            if least is not None:
+                low, high = min(low, least[0]), max(high, least[1])
             if net in INPUTS:
-                self.input_track(net, TRACKS[net], min(ys), max(ys))
+                self.input_track(net, self.positions[net], low, high)
             else:
-                x = T.track_x(TRACKS[net])
-                self.m2(x - PAD, min(ys), x + PAD, max(ys))
+                x = self.track(net)
+                self.m2(x - PAD, low, x + PAD, high)
 
 
 def low(pin):
@@ -183,7 +208,7 @@ def inverter(block, row, cell, net, out, pieces=None):
     of the output pin or, with pieces, at both ends of the pin, where two pieces of out's track
     start towards the rows in pieces. The pin then carries out under the row's own output."""
     given, made = cell.pin("A"), cell.pin("Y")
-    x = given.right - SIDE if T.track_x(TRACKS[net]) > given.right else given.left + SIDE
+    x = given.right - SIDE if block.track(net) > given.right else given.left + SIDE
     block.connect(row, net, x, low(given), given)
     centre = made.center().x
     if pieces is None:
@@ -197,7 +222,7 @@ def inverter(block, row, cell, net, out, pieces=None):
 def dec2to4_nor(library):
     """kit_dec2to4_nor: D0 = NOR(A, B) to D3 = NOR(AN, BN) in rows 0 to 3."""
     b = Block("kit_dec2to4_nor", library)
-    bn_track = T.track_x(TRACKS["BN"]) + PAD
+    bn_track = b.track("BN") + PAD
 
     # D0. The B track covers the gate's A pin, so A joins that pin from a via just left of
     # it, a Metal2 space clear of B.
@@ -247,8 +272,7 @@ def dec2to4_nand(library):
     drain, through a via level with the middle of the drain's lower part.
     """
     b = Block("kit_dec2to4_nand", library)
-    bn_track = T.track_x(TRACKS["BN"]) + PAD
-    level = 0.84            # middle of the drain's lower Metal1
+    bn_track = b.track("BN") + PAD
 
     # I0
     (gate,) = b.row(0, (NAND, 1.92))
@@ -256,7 +280,7 @@ def dec2to4_nand(library):
     b.connect(0, "AN", first.left + SIDE, low(first), first)
     b.connect(0, "BN", second.right - SIDE, low(second), second, piece=0)
     x = past(bn_track)
-    b.output(0, "I0", x, level, b.extend(0, x, level, gate.metal1(NAND_DRAIN)), drop=x)
+    b.output(0, "I0", x, DRAIN_LEVEL, b.extend(0, x, DRAIN_LEVEL, gate.metal1(NAND_DRAIN)), drop=x)
 
     # I1 left of the inverter of B, whose output pin carries BN under I1's output
     gate, inv = b.row(1, (NAND, 0.48), (INVERTER, 2.40))
@@ -275,23 +299,73 @@ def dec2to4_nand(library):
     b.connect(2, "A", x, low(first), b.extend(2, x, low(first), first))
     b.connect(2, "BN", second.right - SIDE, low(second), second, piece=2)
     x = past(bn_track)
-    b.output(2, "I2", x, level, b.extend(2, x, level, gate.metal1(NAND_DRAIN)), drop=x)
+    b.output(2, "I2", x, DRAIN_LEVEL, b.extend(2, x, DRAIN_LEVEL, gate.metal1(NAND_DRAIN)), drop=x)
 
     # I3
     (gate,) = b.row(3, (NAND, 0.96))
     first, second = gate.pin("B"), gate.pin("A")
     b.connect(3, "A", first.left + SIDE, low(first), first)
     b.connect(3, "B", second.right - SIDE, low(second), second)
-    x = past(T.track_x(TRACKS["B"]) + PAD)
-    b.output(3, "I3", x, level, b.extend(3, x, level, gate.metal1(NAND_DRAIN)), drop=x)
+    x = past(b.track("B") + PAD)
+    b.output(3, "I3", x, DRAIN_LEVEL, b.extend(3, x, DRAIN_LEVEL, gate.metal1(NAND_DRAIN)), drop=x)
 
     b.tracks()
+    return b
+
+
+# POSTDECODER GATES
+def nor2(library):
+    """kit_nor2: Y = NOR(A, B) of one nor2_1 at the left edge, A and B on its own A and B.
+
+    The nor2_1's output Metal1 runs 0.19 um right of its A pin, so the A via sits as far left as
+    the left margin lets an upright Metal2 pad go, and our Metal1 reaches 0.005 um past the pin
+    to hold it by the side rule.
+    """
+    b = Block("kit_nor2", library, rows=1, width=NOR2_WIDTH, tracks=POSTDECODER_TRACKS)
+    (gate,) = b.row(0, (NOR, 0.0))
+    first, second, out = gate.pin("A"), gate.pin("B"), gate.pin("Y")
+
+    x = T.LEFT_MARGIN + PAD
+    held = db.DBox(first.left, first.bottom, x + SIDE, first.top)
+    b.m1(held.left, held.bottom, held.right, held.top, 0)
+    b.connect(0, "A", x, low(first), held, upright=True)
+
+    x = second.left + SIDE
+    b.connect(0, "B", x, low(second), second)
+    drop = past(x + END)
+    b.output(0, "Y", drop, ROUTE, b.extend(0, drop, ROUTE, out), drop=drop)
+
+    b.tracks(least=PIN_SPAN)
+    return b
+
+
+def nand2(library):
+    """kit_nand2: Y = NAND(A, B) of one nand2_1 a site from the left edge.
+
+    The nand2_1 has its B pin on the left, so A drives B and B drives A. B crosses the output pin
+    on Metal2, and the output leaves under B on Metal1 from the nMOS drain.
+    """
+    b = Block("kit_nand2", library, rows=1, width=NAND2_WIDTH, tracks=POSTDECODER_TRACKS)
+    (gate,) = b.row(0, (NAND, T.LEFT_MARGIN))
+    first, second = gate.pin("B"), gate.pin("A")
+
+    x = b.track("A")
+    b.connect(0, "A", x, low(first), b.extend(0, x, low(first), first))
+
+    x = second.left + SIDE
+    b.connect(0, "B", x, low(second), second)
+    drop = past(x + END)
+    b.output(0, "Y", drop, DRAIN_LEVEL, b.extend(0, drop, DRAIN_LEVEL, gate.metal1(NAND_DRAIN)), drop=drop)
+
+    b.tracks(least=PIN_SPAN)
     return b
 
 
 BLOCKS = {
     "kit_dec2to4_nor": dec2to4_nor,
     "kit_dec2to4_nand": dec2to4_nand,
+    "kit_nor2": nor2,
+    "kit_nand2": nand2,
 }
 
 

@@ -24,18 +24,28 @@ PAIRS = {
     "asdec_dec2to4_hpi": ("asdec_dec2to4_cmos_inv", "kit_dec2to4_nand"),
     "asdec_dec2to4_cmos": (None, "kit_dec2to4_nor"),
     "asdec_dec2to4_cmos_inv": (None, "kit_dec2to4_nand"),
+    "asdec_postdec_nor2": (None, "kit_nor2"),
+    "asdec_postdec_nand2": (None, "kit_nand2"),
 }
+
+# slices that the plan compares with a kit-cell equivalent of their own
+KIT_EQUIVALENTS = {cell: kit for cell, (counterpart, kit) in PAIRS.items() if counterpart is None}
 
 # the spec rows' prefixes in each configuration
 PREFIXES = {
     "asdec": {"asdec_dec2to4_" + short: short for short in ("cmos", "cmos_inv", "lp", "hp", "lpi", "hpi")},
-    "arrays": {"kit_dec2to4_nor": "nor", "kit_dec2to4_nand": "nand"},
+    "periphery": {"asdec_postdec_nor2": "nor2", "asdec_postdec_nand2": "nand2"},
+    "arrays": {"kit_dec2to4_nor": "nor", "kit_dec2to4_nand": "nand", "kit_nor2": "kit_nor2",
+               "kit_nand2": "kit_nand2"},
 }
 
 MEASURES = ("delay", "power", "pdp")
 STATES = ("00", "01", "10", "11")
 # the paper's gains are judged at the typical corner, the nearest to its averaged runs
 JUDGED = "typ_1p20V_25C"
+# A slice is behind its kit cell when a figure is worse by more than this, in %. Our 20T
+# slices and the kit-cell blocks hold the same circuit, and their leakage differs by 1e-5%.
+BEHIND = 0.1
 
 
 class ReportError(Exception):
@@ -112,6 +122,18 @@ def misses(runs):
     return found
 
 
+def behind(runs):
+    """(cell, figure, ours, the kit's) wherever a slice is worse than its kit-cell equivalent."""
+    found = []
+    for cell, kit in KIT_EQUIVALENTS.items():
+        ours = figures_of(runs, cell, JUDGED)
+        theirs = figures_of(runs, kit, JUDGED)
+        for name in ("area",) + MEASURES + ("leakage",):
+            if gain(ours[name], theirs[name]) < -BEHIND:
+                found.append((cell, name, ours[name], theirs[name]))
+    return found
+
+
 def pending_keys(path):
     try:
         lines = Path(path).read_text().splitlines()
@@ -122,6 +144,10 @@ def pending_keys(path):
 
 def miss_key(cell, name):
     return f"brief:paper:{cell}.{name}"
+
+
+def behind_key(cell, name):
+    return f"brief:kit:{cell}.{name}"
 
 
 def table(runs, pending):
@@ -160,17 +186,25 @@ def table(runs, pending):
         key = miss_key(cell, name)
         state = "in signoff/pending" if key in pending else "NOT in signoff/pending"
         lines.append(f"{key}: {ours:.1f}% against the paper's {paper:.1f}%, {state}")
+
+    lines += ["", f"Figures behind the kit-cell equivalent at {JUDGED}", ""]
+    for cell, name, ours, theirs in behind(runs):
+        key = behind_key(cell, name)
+        state = "in signoff/pending" if key in pending else "NOT in signoff/pending"
+        lines.append(f"{key}: {ours:.4g} against {theirs:.4g}, {state}")
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="asdec.report")
     parser.add_argument("--asdec", default="build/signoff/asdec")
+    parser.add_argument("--periphery", default="build/signoff/periphery")
     parser.add_argument("--arrays", default="build/signoff/arrays")
     parser.add_argument("--pending", default="signoff/pending")
     args = parser.parse_args(argv)
     try:
-        runs = {"asdec": read_run(args.asdec), "arrays": read_run(args.arrays)}
+        runs = {"asdec": read_run(args.asdec), "periphery": read_run(args.periphery),
+                "arrays": read_run(args.arrays)}
         print(table(runs, pending_keys(args.pending)))
     except ReportError as error:
         print(f"asdec.report: {error}", file=sys.stderr)

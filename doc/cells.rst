@@ -1,7 +1,8 @@
 Cells
 =====
 
-Asdec has six 2-4 line-decoder slices. Four are the mixed-logic decoders of
+Asdec has six 2-4 line-decoder slices and two postdecoder slices. Four of the
+2-4 slices are the mixed-logic decoders of
 "Design of Low-Power High-Performance 2-4 and 4-16 Mixed-Logic Line Decoders"
 (Balobas and Konofaos), whose TGL and DVL gates are described in Section II
 and whose decoders are described in Section III. The other two are the static
@@ -1289,3 +1290,166 @@ x = 3.070 um.
      - rails below row 0, between rows 1 and 2 and above row 3
 
 ``make pictures`` draws the slice as ``build/pictures/asdec_dec2to4_hpi.png``.
+
+Postdecoder slices
+------------------
+
+The postdecoder slices are the 2-input gates of a 4-16 column's last stage
+(same paper, Section II.B). The NOR2 forms output k = 4i + j of a column from
+the inverted predecoded lines Ii and Ij. The NAND2 serves the inverting
+columns of the next release. Each is one row of 3.78 um with VSS at the
+bottom, so a column stacks them mirrored, VDD on VDD and VSS on VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Circuit
+     - Transistors (N/P)
+     - Width x height
+   * - asdec_postdec_nor2
+     - Static NOR2, Y = (A + B)'
+     - 4 (2/2)
+     - 2.400 x 3.780 um
+   * - asdec_postdec_nand2
+     - Static NAND2, Y = (AB)'
+     - 4 (2/2)
+     - 2.400 x 3.780 um
+
+The gates sit at x = 1.38 and 1.89 um as in a 20T row, B on lane L to the
+first gate and A on lane U to the second. The series device of B sits at the
+supply. A lane-U via on the B track would lie closer than the Metal1 space to
+the pMOS supply strip above it, so B takes lane L. The output pin starts at
+x = 1.535 um, a Metal2 space right of the B track, and that sets the width at
+five grid steps where the kit's sg13g2_nor2_1 takes four.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - x span
+     - y span
+   * - A
+     - input
+     - Metal2, track 1
+     - 0.620 to 0.820
+     - 0.400 to 3.380
+   * - B
+     - input
+     - Metal2, track 2
+     - 1.100 to 1.300
+     - 0.400 to 3.380
+   * - Y
+     - output
+     - Metal2
+     - 1.535 to 2.400
+     - 1.790 to 1.990
+   * - VDD
+     - inout, power
+     - Metal1
+     - the full width
+     - 3.560 to 4.000
+   * - VSS
+     - inout, ground
+     - Metal1
+     - the full width
+     - -0.220 to 0.220
+
+The input pins run most of the row's height, so that a column's Metal3
+jumpers can land on them anywhere between the rails. S is the series node.
+
+asdec_postdec_nor2
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Type
+     - W (um)
+     - L (um)
+     - Drain
+     - Gate
+     - Source
+     - Body
+   * - XN0
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - Y
+     - A
+     - VSS
+     - VSS
+   * - XN1
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - Y
+     - B
+     - VSS
+     - VSS
+   * - XP0
+     - sg13_lv_pmos
+     - 1.12
+     - 0.13
+     - S
+     - B
+     - VDD
+     - VDD
+   * - XP1
+     - sg13_lv_pmos
+     - 1.12
+     - 0.13
+     - Y
+     - A
+     - S
+     - VDD
+
+asdec_postdec_nand2
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Type
+     - W (um)
+     - L (um)
+     - Drain
+     - Gate
+     - Source
+     - Body
+   * - XN0
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - S
+     - B
+     - VSS
+     - VSS
+   * - XN1
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - Y
+     - A
+     - S
+     - VSS
+   * - XP0
+     - sg13_lv_pmos
+     - 1.12
+     - 0.13
+     - Y
+     - A
+     - VDD
+     - VDD
+   * - XP1
+     - sg13_lv_pmos
+     - 1.12
+     - 0.13
+     - Y
+     - B
+     - VDD
+     - VDD

@@ -3,6 +3,9 @@ Characterisation
 
 ``make lib`` characterises the six central slices at the two CI corners and
 writes ``lib/asdec_typ_1p20V_25C.lib`` and ``lib/asdec_slow_1p08V_125C.lib``.
+The postdecoder slices go into ``lib/asdec_periphery_typ_1p20V_25C.lib`` and
+``lib/asdec_periphery_slow_1p08V_125C.lib``, because ``signoff`` judges them
+in a configuration of their own after the central slices.
 ``signoff`` judges those files against fresh simulations of its own, and
 ``make check`` rebuilds them and holds them to the committed ones. The paper
 bench and the leakage bench run as spec rows of ``signoff``. The ring benches

@@ -113,8 +113,9 @@ current build has of it. "Built" means that the covering check runs in
        and only the legal placements.
      - DRC and LVS of the abutment tiles in ``signoff/arrays.toml``, named
        for asdec_postdec_nor2 in the review.
-     - Built in part. Tiles of asdec_dec2to4_cmos and asdec_dec2to4_lp, also
-       between kit cells, and no asdec_postdec_nor2 tiles.
+     - Built. Every slice has a stacked, a side-by-side and a kit-cell tile,
+       asdec_postdec_nor2 and asdec_postdec_nand2 included, and the pair tile
+       places every ordered pair of the eight slices side by side.
    * - R9
      - The three-state Z pin has no capacitance
      - medium
@@ -231,8 +232,10 @@ current build has of it. "Built" means that the covering check runs in
      - A unit test of the stacking rule in ``tests/test_tiles.py``, and the
        pair tile's LVS in ``signoff/arrays.toml``.
      - Built in part. The pair tile stacks each ordered pair of slices of
-       equal width by the rail rule, and its LVS covers the case once a
-       one-row slice exists, which stands in ``signoff/pending``.
+       equal width by the rail rule, and its LVS passes with the two one-row
+       postdecoder slices stacked on each other. No even-height slice is
+       2.40 um wide, so the one-row slice on an even-height one is covered by
+       the unit test alone. A 4-16 column stacks them on each other too.
    * - U1
      - The macros' fast-corner Liberty is neither built nor checked in CI
      - high
@@ -310,10 +313,10 @@ settled at the NAND's trip point, and ten stages swung less than a tenth of
 VDD. The first plan also sent both rings of 2-4HP through its static NOR, so
 neither would have measured a mixed-logic gate.
 
-**R8.** The tiles built now are of four-row slices, whose top and bottom edges
-both carry VSS. They check the Metal2 margin beside an unflipped neighbour and
-the mirrored stack, but not a one-row slice, where stacking without the mirror
-puts a VDD rail on a VSS rail. That case needs the asdec_postdec_nor2 tiles.
+**R8.** The four-row slices have VSS at both edges, so their tiles check the
+Metal2 margin beside an unflipped neighbour and the mirrored stack but not the
+rail rule. The postdecoder tiles stack a one-row slice on its mirror, VDD on
+VDD, where stacking it unflipped would put a VDD rail on a VSS rail.
 
 **R10.** With a 20 ps input ramp into 3 fF at typ, the demux's Y1 reached 80%
 of VDD only after 775 ns, so its rise transition lies far past any slew index

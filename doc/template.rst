@@ -209,6 +209,22 @@ cell instances with our own wiring, never a copy of a kit cell.
 - With the left margin that makes the 2-4 blocks 4.32 um wide, as wide as the
   20T slices, so that area and wiring load compare at the same pitch.
 
+The postdecoder blocks hold one kit gate in one row, with our A and B pins on
+tracks 1 and 2 over the postdecoder slices' span.
+
+- kit_nor2 is an sg13g2_nor2_1 and an sg13g2_fill_1, 2.40 um wide like
+  asdec_postdec_nor2. The A via sits on the left margin's limit, because the
+  gate's output Metal1 lies 0.19 um right of its A pin.
+- kit_nand2 is an sg13g2_nand2_1 between two sg13g2_fill_1, 2.88 um wide. The
+  nand2_1's output pin lies between its inputs, and at 2.40 um no placement of
+  the cell, plain or mirrored at x = 0 or 0.48, lets both tracks reach their
+  pins and the output reach the right edge within the rules. B crosses the
+  output pin on Metal2 to the kit's A pin.
+- In both blocks our A drives the kit input whose series device sits at the
+  supply, where our slices put B. The kit cells have that input's pin on the
+  left, under both tracks. Each input's delay therefore compares crosswise
+  with the slice, and the states 01 and 10 trade leakage.
+
 Joined supplies
 ---------------
 
@@ -253,8 +269,14 @@ in ``build/pictures``, and the Cells note gives each slice's devices.
    * - asdec_dec2to4_hpi
      - 2-4LPI with a static NAND2 for I3 (15 transistors)
      - 3.840 x 15.120 um
+   * - asdec_postdec_nor2
+     - One static NOR2 (4 transistors)
+     - 2.400 x 3.780 um
+   * - asdec_postdec_nand2
+     - One static NAND2 (4 transistors)
+     - 2.400 x 3.780 um
 
-The outputs, VDD and VSS are the same in all six slices apart from the output
+The outputs, VDD and VSS are the same in all six 2-4 slices apart from the output
 pins' left ends. The inverting slices name their outputs I0 to I3.
 
 .. list-table::
@@ -409,3 +431,10 @@ an obstruction.
 
 The tracks' x spans are 0.620 to 0.820 for A, 1.580 to 1.780 for AN and 2.540
 to 2.740 for B.
+
+The postdecoder slices
+~~~~~~~~~~~~~~~~~~~~~~
+
+Both postdecoder slices put A on track 1 and B on track 2, and each input pin
+runs most of the row's height. The Cells note gives their pin table and where
+the gate sits.

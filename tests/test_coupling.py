@@ -80,7 +80,7 @@ def test_largest_in_either_order(pairs, expected):
     ("unparsed", LP, "unparsed line: A an 3.1e-16"),
     ("not_a_number", LP, "capacitor value 3.1x-16 is not a number"),
     ("absent_net", LP, f".subckt {LP} has no net AN"),
-    ("under", "asdec_postdec_nor2", "names no pair of track nets"),
+    ("under", "asdec_mux2_tg", "names no pair of track nets"),
     ("under", "asdec_dec3to8", "not a cell"),
 ])
 def test_bad_input_fails(case, cell, reason, capsys):

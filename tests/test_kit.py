@@ -1,3 +1,4 @@
+import json
 import shutil
 from pathlib import Path
 
@@ -5,7 +6,10 @@ import klayout.db as db
 import pytest
 
 from asdec import template as T
-from asdec.kit import NAND, NAND_DRAIN, NOR, WIDTH, Block, KitError, enclosed, main
+from asdec.kit import (NAND, NAND2_WIDTH, NAND_DRAIN, NOR, NOR2_WIDTH, WIDTH, Block, KitError, enclosed,
+                       main)
+from asdec.margins import measure
+from asdec.slices.postdecoders import PIN_SPAN
 from asdec.tiles import Kit, cell_content, read_kit
 
 CASES = Path(__file__).resolve().parent / "cases" / "kit"
@@ -26,8 +30,24 @@ ROWS = {
         [(FILL_1, 0), (INVERTER, 0.48), (NAND, 1.92), (FILL_1, 3.84)],
         [(FILL_2, 0), (NAND, 0.96), (FILL_2, 2.88), (FILL_1, 3.84)],
     ],
+    "kit_nor2": [[(NOR, 0), (FILL_1, 1.92)]],
+    "kit_nand2": [[(FILL_1, 0), (NAND, 0.48), (FILL_1, 2.40)]],
 }
-OUTPUTS = {"kit_dec2to4_nor": "D", "kit_dec2to4_nand": "I"}
+WIDTHS = {"kit_dec2to4_nor": WIDTH, "kit_dec2to4_nand": WIDTH, "kit_nor2": NOR2_WIDTH, "kit_nand2": NAND2_WIDTH}
+OUTPUTS = {
+    "kit_dec2to4_nor": ["D0", "D1", "D2", "D3"],
+    "kit_dec2to4_nand": ["I0", "I1", "I2", "I3"],
+    "kit_nor2": ["Y"],
+    "kit_nand2": ["Y"],
+}
+# input tracks at the x of the slices each block stands for
+TRACKS = {
+    "kit_dec2to4_nor": {"A": 1.20, "B": 2.64},
+    "kit_dec2to4_nand": {"A": 1.20, "B": 2.64},
+    "kit_nor2": {"A": 0.72, "B": 1.20},
+    "kit_nand2": {"A": 0.72, "B": 1.20},
+}
+POSTDECODERS = ("kit_nor2", "kit_nand2")
 
 
 @pytest.fixture(scope="module")
@@ -73,7 +93,8 @@ def test_kit_cells_in_their_rows(built, name):
 def test_no_kit_shapes_copied(built, library, name):
     layout = built[name]
     top = layout.cell(name)
-    assert {cell.name for cell in layout.each_cell()} == {name, FILL_1, FILL_2, INVERTER, NOR if "nor" in name else NAND}
+    assert [cell.name for cell in layout.top_cells()] == [name]
+    assert {cell.name for cell in layout.each_cell()} == {name} | {cell for row in ROWS[name] for cell, _ in row}
     for cell in layout.each_cell():
         if cell.name != name:
             assert cell_content(cell) == cell_content(library.cell(cell.name))
@@ -85,20 +106,54 @@ def test_no_kit_shapes_copied(built, library, name):
 def test_input_tracks_where_the_slices_have_them(built, name):
     layout = built[name]
     found = pins(layout, layout.cell(name), "Metal2")
-    for net, x in (("A", 1.20), ("B", 2.64)):
+    for net, x in TRACKS[name].items():
         (box,) = found[net]
         assert (box.center().x, box.width()) == (pytest.approx(x), pytest.approx(T.PIN_WIDTH))
+
+
+@pytest.mark.parametrize("name", POSTDECODERS)
+def test_postdecoder_inputs_span_the_slices_pins(built, name):
+    layout = built[name]
+    found = pins(layout, layout.cell(name), "Metal2")
+    for net in ("A", "B"):
+        (box,) = found[net]
+        assert (box.bottom, box.top) == (pytest.approx(PIN_SPAN[0]), pytest.approx(PIN_SPAN[1]))
 
 
 @pytest.mark.parametrize("name", ROWS)
 def test_outputs_leave_at_the_right_edge_mid_row(built, name):
     layout = built[name]
     found = pins(layout, layout.cell(name), "Metal2")
-    for row in range(4):
-        (box,) = found[f"{OUTPUTS[name]}{row}"]
-        assert box.right == pytest.approx(WIDTH)
+    for row, net in enumerate(OUTPUTS[name]):
+        (box,) = found[net]
+        assert box.right == pytest.approx(WIDTHS[name])
         assert box.center().y == pytest.approx(T.row_middle(row))
         assert box.height() == pytest.approx(T.PIN_WIDTH)
+
+
+@pytest.mark.parametrize("name", ROWS)
+def test_widths(built, name):
+    layout = built[name]
+    boundary = layout.cell(name).dbbox_per_layer(layout.find_layer(*T.LAYERS["prBoundary"]))
+    assert (boundary.width(), boundary.height()) == (pytest.approx(WIDTHS[name]),
+                                                     pytest.approx(T.PITCH * len(ROWS[name])))
+    assert T.width_ok(boundary.width())
+
+
+@pytest.mark.parametrize("name", ROWS)
+def test_edge_margins_kept(built, name):
+    short = [margin for margin in measure(built[name]) if not margin.ok]
+    assert short == []
+
+
+@pytest.mark.parametrize("name", ["kit_dec2to4_nor", "kit_dec2to4_nand"])
+def test_dec2to4_wiring_unchanged(built, name):
+    """Our shapes and the kit instances of the 2-4 blocks as they stood before the postdecoder
+    blocks shared the builder."""
+    expected = json.loads((CASES / "dec2to4_top_cells.json").read_text())[name]
+    shapes, children = cell_content(built[name].cell(name))
+    assert {f"{layer}/{datatype}": found for (layer, datatype), found in shapes.items()} == expected["shapes"]
+    assert [list(child) for child in children] == expected["instances"]
 
 
 # LIMITS
@@ -117,6 +172,26 @@ def test_kit_cell_off_the_site_refused(library):
     block.place(0, NOR, 0.48)
     with pytest.raises(KitError, match="off the 0.48 um site"):
         block.place(1, NOR, 0.481)
+
+
+def test_block_off_the_site_refused(library):
+    assert Block("narrow", library, rows=1, width=2.40).width == 2.40
+    with pytest.raises(ValueError, match="not a multiple of 0.48"):
+        Block("narrow", library, rows=1, width=2.41)
+
+
+@pytest.mark.parametrize("least, span", [
+    ((0.40, 3.38), (0.40, 3.38)),      # the least span covers the via's Metal2
+    ((1.70, 1.80), (1.52, 1.81)),      # the via's Metal2 covers the least span
+    ((1.60, 3.38), (1.52, 3.38)),      # the via reaches lower, the least span higher
+    ((0.40, 1.70), (0.40, 1.81)),      # and the other way round
+])
+def test_track_over_its_vias_and_the_least_span(library, least, span):
+    block = Block("span", library, rows=1, width=2.40, tracks={"A": 1})
+    block.connect(0, "A", 0.58, 1.665, db.DBox(0.35, 1.52, 0.685, 1.85), upright=True)
+    block.tracks(least=least)
+    (box,) = [found for net, _, found in block.pins if net == "A"]
+    assert (box[1], box[3]) == (pytest.approx(span[0]), pytest.approx(span[1]))
 
 
 def test_row_past_the_edge_refused(library):

@@ -234,7 +234,7 @@ def test_hand_check_reads_the_devices():
 def test_hand_check_needs_each_off_device_once():
     found = check_leakage.devices(CASES / "nor2.spice", NOR2)
     with pytest.raises(BenchError, match="0 devices match"):
-        check_leakage.off_devices(found)
+        check_leakage.off_devices(found, check_leakage.DECODER.off)
 
 
 @pytest.mark.parametrize("case, reason", [("hand_short.log", "no igd of XP1"),

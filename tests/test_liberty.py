@@ -12,8 +12,9 @@ from asdec.characterise.ngspice import CharacteriseError
 from asdec.liberty import LibertyError, table, worst
 
 ROOT = Path(__file__).resolve().parent.parent
-SLICES = [name for name, cell in CELLS.items() if cell.outputs]
+SLICES = [name for name, cell in CELLS.items() if cell.outputs and cell.liberty]
 TYPICAL = ROOT / "lib" / "asdec_typ_1p20V_25C.lib"
+PERIPHERY_TYPICAL = ROOT / "lib" / "asdec_periphery_typ_1p20V_25C.lib"
 
 
 def grid(value=1.0):
@@ -150,9 +151,10 @@ def test_pass_outputs_held_to_five_femtofarads(corner):
 
 @pytest.mark.parametrize("cell", SLICES)
 def test_committed_specify_written_from_the_typical_liberty(cell):
-    library = parse_liberty(TYPICAL.read_text())
+    typical = PERIPHERY_TYPICAL if cell.startswith("asdec_postdec_") else TYPICAL
+    library = parse_liberty(typical.read_text())
     text = (ROOT / "verilog" / f"{cell}.v").read_text()
-    assert verilog.rewrite(text, cell, TYPICAL.name, verilog.paths(library, cell)) == text
+    assert verilog.rewrite(text, cell, typical.name, verilog.paths(library, cell)) == text
 
 
 def test_specify_condition_of_a_product_of_pins():

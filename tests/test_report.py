@@ -76,3 +76,22 @@ def test_missing_run_fails(tmp_path):
 def test_garbled_values_fail():
     with pytest.raises(ReportError):
         report.read_run(CASES / "garbled")
+
+
+# KIT-CELL EQUIVALENTS
+
+@pytest.mark.parametrize("power, listed", [(100.09, False), (100.11, True), (99.0, False)])
+def test_behind_the_kit_cell_just_either_side_of_the_bar(power, listed):
+    found = report.behind(runs({("asdec_postdec_nor2", "power"): power}))
+    assert (("asdec_postdec_nor2", "power") in [(cell, name) for cell, name, _, _ in found]) is listed
+
+
+@pytest.mark.parametrize("ours, kit, listed", [(12.6, 9.1, True), (9.1, 12.6, False)])
+def test_behind_in_area_in_either_order(ours, kit, listed):
+    found = report.behind(runs({("asdec_postdec_nand2", "area"): ours, ("kit_nand2", "area"): kit}))
+    assert (("asdec_postdec_nand2", "area") in [(cell, name) for cell, name, _, _ in found]) is listed
+
+
+def test_only_slices_with_a_kit_equivalent_of_their_own_are_judged():
+    found = report.behind(runs({("asdec_dec2to4_lp", "delay"): 150.0}))
+    assert found == []

@@ -240,14 +240,23 @@ def test_missing_slice_refused(made_up, capsys):
 
 
 # PAIR SCHEMATIC
-def makefile_slices():
+def makefile_cells():
+    """The Makefile's CELLS, each $(NAME) in it expanded from the Makefile's own lists."""
     text = (ROOT / "Makefile").read_text().replace("\\\n", " ")
-    found = re.search(r"^SLICES := (.+)$", text, re.MULTILINE)
-    return found.group(1).split()
+    lists = dict(re.findall(r"^(\w+) := (.+)$", text, re.MULTILINE))
+
+    def expand(name):
+        words = []
+        for word in lists[name].split():
+            inner = re.fullmatch(r"\$\((\w+)\)", word)
+            words += expand(inner.group(1)) if inner else [word]
+        return words
+
+    return expand("CELLS")
 
 
 def test_committed_schematic_is_generated_now():
-    written = pair_schematic(makefile_slices(), ROOT / "schematic", ROOT / "lef")
+    written = pair_schematic(makefile_cells(), ROOT / "schematic", ROOT / "lef")
     assert (ROOT / "schematic" / f"{PAIR_TILE}.spice").read_text() == written
 
 

@@ -1,6 +1,6 @@
-"""Hand check of the leakage bench. We hold its DC leakage of asdec_dec2to4_cmos at A = 0,
-B = 1 and the typical corner against the device currents that ngspice gives at the same
-operating point.
+"""Hand checks of the leakage bench. We hold its DC leakage of asdec_dec2to4_cmos at A = 0,
+B = 1 and of asdec_postdec_nor2 at A = B = 0, at the typical corner, against the device
+currents that ngspice gives at the same operating point.
 
 We take the static 20T decoder because its inputs reach gates only. Every path from VDD or a
 high input to VSS or a low input then runs through a device that is off, or through a gate
@@ -26,19 +26,27 @@ from asdec.characterise.decks import ports
 from asdec.characterise.ngspice import CharacteriseError
 from asdec.count import CountError, device, elements
 
-CELL = "asdec_dec2to4_cmos"
-STATE = (("A", 0), ("B", 1))
 LIMITS = "signoff/asdec.limits.toml"
 CORNER = "typ_1p20V_25C"
 # A factor of two in either term, or a low input's current subtracted, lies far outside
 TOLERANCE = 2.0     # %
 
-# OFF DEVICES AT A = 0, B = 1
-# With an = 1 and bn = 0, D1 is high and D0, D2 and D3 are low. Each entry is the model, the
-# gate net and the two channel nets of one device that blocks a path from a high node to a low
-# one. Where a path runs through two devices in series we take the one on VDD's side, so that
-# gate current into the node between them is not counted twice.
-OFF = (
+
+@dataclass(frozen=True)
+class Case:
+    cell: str
+    state: tuple
+    # the model, the gate net and the two channel nets of each device that blocks a path from
+    # a high node to a low one, and its role
+    off: tuple
+    limits: str = LIMITS
+
+
+# 20T AT A = 0, B = 1
+# With an = 1 and bn = 0, D1 is high and D0, D2 and D3 are low. Where a path runs through two
+# devices in series we take the one on VDD's side, so that gate current into the node between
+# them is not counted twice.
+DECODER = Case("asdec_dec2to4_cmos", (("A", 0), ("B", 1)), (
     ("sg13_lv_nmos", "A", {"an", "VSS"}, "inverter of A, pull-down, an high"),
     ("sg13_lv_pmos", "B", {"bn", "VDD"}, "inverter of B, pull-up, bn low"),
     ("sg13_lv_pmos", "B", {"D0", "s0"}, "D0 pull-up at B, s0 at VDD through the device at A"),
@@ -46,7 +54,16 @@ OFF = (
     ("sg13_lv_nmos", "bn", {"D1", "VSS"}, "D1 pull-down at bn, D1 high"),
     ("sg13_lv_pmos", "an", {"s2", "VDD"}, "D2 pull-up at an, above the one at B, also off"),
     ("sg13_lv_pmos", "an", {"s3", "VDD"}, "D3 pull-up at an, above the one at bn"),
-)
+))
+
+# NOR2 POSTDECODER AT A = B = 0
+# Y is high through both pMOS, and the two nMOS in parallel carry the channel leakage.
+POSTDECODER = Case("asdec_postdec_nor2", (("A", 0), ("B", 0)), (
+    ("sg13_lv_nmos", "A", {"Y", "VSS"}, "pull-down at A, Y high"),
+    ("sg13_lv_nmos", "B", {"Y", "VSS"}, "pull-down at B, Y high"),
+), limits="signoff/periphery.limits.toml")
+
+CASES = (DECODER, POSTDECODER)
 
 # DEVICE CURRENTS
 # The kit's sg13_lv_nmos and sg13_lv_pmos wrap a PSP 103 instance named N<model>, so instance
@@ -98,10 +115,10 @@ def devices(netlist, cell):
     return found
 
 
-def off_devices(found):
-    """The device of each OFF entry, exactly one for each."""
+def off_devices(found, off):
+    """The device of each off entry, exactly one for each."""
     chosen = []
-    for model, gate, channel, role in OFF:
+    for model, gate, channel, role in off:
         matches = [item for item in found
                    if item.model == model and item.gate == gate and {item.drain, item.source} == channel]
         if len(matches) != 1:
@@ -111,12 +128,12 @@ def off_devices(found):
     return chosen
 
 
-def hand_deck(setting, order, found):
+def hand_deck(setting, order, found, state):
     """The bench's circuit at the checked state, printing every device's currents."""
     state_list = leakage.sequence(setting.cell)
     lines = leakage.circuit(setting, order, state_list, leakage.hold(setting.corner))
     lines += [".control", "set numdgt=12"]
-    lines += leakage.alter(STATE, setting.corner.vdd)
+    lines += leakage.alter(state, setting.corner.vdd)
     lines.append("op")
     for item in found:
         for name in (CHANNEL,) + GATE + JUNCTION:
@@ -158,24 +175,25 @@ def agrees(hand, bench):
     return difference(hand, bench) <= TOLERANCE
 
 
-def check(netlists, root):
-    netlist = Path(netlists) / f"{CELL}.spice"
-    root = Path(root)
-    setting = own_setting(CELL, LIMITS, CORNER, netlist, root / "bench")
+def check(netlists, root, case):
+    netlist = Path(netlists) / f"{case.cell}.spice"
+    root = Path(root) / case.cell
+    setting = own_setting(case.cell, case.limits, CORNER, netlist, root / "bench")
 
     results = leakage.measure_cell(setting)
-    bench = [result.dc for result in results if result.state == STATE]
+    bench = [result.dc for result in results if result.state == case.state]
     if len(bench) != 1:
-        raise BenchError(f"the bench measured state {leakage.bits(STATE)} {len(bench)} times")
+        raise BenchError(f"the bench measured state {leakage.bits(case.state)} {len(bench)} times")
 
-    found = devices(netlist, CELL)
-    chosen = off_devices(found)
-    log = ngspice.run(hand_deck(setting, ports(netlist, CELL), found), root / "hand")
+    found = devices(netlist, case.cell)
+    chosen = off_devices(found, case.off)
+    log = ngspice.run(hand_deck(setting, ports(netlist, case.cell), found, case.state), root / "hand")
     printed = device_currents(log, found)
     channel, gate, junction = hand_sum(printed, found, chosen)
     hand = channel + gate + junction
 
-    print(f"{CELL} at {CORNER}, A = 0, B = 1")
+    levels = ", ".join(f"{pin} = {level}" for pin, level in case.state)
+    print(f"{case.cell} at {CORNER}, {levels}")
     print(f"{'device':8} {'ids pA':>10}  role")
     for item, role in chosen:
         print(f"{item.name:8} {abs(printed[(item.name.lower(), CHANNEL)]) * 1e12:10.4f}  {role}")
@@ -194,15 +212,16 @@ def main(argv=None):
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--folder", default="build/check_leakage")
     args = parser.parse_args(argv)
-    try:
-        agrees = check(args.netlists, args.folder)
-    except CharacteriseError as error:
-        print(f"asdec.bench.check_leakage: {error}", file=sys.stderr)
-        return 1
-    if not agrees:
-        print("asdec.bench.check_leakage: the bench and the hand sum disagree", file=sys.stderr)
-        return 1
-    return 0
+    failed = []
+    for case in CASES:
+        try:
+            if not check(args.netlists, args.folder, case):
+                failed.append(f"{case.cell}: the bench and the hand sum disagree")
+        except CharacteriseError as error:
+            failed.append(str(error))
+    for text in failed:
+        print(f"asdec.bench.check_leakage: {text}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -35,13 +35,17 @@ class Tracks:
         """A via at a strip's level, on the strip under the track or beside it at strip."""
         self._record(row, net, self.slice.strip_via(row, self.x(net), band, strip))
 
-    def draw(self):
+    def draw(self, least=None):
+        """Each track from its lowest to its highest via, and over least = (y1, y2) at least."""
         reach = 0.145
         for net, ys in self.spans.items():
             if not ys:
                 raise ValueError(f"{self.slice.name}: track {net} has no via")
             x = self.x(net)
-            box = (x - T.PIN_WIDTH / 2, min(ys) - reach, x + T.PIN_WIDTH / 2, max(ys) + reach)
+            low, high = min(ys) - reach, max(ys) + reach
+            if least is not None:
+                low, high = min(low, least[0]), max(high, least[1])
+            box = (x - T.PIN_WIDTH / 2, low, x + T.PIN_WIDTH / 2, high)
             if net in self.pins:
                 self.slice.input_track(self.pins[net], self.positions[net], box[1], box[3])
             else:

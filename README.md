@@ -23,7 +23,8 @@ the Python packages into `.venv`, runs `make check` and prints the comparison ta
 configuration. `make report` prints the comparison table of the slices, their 20T counterparts,
 the kit-cell blocks and the paper's gains from the last runs. It gates nothing.
 
-`make lib` characterises the central slices at the CI corners into `build/lib`, and `make views`
+`make lib` characterises the slices at the CI corners into `build/lib`, the central ones and the
+postdecoders into Liberty files of their own, and `make views`
 copies the rebuilt LEF and Liberty over the committed ones and rewrites the Verilog models' specify
 blocks from the typical Liberty.
 
@@ -36,12 +37,12 @@ every part of the release that is not built yet. No release is made while it hol
 
 | configuration | holds |
 |---|---|
-| signoff/asdec.toml | the six central 2-4 slices, with their Liberty corners and planted faults |
-| signoff/arrays.toml | the abutment tiles, the pair tile and the kit-cell equivalents of the 20T decoders, and later the columns, the other equivalents, arrays and rings |
+| signoff/asdec.toml | the six central 2-4 slices, with their Liberty corners, benches and planted faults |
+| signoff/periphery.toml | the postdecoder slices, with their own Liberty corners and benches |
+| signoff/arrays.toml | the abutment tiles, the pair tile and the kit-cell equivalents with their benches, and later the columns, the other equivalents, arrays and rings |
 
 The `*.limits.toml` files are the specification's part and are locked copies. They are never edited here.
-`signoff/periphery.limits.toml` is locked already, and `signoff/periphery.toml` comes with the
-postdecoder slices.
+
 
 ## Tools
 
