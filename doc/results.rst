@@ -341,6 +341,141 @@ when A and B rise together, and we have not analysed why it is slower than the
 fewer devices sit between VDD and VSS and gate leakage scales with the device
 count.
 
+Postdecoder slices
+------------------
+
+The postdecoder slices sit beside their kit cells' blocks on the same template.
+The figures come from ``signoff run`` on signoff/periphery.toml and
+signoff/arrays.toml in one ``.ci/run`` of commit 32c4cf9 on a clean clone,
+as ``make report`` printed them there. Both slices and both blocks decode
+every transition at both corners, with every output within 0.01% of VDD of its
+rail at the end of each step, and DC and transient leakage agree within
+0.001% in every state.
+
+.. list-table:: Area and wiring
+   :header-rows: 1
+
+   * - Cell
+     - Width (um)
+     - ``area_um2``
+     - ``wiring_fF``
+   * - asdec_postdec_nor2
+     - 2.40
+     - 12.64
+     - 2.81
+   * - kit_nor2
+     - 2.40
+     - 12.64
+     - 2.60
+   * - asdec_postdec_nand2
+     - 2.40
+     - 12.64
+     - 2.80
+   * - kit_nand2
+     - 2.88
+     - 14.75
+     - 3.12
+
+.. list-table:: Paper bench, worst delay (ps), average power (uW) and PDP (fJ)
+   :header-rows: 1
+
+   * - Cell
+     - Delay typ
+     - Power typ
+     - PDP typ
+     - Delay slow
+     - Power slow
+     - PDP slow
+   * - asdec_postdec_nor2
+     - 57.7
+     - 2.448
+     - 0.141
+     - 91.9
+     - 1.958
+     - 0.180
+   * - kit_nor2
+     - 62.1
+     - 2.365
+     - 0.147
+     - 98.9
+     - 1.889
+     - 0.187
+   * - asdec_postdec_nand2
+     - 55.5
+     - 2.454
+     - 0.136
+     - 90.5
+     - 1.960
+     - 0.177
+   * - kit_nand2
+     - 53.6
+     - 2.441
+     - 0.131
+     - 87.2
+     - 1.950
+     - 0.170
+
+.. list-table:: Standby leakage per input state AB (pA, DC)
+   :header-rows: 1
+
+   * - Cell
+     - 00 typ
+     - 01 typ
+     - 10 typ
+     - 11 typ
+     - 00 slow
+     - 01 slow
+     - 10 slow
+     - 11 slow
+   * - asdec_postdec_nor2
+     - 62.47
+     - 57.92
+     - 80.68
+     - 51.82
+     - 244.1
+     - 580.0
+     - 444.7
+     - 230.3
+   * - kit_nor2
+     - 62.47
+     - 80.68
+     - 57.92
+     - 51.82
+     - 244.1
+     - 444.7
+     - 580.0
+     - 230.3
+   * - asdec_postdec_nand2
+     - 34.27
+     - 51.01
+     - 29.39
+     - 130.9
+     - 38.90
+     - 125.9
+     - 110.6
+     - 879.6
+   * - kit_nand2
+     - 34.27
+     - 29.39
+     - 51.01
+     - 130.9
+     - 38.90
+     - 110.6
+     - 125.9
+     - 879.6
+
+- The NOR2 slice takes the kit block's area and is 7.1% faster, with 3.5%
+  more power and 3.9% less PDP at typ. The kit block carries 0.21 fF less
+  wiring, and we did not trace where the slice's extra power goes.
+- The NAND2 slice is 14.3% smaller than its block, which needs one site more
+  for the output, and is 3.6% slower with 0.5% more power.
+- Each slice puts B at the supply end of its series pair, where the kit cell
+  puts the input that our A drives. The states 01 and 10 trade leakage for
+  that reason, and the mean over the states is the same to five digits.
+
+Every figure in which a slice falls behind its kit block stands in
+``signoff/pending`` with both values, the 20T slices' too.
+
 Hand checks
 -----------
 
@@ -359,6 +494,11 @@ figures are from its run in the same ``.ci/run``.
   currents that ngspice gives for its devices is 349.606 pA, 0.013% apart. The
   seven off channels carry 185.2 pA of it, gate tunnelling in every device
   163.9 pA and the junctions 0.4 pA. The check holds them within 2%.
+- The DC leakage of the NOR2 postdecoder at A = B = 0 is 62.469 pA. Its two
+  off nMOS carry 15.42 pA each, gate tunnelling 31.62 pA and the junctions
+  0.005 pA, 62.466 pA in all and 0.004% apart (``.ci/run`` of commit 32c4cf9).
+  The two off channels alone give half the leakage, so the hand sum counts the
+  gates too.
 
 A unit test holds the product of power and delay to the PDP figure.
 
