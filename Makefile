@@ -8,13 +8,14 @@ SLICES := asdec_dec2to4_cmos asdec_dec2to4_cmos_inv asdec_dec2to4_lp asdec_dec2t
 	asdec_dec2to4_lpi asdec_dec2to4_hpi
 PERIPHERY := asdec_postdec_nor2 asdec_postdec_nand2
 CELLS := $(SLICES) $(PERIPHERY)
+COLUMNS := asdec_dec4to16_lp asdec_dec4to16_hp asdec_dec4to16_cmos
 KIT := kit_dec2to4_nor kit_dec2to4_nand kit_nor2 kit_nand2
 CONFIGS := signoff/asdec.toml signoff/periphery.toml signoff/arrays.toml
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all gds tiles kit pair-schematic lef lib specify reference views pictures inverter check validate test extract count coupling margins handcheck report clean
+.PHONY: all gds tiles columns kit pair-schematic lef lib specify reference views pictures inverter check validate test extract count coupling margins handcheck column-check report clean
 
-all: gds tiles lef kit lib
+all: gds tiles columns lef kit lib
 
 # LAYOUT
 gds:
@@ -23,6 +24,10 @@ gds:
 tiles: gds
 	$(PYTHON) -m asdec.tiles --gds build/gds $(CELLS)
 	$(PYTHON) -m asdec.tiles --gds build/gds --pairs $(CELLS)
+
+# The 4-16 columns, assembled from the slices' GDS
+columns: gds
+	$(PYTHON) -m asdec.columns --gds build/gds --out build/gds $(COLUMNS)
 
 # Kit-cell equivalents of the slices, for comparison after extraction
 kit:
@@ -80,6 +85,7 @@ check:
 	$(STAGE) edge-margins $(MAKE) --no-print-directory margins
 	$(STAGE) hand-checks $(MAKE) --no-print-directory handcheck
 	SIGNOFF=$(SIGNOFF) scripts/signoff-all $(CONFIGS)
+	$(STAGE) column-check $(MAKE) --no-print-directory column-check
 
 validate:
 	for file in $(CONFIGS) $(LIMITS); do $(SIGNOFF) validate $$file || exit 1; done
@@ -87,12 +93,13 @@ validate:
 test:
 	$(PYTHON) -m pytest -q tests
 
-extract: gds
+extract: gds columns
 	$(SIGNOFF) extract signoff/asdec.toml
 	$(SIGNOFF) extract signoff/periphery.toml
+	$(SIGNOFF) extract signoff/arrays.toml $(COLUMNS)
 
 count: extract
-	$(PYTHON) -m asdec.count --netlists build/extracted $(CELLS)
+	$(PYTHON) -m asdec.count --netlists build/extracted $(CELLS) $(COLUMNS)
 
 coupling: extract
 	$(PYTHON) -m asdec.coupling --netlists build/extracted --pending signoff/pending $(CELLS)
@@ -101,8 +108,12 @@ handcheck: extract
 	$(PYTHON) -m asdec.bench.check_paper --netlists build/extracted
 	$(PYTHON) -m asdec.bench.check_leakage --netlists build/extracted
 
-margins: gds kit
-	$(PYTHON) -m asdec.margins $(CELLS:%=build/gds/%.gds) $(KIT:%=build/gds/%.gds)
+# A second simulation of the columns' worst delay, which reads signoff's run of arrays.toml
+column-check: extract
+	$(PYTHON) -m asdec.bench.check_column --netlists build/extracted
+
+margins: gds kit columns
+	$(PYTHON) -m asdec.margins $(CELLS:%=build/gds/%.gds) $(KIT:%=build/gds/%.gds) $(COLUMNS:%=build/gds/%.gds)
 
 clean:
 	rm -rf build

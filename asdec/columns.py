@@ -29,14 +29,6 @@ PREDECODER_INPUTS = (("A", "B"), ("C", "D"))
 # postdecoder input fed by each predecoder
 FED = ("A", "B")
 
-# LAYERS above the template's, as the kit numbers them
-LAYERS = {
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Metal3.pin": (30, 2),
-    "Metal3.text": (30, 25),
-}
-
 # RULES, SG13G2 layout rules, Metaln and Vian
 VIA2 = 0.19             # V2.a
 ENCLOSURE = 0.005       # V2.c and M3.c
@@ -175,7 +167,7 @@ class Column:
         self.name = name
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.layers = {key: self.layout.layer(*value) for key, value in {**T.LAYERS, **LAYERS}.items()}
+        self.layers = {key: self.layout.layer(*value) for key, value in T.LAYERS.items()}
         predecoder = COLUMNS[name]
         try:
             slices = read_slices(self.layout, gds_dir, [predecoder, POSTDECODER])

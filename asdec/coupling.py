@@ -102,8 +102,8 @@ def figure(value):
 
 
 # PENDING LIST
-def pending_rows(path):
-    """Reasons of the brief:coupling rows of signoff/pending, by cell."""
+def pending_rows(path, prefix=PENDING_KEY):
+    """Reasons of the rows of signoff/pending whose key starts with prefix, by cell."""
     try:
         text = Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
@@ -115,9 +115,9 @@ def pending_rows(path):
         if not line or line.startswith("#"):
             continue
         key, *reason = line.split(maxsplit=1)
-        if not key.startswith(PENDING_KEY):
+        if not key.startswith(prefix):
             continue
-        cell = key[len(PENDING_KEY):]
+        cell = key[len(prefix):]
         if not reason:
             raise CouplingError(f"{path}:{number}: {key} gives no reason")
         if cell in rows:

@@ -18,6 +18,11 @@ RULES = {
     "Via1": ("V1.b", 0.22),
     "Metal2": ("Mn.b", 0.21),
 }
+# measured where drawn, in the columns' jumpers
+ABOVE = {
+    "Via2": ("Vn.b", 0.22),
+    "Metal3": ("Mn.b", 0.21),
+}
 EDGES = ("left", "right", "bottom", "top")
 
 
@@ -122,7 +127,7 @@ def measure(layout):
     # SHARED ACROSS EDGES
     rails = bands(layout, boundary, extent, T.RAIL_WIDTH / 2)
     taps = bands(layout, boundary, extent, T.TAP_HEIGHT / 2)
-    shapes = {layer: region(layout, top, layer) for layer in RULES}
+    shapes = {layer: region(layout, top, layer) for layer in {**RULES, **ABOVE}}
     shapes["Metal1"] = (shapes["Metal1"] - rails).merged()
     shapes["Activ"] = (shapes["Activ"] - taps).merged()
     shapes["Cont"] = shapes["Cont"].not_inside(taps)
@@ -143,6 +148,11 @@ def measure(layout):
         required = units(layout, spacing / 2)
         edges_of = metal2_edges if layer == "Metal2" else (lambda piece: EDGES)
         table.append(row(layout, layer, rule, spacing, required, least(pieces, boundary, edges_of)))
+    for layer, (rule, spacing) in ABOVE.items():
+        pieces = list(shapes[layer].each())
+        if pieces:
+            table.append(row(layout, layer, rule, spacing, units(layout, spacing / 2),
+                             least(pieces, boundary, lambda piece: EDGES)))
 
     # A neighbour's outputs reach this slice's left edge, so Metal2 keeps out of the left margin.
     left = least(list(shapes["Metal2"].each()), boundary, lambda piece: ["left"])

@@ -14,6 +14,8 @@ PAPER = {
     "asdec_dec2to4_hp": {"power": 8.2, "delay": 4.3, "pdp": 15.7},
     "asdec_dec2to4_lpi": {"power": 13.3, "delay": 11.0, "pdp": 25.0},
     "asdec_dec2to4_hpi": {"power": 11.2, "delay": 13.2, "pdp": 25.7},
+    "asdec_dec4to16_lp": {"power": 7.4, "delay": 4.5, "pdp": 11.1},
+    "asdec_dec4to16_hp": {"power": 6.5, "delay": 9.3, "pdp": 15.3},
 }
 
 # each slice, its conventional counterpart and the counterpart's kit-cell block
@@ -26,17 +28,24 @@ PAIRS = {
     "asdec_dec2to4_cmos_inv": (None, "kit_dec2to4_nand"),
     "asdec_postdec_nor2": (None, "kit_nor2"),
     "asdec_postdec_nand2": (None, "kit_nand2"),
+    "asdec_dec4to16_lp": ("asdec_dec4to16_cmos", None),
+    "asdec_dec4to16_hp": ("asdec_dec4to16_cmos", None),
+    "asdec_dec4to16_cmos": (None, None),
 }
 
 # slices that the plan compares with a kit-cell equivalent of their own
-KIT_EQUIVALENTS = {cell: kit for cell, (counterpart, kit) in PAIRS.items() if counterpart is None}
+KIT_EQUIVALENTS = {cell: kit for cell, (counterpart, kit) in PAIRS.items()
+                   if counterpart is None and kit is not None}
+# the columns have the paper bench alone
+NO_LEAKAGE = ("asdec_dec4to16_lp", "asdec_dec4to16_hp", "asdec_dec4to16_cmos")
 
 # the spec rows' prefixes in each configuration
 PREFIXES = {
     "asdec": {"asdec_dec2to4_" + short: short for short in ("cmos", "cmos_inv", "lp", "hp", "lpi", "hpi")},
     "periphery": {"asdec_postdec_nor2": "nor2", "asdec_postdec_nand2": "nand2"},
     "arrays": {"kit_dec2to4_nor": "nor", "kit_dec2to4_nand": "nand", "kit_nor2": "kit_nor2",
-               "kit_nand2": "kit_nand2"},
+               "kit_nand2": "kit_nand2", "asdec_dec4to16_lp": "col_lp", "asdec_dec4to16_hp": "col_hp",
+               "asdec_dec4to16_cmos": "col_cmos"},
 }
 
 MEASURES = ("delay", "power", "pdp")
@@ -86,6 +95,9 @@ def figures_of(runs, cell, corner):
             found = {"area": area(figures, cell)}
             for name in MEASURES:
                 found[name] = lookup(values, f"{short}_{name}", corner)
+            if cell in NO_LEAKAGE:
+                found["leakage"] = None
+                return found
             for state in STATES:
                 found[state] = lookup(values, f"{short}_leakage_{state}", corner)
             found["leakage"] = sum(found[state] for state in STATES) / len(STATES)
@@ -159,9 +171,13 @@ def table(runs, pending):
         lines.append(header)
         for cell in PAIRS:
             for who in (cell, PAIRS[cell][1]) if PAIRS[cell][0] is None else (cell,):
+                if who is None:
+                    continue
                 found = figures_of(runs, who, corner)
+                leakage = "".join(f" {found[state]:12.2f}" for state in STATES) \
+                    if found["leakage"] is not None else ""
                 lines.append(f"{who:24} {found['area']:9.1f} {found['delay']:9.1f} {found['power']:9.3f} "
-                             f"{found['pdp']:8.3f}" + "".join(f" {found[state]:12.2f}" for state in STATES))
+                             f"{found['pdp']:8.3f}" + leakage)
         lines += ["", f"Percent less than the counterpart at {corner}, a cost negative, "
                   "leakage as the mean of the states", ""]
         lines.append(f"{'slice':24} {'against':24} {'area':>7} {'delay':>7} {'power':>7} {'PDP':>7} "
@@ -174,7 +190,10 @@ def table(runs, pending):
                 theirs = figures_of(runs, other, corner)
                 row = f"{cell:24} {other:24}" + "".join(
                     f" {gain(ours[name], theirs[name]):7.1f}" for name in ("area",) + MEASURES)
-                row += f" {gain(ours['leakage'], theirs['leakage']):8.1f}"
+                if ours["leakage"] is None or theirs["leakage"] is None:
+                    row += f" {'-':>8}"
+                else:
+                    row += f" {gain(ours['leakage'], theirs['leakage']):8.1f}"
                 if other == counterpart:
                     paper = PAPER[cell]
                     row += f" {paper['delay']:12.1f} {paper['power']:12.1f} {paper['pdp']:10.1f}"

@@ -185,7 +185,8 @@ current build has of it. "Built" means that the covering check runs in
        leakage arrays at all three corners.
      - ``signoff validate`` in ``make check``, and a corner list on every row
        added to ``signoff/arrays.toml``.
-     - Built. The configuration has no spec row yet.
+     - Built. Every spec row of ``signoff/arrays.toml``, those of the kit-cell
+       blocks and the columns, names typ and slow with a reason.
    * - T1
      - An analog die configuration without a bench fails every run
      - high
@@ -214,8 +215,9 @@ current build has of it. "Built" means that the covering check runs in
        are judged by their own bench, whose inputs are driven through real
        inverters.
      - The columns' 256-transition benches at typ and slow.
-     - Not built. The rule is in the Characterisation note, and the columns'
-       bench stands in ``signoff/pending``.
+     - Built. The three columns decode all 256 transitions at typ and slow
+       with full swing in ``signoff/arrays.toml``, with their predecoded
+       lines carrying about 38 fF, and the results note gives their figures.
    * - T4
      - Bond pads do not fit the die with ten pad places a side
      - medium

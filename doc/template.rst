@@ -438,3 +438,50 @@ The postdecoder slices
 Both postdecoder slices put A on track 1 and B on track 2, and each input pin
 runs most of the row's height. The Cells note gives their pin table and where
 the gate sits.
+
+Columns
+-------
+
+The three 4-16 columns are klayout.db assemblies of slices, written by
+``asdec.columns`` on the plan's floorplan. They are 60.48 um tall, sixteen
+rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Predecoders
+     - Transistors
+     - Width (um)
+   * - asdec_dec4to16_lp
+     - two asdec_dec2to4_lpi
+     - 92
+     - 10.08
+   * - asdec_dec4to16_hp
+     - two asdec_dec2to4_hpi
+     - 94
+     - 10.08
+   * - asdec_dec4to16_cmos
+     - two asdec_dec2to4_cmos_inv
+     - 104
+     - 10.56
+
+- Sixteen asdec_postdec_nor2 slices stand at the right, the one in row k
+  giving Dk, each mirrored against the one below.
+- The two predecoders stand at x = 0, the one of A and B in rows 0 to 3 and
+  the one of C and D in rows 4 to 7. Rows 8 to 15 left of the postdecoders
+  hold nothing.
+- Between them, eight Metal2 lines on the pin tracks carry the predecoded
+  lines, each over the rows it serves. The lines AB0 to AB3 of the first
+  predecoder feed the postdecoders' A pins and CD0 to CD3 of the second their
+  B pins, so that Dk = NOR(ABi, CDj) for k = 4i + j.
+- Each predecoder output reaches its line on Metal3 at its row's middle. Each
+  postdecoder input is a Metal3 jumper from its line, 0.96 um below the row's
+  middle for A and as far above it for B.
+- ``asdec.columns`` tried every order of the eight lines and keeps the one
+  whose longest run of two lines side by side is shortest, 34.02 um, with the
+  A pins beside the last line counted.
+- A, B, C and D are Metal2 pins at the bottom edge. A and B extend the first
+  predecoder's pins down, and C and D rise on Metal3 past it to the second
+  predecoder's pins.
+- Metal1 across the channel joins the rails of row lines 0 to 8.

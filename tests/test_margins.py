@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from asdec import template as T
-from asdec.margins import RULES, MarginError, main, measure
+from asdec.margins import ABOVE, RULES, MarginError, main, measure
 
 WIDTH = 2.40
 PROBE = 0.16
@@ -114,6 +114,23 @@ def test_shape_one_unit_closer_fails(layer, rule, edge, margin):
     layout, cell = one_row()
     draw(layout, cell, layer, probe(edge, margin - 0.001))
     assert shortfalls(layout) == [(layer, rule, pytest.approx(margin - 0.001), edge)]
+
+
+# LAYERS ABOVE, measured where drawn
+def test_no_metal3_no_row():
+    layout, _ = one_row()
+    assert not [margin for margin in measure(layout) if margin.layer in ABOVE]
+
+
+@pytest.mark.parametrize("layer", list(ABOVE))
+@pytest.mark.parametrize("edge", ["left", "right", "bottom", "top"])
+@pytest.mark.parametrize("closer, ok", [(0, True), (0.001, False)])
+def test_layer_above_at_and_inside_its_margin(layer, edge, closer, ok):
+    layout, cell = one_row()
+    rule, spacing = ABOVE[layer]
+    draw(layout, cell, layer, probe(edge, spacing / 2 - closer))
+    found = rows(layout)[(layer, rule)]
+    assert (found.least, found.edge, found.ok) == (pytest.approx(spacing / 2 - closer), edge, ok)
 
 
 # LEAST MARGIN

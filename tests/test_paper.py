@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from asdec.bench import paper
-from asdec.bench.common import BenchError
+from asdec.bench.common import BenchError, Setting
+from asdec.characterise.decks import Corner
 from asdec.characterise.ngspice import CharacteriseError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -208,3 +209,14 @@ def test_bench_outside_signoff_fails(monkeypatch):
     from asdec.bench.__main__ import main
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert main(["paper", CELL]) == 1
+
+
+@pytest.mark.parametrize("inputs, step", [(["A", "B"], paper.MAX_STEP), (["A", "B", "C", "D"], paper.LONG_MAX_STEP)])
+def test_longest_step_of_each_sequence(inputs, step, tmp_path):
+    netlist = tmp_path / "cell.spice"
+    cell = "asdec_dec2to4_lp" if len(inputs) == 2 else "asdec_dec4to16_lp"
+    outputs = [name for name, _ in paper.cell_entry(cell).outputs]
+    netlist.write_text(f".subckt {cell} {' '.join(inputs + outputs)} VDD VSS\n.ends\n")
+    setting = Setting(cell, Corner("typ", "tt", 1.2, 25), tmp_path / "header.spice", netlist, tmp_path)
+    text, _ = paper.deck(setting, paper.sequence(inputs))
+    assert f"0 {step:g}\n" in text

@@ -95,3 +95,19 @@ def test_behind_in_area_in_either_order(ours, kit, listed):
 def test_only_slices_with_a_kit_equivalent_of_their_own_are_judged():
     found = report.behind(runs({("asdec_dec2to4_lp", "delay"): 150.0}))
     assert found == []
+
+
+# COLUMNS
+
+@pytest.mark.parametrize("power, missed", [(92.5, False), (92.7, True)])
+def test_column_gain_just_either_side_of_the_papers(power, missed):
+    # the paper gives 4-16LP 7.4% less power than the 104T column
+    found = report.misses(runs({("asdec_dec4to16_lp", "power"): power}))
+    assert (("asdec_dec4to16_lp", "power") in [(cell, name) for cell, name, _, _ in found]) is missed
+
+
+def test_columns_have_no_leakage_figures():
+    made = runs()
+    for column in report.NO_LEAKAGE:
+        assert report.figures_of(made, column, CORNER)["leakage"] is None
+    assert "asdec_dec4to16_hp" in report.table(made, {})

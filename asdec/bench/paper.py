@@ -24,6 +24,12 @@ STEP = 2e-9             # s between input changes
 EDGE = 20e-12           # s, ramp of the ideal sources
 TIME_STEP = 1e-12
 MAX_STEP = 5e-12        # s, the characterisation's longest step
+# The 256 transitions of a column take a longer step. On the columns it moved delay by 0.04%
+# and power by 0.14% at most against 5 ps, for a quarter of the run time.
+LONG_MAX_STEP = 20e-12
+LONG = 16               # transitions past which a sequence is long
+# s run past the last step, which rounding of the stop time would otherwise cut
+TAIL = 10e-12
 THRESHOLD = 0.5
 
 
@@ -138,13 +144,14 @@ def deck(setting, states, with_slice=True, load=LOAD, data="paper.txt"):
         cell = ["* slice and loads removed"]
         pairs = [pair for pair in vectors(found) if pair[0] not in [o.lower() for o in found.outputs]]
 
-    stop = starts(states)[-1] + STEP
+    stop = starts(states)[-1] + STEP + TAIL
+    max_step = LONG_MAX_STEP if len(states) - 1 > LONG else MAX_STEP
     template = Template(DECK.read_text())
     return template.substitute(
         cell=setting.cell, header=Path(setting.header).resolve(),
         netlist=Path(setting.netlist).resolve(), vdd=f"{vdd:g}", wn=BUFFER_WN, wp=BUFFER_WP,
         inputs="\n".join(inputs), slice="\n".join(cell), step=f"{TIME_STEP:g}",
-        stop=f"{stop:g}", max_step=f"{MAX_STEP:g}", data=data,
+        stop=f"{stop:g}", max_step=f"{max_step:g}", data=data,
         vectors=" ".join(expression for _, expression in pairs)), [label for label, _ in pairs]
 
 

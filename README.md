@@ -10,12 +10,13 @@ measured for delay and standby leakage beside their kit-cell equivalents.
 
 On a fresh machine, from the repository's root:
 
-    make          # builds the slices, their tiles, the kit-cell blocks, LEF and Liberty
+    make          # builds the slices, their tiles, the columns, the kit-cell blocks, LEF and Liberty
     make check    # unit tests, then signoff on every configuration, on what make built
 
-`make check` is the test command. It runs the unit tests, counts each slice's transistors, measures
-the coupling between its input tracks and the margins of its shapes from its edges, runs the benches'
-hand checks, and then runs `signoff` on every configuration through `scripts/signoff-all`.
+`make check` is the test command. It runs the unit tests, counts the transistors of each slice and
+column, measures the coupling between input tracks and the margins of shapes from the edges, runs
+the benches' hand checks, runs `signoff` on every configuration through `scripts/signoff-all`, and
+then holds each column's worst delay to a sum of its slices' own.
 `signoff/asdec.toml` goes first, and when it fails no other configuration runs. `.ci/run` installs
 the Python packages into `.venv`, runs `make check` and prints the comparison table.
 
@@ -39,7 +40,7 @@ every part of the release that is not built yet. No release is made while it hol
 |---|---|
 | signoff/asdec.toml | the six central 2-4 slices, with their Liberty corners, benches and planted faults |
 | signoff/periphery.toml | the postdecoder slices, with their own Liberty corners and benches |
-| signoff/arrays.toml | the abutment tiles, the pair tile and the kit-cell equivalents with their benches, and later the columns, the other equivalents, arrays and rings |
+| signoff/arrays.toml | the abutment tiles, the pair tile, the kit-cell equivalents and the 4-16 columns with their benches, and later the other equivalents, arrays and rings |
 
 The `*.limits.toml` files are the specification's part and are locked copies. They are never edited here.
 
