@@ -250,3 +250,15 @@ the predecoders' pass outputs each drive four postdecoder inputs and a Metal2
 line the column's full height, far beyond the pass-path limit. Each column is
 judged instead by its own 256-transition paper bench at typ and slow, with its
 inputs driven through real inverters (Design review note, case T3).
+
+The 256 transitions take 514 ns of simulation, so the bench lets ngspice take
+steps of up to 20 ps there, against 5 ps for a 2-4 slice. We ran the three
+columns at typ and asdec_dec4to16_lp at slow both ways. The longer step moved
+the worst delay by 0.04% and the power by 0.14% at most, and took a quarter of
+the time.
+
+``make check`` then holds each column's worst delay at typ to the sum of its
+predecoder's and its postdecoder's worst delays, each from its own paper
+bench. The predecoder's outputs carry the load of the column's heaviest line,
+its extracted wiring and four postdecoder pins from the Liberty, and the
+postdecoder's the bench's 3 fF. The two must agree within 15%.

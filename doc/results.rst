@@ -476,6 +476,112 @@ rail at the end of each step, and DC and transient leakage agree within
 Every figure in which a slice falls behind its kit block stands in
 ``signoff/pending`` with both values, the 20T slices' too.
 
+4-16 columns
+------------
+
+The figures come from ``signoff run signoff/arrays.toml`` in the ``.ci/run``
+of commit 038d5fe on a clean clone pinned to two cores, as ``make report``
+printed them there. All three columns decode the 256 transitions at typ and
+slow without an error, and every output ends each step within 0.01% of VDD of
+its rail.
+
+.. list-table:: 256-transition paper bench, worst delay (ps), average power (uW) and PDP (fJ)
+   :header-rows: 1
+
+   * - Column
+     - ``area_um2``
+     - Delay typ
+     - Power typ
+     - PDP typ
+     - Delay slow
+     - Power slow
+     - PDP slow
+   * - asdec_dec4to16_lp
+     - 643.3
+     - 364.3
+     - 50.48
+     - 18.39
+     - 599.8
+     - 40.38
+     - 24.22
+   * - asdec_dec4to16_hp
+     - 643.3
+     - 360.7
+     - 50.13
+     - 18.08
+     - 596.6
+     - 40.08
+     - 23.92
+   * - asdec_dec4to16_cmos
+     - 672.6
+     - 390.1
+     - 53.73
+     - 20.96
+     - 646.3
+     - 42.94
+     - 27.75
+
+.. list-table:: Gains at typ against the 104T column, ours and the paper's (%)
+   :header-rows: 1
+
+   * - Column
+     - Area
+     - Delay
+     - Power
+     - PDP
+   * - asdec_dec4to16_lp
+     - 4.3
+     - 6.6 and 4.5
+     - 6.1 and 7.4
+     - 12.3 and 11.1
+   * - asdec_dec4to16_hp
+     - 4.3
+     - 7.5 and 9.3
+     - 6.7 and 6.5
+     - 13.7 and 15.3
+
+Both mixed-logic columns are faster and lower in power and PDP than the 104T
+column, as in the paper (Section IV.C). Three of the six gains fall short of
+the paper's, and each stands in ``signoff/pending`` with its figures. The
+worst transition of asdec_dec4to16_lp and asdec_dec4to16_hp is D15 or D13
+rising after its two predecoded lines fall, and that of the 104T column D12
+rising.
+
+The second simulation in ``make check`` adds the predecoder's worst delay at
+the load of the heaviest line, 38.0 fF in the mixed-logic columns and 37.9 fF
+in the 104T one, to the postdecoder's 57.7 ps at 3 fF.
+
+.. list-table:: Column delay against the sum of its slices' delays at typ (ps)
+   :header-rows: 1
+
+   * - Column
+     - Predecoder
+     - Sum
+     - Column
+     - Sum against column
+   * - asdec_dec4to16_lp
+     - 301.9
+     - 359.6
+     - 364.3
+     - -1.3%
+   * - asdec_dec4to16_hp
+     - 302.6
+     - 360.3
+     - 360.7
+     - -0.1%
+   * - asdec_dec4to16_cmos
+     - 251.3
+     - 309.0
+     - 390.1
+     - -20.8%
+
+The mixed-logic columns agree within 1.3%. In the 104T column the sum falls
+20.8% short, outside the 15% that the check allows, and the miss stands in
+``signoff/pending``. The postdecoder's own bench drives its inputs through the
+bench inverters with fast edges, while in the column they arrive as the slow
+edges of loaded lines. We have not measured those edges, so how much of the
+gap they explain is open.
+
 Hand checks
 -----------
 
@@ -570,10 +676,10 @@ CI stage times
 
 We hold every CI stage to the budget that the Asdec architecture plan gives it
 for a 2-core machine, and ``.ci/run`` prints each stage's wall time. The times
-below come from one ``.ci/run`` of commit d4aeeb2 on a clean clone with an
+below come from one ``.ci/run`` of commit 038d5fe on a clean clone with an
 empty HOME and a read-only copy of the shared folder beside it, pinned to two
-cores with ``taskset -c 0,1`` on an 8-core machine. The whole run took about
-21 minutes and passed.
+cores with ``taskset -c 0,1`` on an 8-core machine. The whole run took 21
+minutes and passed.
 
 .. list-table::
    :header-rows: 1
@@ -585,23 +691,23 @@ cores with ``taskset -c 0,1`` on an 8-core machine. The whole run took about
    * - Install, unit tests
      - 3 min
      - install, unit-tests
-     - 59 s
-   * - Build and extract the cells, tiles and arrays
+     - 46 s
+   * - Build and extract the cells, tiles, columns and arrays
      - 4 min
      - build without the Liberty, extract-count, edge-margins
-     - 16 s
+     - 19 s
    * - Liberty of 12 slices at 2 corners
      - 14 min
-     - the Liberty within build, 6 slices
-     - 18 min 1 s
+     - the Liberty within build, 8 slices
+     - 13 min 3 s
    * - ``signoff run`` on asdec.toml and periphery.toml
      - 8 min
-     - validate, signoff-asdec
-     - 77 s
+     - validate, hand-checks, signoff-asdec, signoff-periphery
+     - 1 min 57 s
    * - ``signoff run signoff/arrays.toml``
      - 10 min
-     - signoff-arrays
-     - 30 s
+     - signoff-arrays, column-check
+     - 4 min 59 s
    * - Scan block
      - 9 min
      - not built
@@ -611,15 +717,15 @@ cores with ``taskset -c 0,1`` on an 8-core machine. The whole run took about
      - not built
      -
 
-The Liberty line is the sum of the two corners that ``asdec.characterise``
-printed, 597 s at typ and 484 s at slow. The six central slices alone take more
-than the budget of all twelve, so the characterisation stands in
-``signoff/pending`` until it fits. ``make lib`` of commit fe6855a, whose
-characterisation commit d4aeeb2 keeps unchanged, took about 5 minutes of wall
-time for both corners on all eight cores. The run holds the six
-central slices, their 18 tiles, the pair tile, the two kit-cell blocks, both
-corners' Liberty and the two planted A/B faults. periphery.toml does not exist
-yet. Each stage's time is measured again as its parts land.
+The Liberty line is the sum of what ``asdec.characterise`` printed for the four
+files, 379 s and 382 s for the central slices at typ and slow and 11 s each
+for the postdecoders. Eight of the twelve slices already take 93% of the
+budget of all twelve, so the characterisation stands in ``signoff/pending``
+until it fits. An earlier pinned run of commit d4aeeb2 took 1081 s for the six
+central slices alone, so the times vary between runs by about a third, and we
+did not find out why. The arrays line holds the columns'
+256-transition benches at two corners, the tiles, the pair tile and the
+kit-cell blocks.
 
 Pinning to two cores limits the processes to two cores but not to a 2-core
 machine's memory or disk. We did not look at how many workers ``signoff``

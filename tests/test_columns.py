@@ -10,6 +10,8 @@ from asdec.cells import CELLS
 from asdec.columns import (CHANNEL, COLUMNS, POSTDECODER, ROWS, Column, ColumnError, beside,
                            channel, feeds, level, line_rows, line_span, line_x, main, overlap, served)
 
+from drawing import draw, pin
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "columns"
 SCHEMATIC = ROOT / "schematic"
@@ -212,15 +214,6 @@ def test_schematic_without_the_column_refused():
 
 
 # MADE-UP SLICES
-def draw(layout, cell, layer, box):
-    cell.shapes(layout.layer(*T.LAYERS[layer])).insert(db.DBox(*box))
-
-
-def pin(layout, cell, layer, net, box):
-    draw(layout, cell, layer, box)
-    draw(layout, cell, f"{layer}.pin", box)
-    centre = db.DVector((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-    cell.shapes(layout.layer(*T.LAYERS[f"{layer}.text"])).insert(db.DText(net, db.DTrans(centre)))
 
 
 def made_up(folder, name, rows, width, pins, tracks=()):

@@ -9,6 +9,8 @@ from asdec import template as T
 from asdec.tiles import (CLEARANCE, PAIR_TILE, TileError, build_pair_tile, edge_supplies, equal_widths,
                          lef_size, main, pair_order, pair_schematic, stack, subckt_ports)
 
+from drawing import draw, pin
+
 ROOT = Path(__file__).resolve().parent.parent
 NAMES = [f"slice{index:02d}" for index in range(12)]
 
@@ -104,15 +106,6 @@ def test_edge_without_one_supply_refused(pins, reason):
 
 
 # MADE-UP SLICES
-def draw(layout, cell, layer, box):
-    cell.shapes(layout.layer(*T.LAYERS[layer])).insert(db.DBox(*box))
-
-
-def pin(layout, cell, layer, net, box):
-    draw(layout, cell, layer, box)
-    draw(layout, cell, f"{layer}.pin", box)
-    centre = db.DVector((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-    cell.shapes(layout.layer(*T.LAYERS[f"{layer}.text"])).insert(db.DText(net, db.DTrans(centre)))
 
 
 def tiny(folder, name, rows, width, device=(0, 0.5)):

@@ -24,8 +24,8 @@ STEP = 2e-9             # s between input changes
 EDGE = 20e-12           # s, ramp of the ideal sources
 TIME_STEP = 1e-12
 MAX_STEP = 5e-12        # s, the characterisation's longest step
-# The 256 transitions of a column take a longer step. On the columns it moved delay by 0.04%
-# and power by 0.14% at most against 5 ps, for a quarter of the run time.
+# The 256 transitions of a column take a longer step. Against 5 ps it moved a column's delay
+# by 0.04% and its power by 0.14% at most, for a quarter of the run time.
 LONG_MAX_STEP = 20e-12
 LONG = 16               # transitions past which a sequence is long
 # s run past the last step, which rounding of the stop time would otherwise cut

@@ -1,4 +1,4 @@
-* Two-input NOR in the kit's low-voltage devices, written by hand for the leakage bench's
+* Two-input NOR in the kit's low-voltage devices, for the leakage bench's
 * tests. It carries the kit cell's name because asdec.cells gives that cell's function.
 .subckt sg13g2_nor2_1 A B Y VDD VSS
 XN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
