@@ -69,7 +69,7 @@ views: lef lib
 inverter:
 	$(PYTHON) -m asdec.bench.inverter
 
-# The comparison table from the last signoff runs of asdec.toml and arrays.toml; it gates nothing
+# The comparison table from the last signoff runs of asdec.toml, periphery.toml and arrays.toml; it gates nothing
 report:
 	$(PYTHON) -m asdec.report
 

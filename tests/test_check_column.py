@@ -7,10 +7,11 @@ from asdec.bench.common import BenchError
 
 CASES = Path(__file__).resolve().parent / "cases" / "check_column"
 FEMTO = 1e-15
+COLUMN = "asdec_dec4to16_lp"
 
 
 def test_wiring_of_every_line():
-    found = check_column.line_wiring(CASES / "column.spice")
+    found = check_column.line_wiring(CASES / "column.spice", COLUMN)
     assert {name: round(value / FEMTO, 6) for name, value in found.items()} == {
         "ab0": 1, "ab1": 5, "ab2": 3, "ab3": 4, "cd0": 5, "cd1": 6, "cd2": 7, "cd3": 8}
 
@@ -19,13 +20,13 @@ def test_wiring_of_every_line():
                                           ("absent.spice", "cannot read")])
 def test_bad_netlist_fails(case, reason):
     with pytest.raises(BenchError, match=reason):
-        check_column.line_wiring(CASES / case)
+        check_column.line_wiring(CASES / case, COLUMN)
 
 
 @pytest.mark.parametrize("pins, line", [({"A": 10 * FEMTO, "B": 1 * FEMTO}, "ab1"),
                                         ({"A": 1 * FEMTO, "B": 10 * FEMTO}, "cd3")])
 def test_heaviest_line_with_the_pins_it_feeds(pins, line):
-    wiring = check_column.line_wiring(CASES / "column.spice")
+    wiring = check_column.line_wiring(CASES / "column.spice", COLUMN)
     found, load = check_column.line_load(wiring, pins)
     assert found == line
     assert load == pytest.approx(wiring[line] + 4 * pins[check_column.LINES[line]])

@@ -10,7 +10,7 @@ from asdec.cells import CELLS
 from asdec.columns import (CHANNEL, COLUMNS, POSTDECODER, ROWS, Column, ColumnError, beside,
                            channel, feeds, level, line_rows, line_span, line_x, main, overlap, served)
 
-from drawing import draw, pin
+from drawing import draw, pin, railed
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "columns"
@@ -218,13 +218,7 @@ def test_schematic_without_the_column_refused():
 
 def made_up(folder, name, rows, width, pins, tracks=()):
     """A slice of rows with rails, Metal2 pins and unlabelled Metal2 tracks, no devices."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(name)
-    draw(layout, cell, "prBoundary", (0, 0, width, rows * T.PITCH))
-    for line in range(rows + 1):
-        y = line * T.PITCH
-        pin(layout, cell, "Metal1", "VSS" if line % 2 == 0 else "VDD", (0, y - 0.22, width, y + 0.22))
+    layout, cell = railed(name, rows, width)
     for net, box in pins.items():
         pin(layout, cell, "Metal2", net, box)
     for box in tracks:

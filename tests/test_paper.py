@@ -170,12 +170,12 @@ def test_power_delay_product():
 
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(CharacteriseError):
-        paper.read(tmp_path / "paper.txt", ["a"])
+        paper.read_wrdata(tmp_path / "paper.txt", ["a"])
 
 
 def test_garbled_waveform_fails():
     with pytest.raises(CharacteriseError):
-        paper.read(CASES / "garbled.txt", ["a", "b"])
+        paper.read_wrdata(CASES / "garbled.txt", ["a", "b"])
 
 
 def test_missing_port_fails():

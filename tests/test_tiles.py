@@ -9,7 +9,7 @@ from asdec import template as T
 from asdec.tiles import (CLEARANCE, PAIR_TILE, TileError, build_pair_tile, edge_supplies, equal_widths,
                          lef_size, main, pair_order, pair_schematic, stack, subckt_ports)
 
-from drawing import draw, pin
+from drawing import draw, pin, railed
 
 ROOT = Path(__file__).resolve().parent.parent
 NAMES = [f"slice{index:02d}" for index in range(12)]
@@ -110,13 +110,7 @@ def test_edge_without_one_supply_refused(pins, reason):
 
 def tiny(folder, name, rows, width, device=(0, 0.5)):
     """A slice of rows on the template with rails, NWell, one input track and one device cell."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(name)
-    draw(layout, cell, "prBoundary", (0, 0, width, rows * T.PITCH))
-    for line in range(rows + 1):
-        y = line * T.PITCH
-        pin(layout, cell, "Metal1", "VSS" if line % 2 == 0 else "VDD", (0, y - 0.22, width, y + 0.22))
+    layout, cell = railed(name, rows, width)
     draw(layout, cell, "NWell", (-T.NWELL_PAST_SIDE, T.NWELL_FROM_VSS, width + T.NWELL_PAST_SIDE,
                                  T.PITCH + T.NWELL_PAST_VDD))
     pin(layout, cell, "Metal2", "A", (0.62, 0.8, 0.82, 2.9))

@@ -12,7 +12,7 @@ from liberty.parser import parse_liberty
 from asdec.bench import paper
 from asdec.bench.common import BenchError, own_setting
 from asdec.characterise.ngspice import CharacteriseError
-from asdec.coupling import CouplingError, pending_rows
+from asdec.coupling import CouplingError, pending_rows, read_subckt
 
 # each column, its predecoder and the prefix of its spec rows in signoff/arrays.toml
 COLUMNS = {
@@ -31,30 +31,20 @@ PENDING_KEY = "brief:second:"
 
 # LOADS
 
-def line_wiring(netlist):
+def line_wiring(netlist, column):
     """The extracted capacitance on each predecoded line, in F."""
-    path = Path(netlist)
     try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
+        capacitors, _ = read_subckt(netlist, column)
+    except CouplingError as error:
+        raise BenchError(str(error)) from None
     found = {name: 0.0 for name in LINES}
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or words[0][0] not in "Cc":
-            continue
-        if len(words) != 4:
-            raise BenchError(f"{path}:{number}: unparsed capacitor: {line.strip()}")
-        try:
-            value = float(words[3])
-        except ValueError:
-            raise BenchError(f"{path}:{number}: capacitor value {words[3]} is not a number") from None
-        for net in words[1:3]:
+    for first, second, value, _ in capacitors:
+        for net in (first, second):
             if net in found:
-                found[net] += value
+                found[net] += value * 1e-15
     empty = [name for name, value in found.items() if value <= 0]
     if empty:
-        raise BenchError(f"{path}: no capacitance on line {' '.join(empty)}")
+        raise BenchError(f"{netlist}: no capacitance on line {' '.join(empty)}")
     return found
 
 
@@ -147,7 +137,7 @@ def main(argv=None):
         print(f"{POSTDECODER} at {paper.LOAD * 1e15:g} fF: {postdecoder.delay * 1e12:.1f} ps")
 
         for column, (predecoder, prefix) in COLUMNS.items():
-            line, load = line_load(line_wiring(netlists / f"{column}.spice"), pins)
+            line, load = line_load(line_wiring(netlists / f"{column}.spice", column), pins)
             setting = own_setting(predecoder, "signoff/asdec.limits.toml", CORNER,
                                   netlists / f"{predecoder}.spice", work / column)
             first = paper.bench(setting, load=load)

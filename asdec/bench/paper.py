@@ -10,7 +10,7 @@ import numpy as np
 from asdec.bench.common import BenchError, figure
 from asdec.characterise.arcs import cell_entry, functions, value
 from asdec.characterise.decks import ports
-from asdec.characterise.measure import charge, crossing
+from asdec.characterise.measure import charge, crossing, worst
 from asdec.characterise.ngspice import CharacteriseError, read_wrdata, run
 
 DECK = Path(__file__).resolve().parents[2] / "bench" / "paper.sp"
@@ -155,14 +155,10 @@ def deck(setting, states, with_slice=True, load=LOAD, data="paper.txt"):
         vectors=" ".join(expression for _, expression in pairs)), [label for label, _ in pairs]
 
 
-def read(path, labels):
-    return read_wrdata(path, labels)
-
-
 def simulate(setting, states, folder, with_slice=True, load=LOAD):
     text, labels = deck(setting, states, with_slice, load)
     run(text, folder)
-    return read(Path(folder) / "paper.txt", labels)
+    return read_wrdata(Path(folder) / "paper.txt", labels)
 
 
 # MEASURES
@@ -251,11 +247,7 @@ def worst_delay(delays):
     """The greatest (delay, label), the first of equals."""
     if not delays:
         raise BenchError("no output transition was measured")
-    greatest = delays[0]
-    for pair in delays[1:]:
-        if pair[0] > greatest[0]:
-            greatest = pair
-    return greatest
+    return worst(delays)
 
 
 @dataclass(frozen=True)
