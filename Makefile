@@ -1,8 +1,21 @@
 # Asdec: `make` builds the library, `make check` judges what it built.
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
 STAGE := scripts/stage
+
+# The venv is made and filled on first use, and again whenever pyproject.toml changes. Its
+# Python is exported with its full path, so that signoff's bench commands and the builds of
+# its fault copies use it too. A PYTHON given by the caller replaces it and nothing is made.
+VENV := .venv
+ifeq ($(origin PYTHON),undefined)
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+SETUP := $(VENV)/installed
+endif
+export PYTHON
+
+# JOBS=N runs N ngspice processes at once; by default the pool takes the cores it is given
+JOBS ?=
+POOL := $(if $(JOBS),--jobs $(JOBS))
 
 SLICES := asdec_dec2to4_cmos asdec_dec2to4_cmos_inv asdec_dec2to4_lp asdec_dec2to4_hp \
 	asdec_dec2to4_lpi asdec_dec2to4_hpi
@@ -13,12 +26,19 @@ KIT := kit_dec2to4_nor kit_dec2to4_nand kit_nor2 kit_nand2
 CONFIGS := signoff/asdec.toml signoff/periphery.toml signoff/arrays.toml
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all gds tiles columns kit pair-schematic lef lib specify reference views pictures inverter check validate test extract count coupling margins handcheck column-check report clean
+.PHONY: all venv gds tiles columns kit pair-schematic lef lib specify reference views pictures inverter check validate test extract count coupling margins handcheck column-check report clean
 
 all: gds tiles columns lef kit lib
 
+venv: $(SETUP)
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --no-cache-dir --quiet -e ".[test]"
+	touch $@
+
 # LAYOUT
-gds:
+gds: $(SETUP)
 	$(PYTHON) -m asdec.build --out build/gds --devices build/devices $(CELLS)
 
 tiles: gds
@@ -30,20 +50,20 @@ columns: gds
 	$(PYTHON) -m asdec.columns --gds build/gds --out build/gds $(COLUMNS)
 
 # Kit-cell equivalents of the slices, for comparison after extraction
-kit:
+kit: $(SETUP)
 	$(PYTHON) -m asdec.kit --out build/gds $(KIT)
 
 # Rewrites the committed schematic of the pair tile from the slices' schematics and LEF
-pair-schematic:
+pair-schematic: $(SETUP)
 	$(PYTHON) -m asdec.tiles --pairs-schematic $(CELLS)
 
-lef: gds
-	$(PYTHON) -m asdec.lef --out build/lef $(CELLS:%=build/gds/%.gds)
+lef: extract
+	$(PYTHON) -m asdec.lef --netlists build/extracted --out build/lef $(CELLS:%=build/gds/%.gds)
 
 # LIBERTY, on the netlists of signoff extract, at the corners of each configuration's limits
 lib: extract
-	$(PYTHON) -m asdec.characterise --limits signoff/asdec.limits.toml --out build/lib $(SLICES)
-	$(PYTHON) -m asdec.characterise --limits signoff/periphery.limits.toml --prefix asdec_periphery \
+	$(PYTHON) -m asdec.characterise --limits signoff/asdec.limits.toml $(POOL) --out build/lib $(SLICES)
+	$(PYTHON) -m asdec.characterise --limits signoff/periphery.limits.toml $(POOL) --prefix asdec_periphery \
 		--out build/lib $(PERIPHERY)
 
 # Our method on sg13g2_inv_1 and sg13g2_nor2_1 against the kit's typical tables; it gates nothing
@@ -51,10 +71,10 @@ KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 reference: gds
 	$(SIGNOFF) extract signoff/asdec.toml sg13g2_inv_1 sg13g2_nor2_1
 	$(PYTHON) -m asdec.characterise.reference --kit-lib $(KIT_LIB) --netlists build/extracted \
-		--work build/reference sg13g2_inv_1 sg13g2_nor2_1
+		--work build/reference $(POOL) sg13g2_inv_1 sg13g2_nor2_1
 
 # Rewrites the Verilog models' specify blocks from the committed typical Liberty
-specify:
+specify: $(SETUP)
 	$(PYTHON) -m asdec.verilog --lib lib/asdec_typ_1p20V_25C.lib $(SLICES)
 	$(PYTHON) -m asdec.verilog --lib lib/asdec_periphery_typ_1p20V_25C.lib $(PERIPHERY)
 
@@ -66,11 +86,11 @@ views: lef lib
 
 # BENCHES
 # Searches the bench inverter's pMOS width again; asdec.bench.paper keeps the result
-inverter:
+inverter: $(SETUP)
 	$(PYTHON) -m asdec.bench.inverter
 
 # The comparison table from the last signoff runs of asdec.toml, periphery.toml and arrays.toml; it gates nothing
-report:
+report: $(SETUP)
 	$(PYTHON) -m asdec.report
 
 pictures: tiles
@@ -78,7 +98,7 @@ pictures: tiles
 	for cell in $(CELLS); do $(PYTHON) -m asdec.picture build/gds/$$cell.gds build/pictures/$$cell.png; done
 
 # CHECKS
-check:
+check: $(SETUP)
 	$(STAGE) validate $(MAKE) --no-print-directory validate
 	$(STAGE) unit-tests $(MAKE) --no-print-directory test
 	$(STAGE) extract-count $(MAKE) --no-print-directory count coupling
@@ -90,7 +110,7 @@ check:
 validate:
 	for file in $(CONFIGS) $(LIMITS); do $(SIGNOFF) validate $$file || exit 1; done
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 extract: gds columns

@@ -1,6 +1,7 @@
 """Transistor count of extracted netlists against the plan in asdec.cells."""
 
 import argparse
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,6 +9,9 @@ from pathlib import Path
 from asdec.cells import CELLS
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+         "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+VALUE = re.compile(r"(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|[tgkmunpfa])?", re.IGNORECASE)
 DOT_COMMANDS = {".subckt", ".ends", ".end", ".include", ".lib", ".param", ".option", ".global"}
 
 
@@ -51,8 +55,8 @@ def multiplier(value, where):
     return int(number)
 
 
-def device(tokens, where):
-    """Model and multiplier of an X or M line."""
+def device_parts(tokens, where):
+    """Nodes (drain, gate, source, body), model and parameters of an X or M line."""
     nodes_and_model = []
     parameters = {}
     for token in tokens:
@@ -75,7 +79,25 @@ def device(tokens, where):
     if model not in MODELS:
         raise CountError(
             f"{where}: {tokens[0]} is a {nodes_and_model[-1]}, not sg13_lv_nmos or sg13_lv_pmos")
+    return nodes_and_model[1:5], model, parameters
+
+
+def device(tokens, where):
+    """Model and multiplier of an X or M line."""
+    _, model, parameters = device_parts(tokens, where)
     return model, multiplier(parameters.get("m", "1"), where)
+
+
+def si_value(text):
+    """A SPICE number with its scale suffix (0.74u, 2.5e-13, 1meg), or None where it is none."""
+    match = VALUE.fullmatch(text)
+    if not match:
+        return None
+    number, exponent, suffix = match.groups()
+    value = float(number + (exponent or ""))
+    if suffix:
+        value *= SCALE[suffix.lower()]
+    return value
 
 
 def elements(text, path, cell):

@@ -1,20 +1,16 @@
 """Coupling between a slice's input tracks, read from the netlist that signoff extract writes."""
 
-import re
 import sys
 from itertools import combinations
 from pathlib import Path
 
 from asdec.cells import CELLS
-from asdec.count import CountError, Parser, device, elements
+from asdec.count import CountError, Parser, device, elements, si_value
 from asdec.magic import magicrc
 
 LIMIT = 1.0  # fF
 PENDING_KEY = "brief:coupling:"
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
-         "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-VALUE = re.compile(r"(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|[tgkmunpfa])?", re.IGNORECASE)
 
 SIDEWALL_TYPES = ("allm2", "metal2")
 
@@ -24,13 +20,9 @@ class CouplingError(Exception):
 
 
 def femtofarads(value, where):
-    match = VALUE.fullmatch(value)
-    if not match:
+    farads = si_value(value)
+    if farads is None:
         raise CouplingError(f"{where}: capacitor value {value} is not a number")
-    number, exponent, suffix = match.groups()
-    farads = float(number + (exponent or ""))
-    if suffix:
-        farads *= SCALE[suffix.lower()]
     return farads / 1e-15
 
 

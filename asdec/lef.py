@@ -1,4 +1,4 @@
-"""LEF abstracts written from a slice's GDS: python -m asdec.lef GDS [GDS ...] --out lef"""
+"""LEF abstracts written from a slice's GDS and the netlist that signoff extract writes."""
 
 import argparse
 import re
@@ -8,8 +8,13 @@ from pathlib import Path
 import klayout.db as db
 
 from asdec import template as T
+from asdec.count import CountError, device_parts, elements, multiplier, si_value
 
 ROUTING = {"Metal1": "Metal1", "Metal2": "Metal2"}
+# Layers on which a pin takes every shape of its net, so that a router can land a via anywhere
+# on it. Metal1 keeps only the drawn pin shapes, the rails, since the rest of it runs among
+# the devices.
+WHOLE_NET = ("Metal2",)
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 MODULE = re.compile(r"^\s*module\s+(\w+)", re.MULTILINE)
 DECLARATION = re.compile(r"^\s*(input|output|inout)\b([^;]*);", re.MULTILINE)
@@ -72,6 +77,97 @@ def directions(verilog, cell):
     return found
 
 
+def net_metal(layout, cell, pins):
+    """The whole Metal2 of each pin's net, joined through Metal1 and Via1: {net: {layer: Region}}.
+
+    A pin shape with no metal under it, or two pins on one piece of metal, fails.
+    """
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {}
+    for name in ("Metal1", "Via1", "Metal2"):
+        index = layer_index(layout, name)
+        layers[name] = l2n.make_layer(name) if index is None else l2n.make_layer(index, name)
+        l2n.connect(layers[name])
+    l2n.connect(layers["Metal1"], layers["Via1"])
+    l2n.connect(layers["Via1"], layers["Metal2"])
+    l2n.extract_netlist()
+
+    found = {}
+    owners = {}
+    for net, by_layer in pins.items():
+        for layer in WHOLE_NET:
+            for box in by_layer.get(layer, []):
+                probed = l2n.probe_net(layers[layer], box.center())
+                if probed is None:
+                    raise LefError(f"pin {net} on {layer} has no {layer} under it")
+                owner = owners.setdefault(probed.cluster_id, net)
+                if owner != net:
+                    raise LefError(f"pins {owner} and {net} lie on one piece of metal")
+                region = found.setdefault(net, {}).setdefault(layer, db.Region())
+                region += l2n.shapes_of_net(probed, layers[layer], True)
+    return found
+
+
+def antenna_areas(netlist, cell, nets):
+    """Gate and diffusion area in um2 that each of nets reaches: {net: (gate, diffusion)}.
+
+    Gate area is W times L of every device whose gate is on the net, and diffusion area the
+    ad or as of every drain or source on it, each times m.
+    """
+    path = Path(netlist)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise LefError(f"cannot read {path}: {error}") from None
+    wanted = {net.casefold(): net for net in nets}
+    areas = {net: [0.0, 0.0] for net in nets}
+    devices = 0
+
+    def size(parameters, key, where):
+        value = si_value(parameters.get(key, ""))
+        if value is None:
+            raise LefError(f"{where}: {key}={parameters.get(key, '')} is not a number")
+        return value * 1e6 if key in ("w", "l") else value * 1e12
+
+    try:
+        for where, tokens, ours in elements(text, path, cell):
+            kind = tokens[0][0].lower()
+            if kind in "cr":
+                continue
+            if kind not in "xm":
+                raise LefError(f"{where}: unparsed line: {' '.join(tokens)}")
+            nodes, _, parameters = device_parts(tokens, where)
+            if not ours:
+                continue
+            devices += 1
+            m = multiplier(parameters.get("m", "1"), where)
+            drain, gate, source, _ = (node.casefold() for node in nodes)
+            if gate in wanted:
+                areas[wanted[gate]][0] += m * size(parameters, "w", where) * size(parameters, "l", where)
+            for node, key in ((drain, "ad"), (source, "as")):
+                if node in wanted:
+                    areas[wanted[node]][1] += m * size(parameters, key, where)
+    except CountError as error:
+        raise LefError(str(error)) from None
+    if devices == 0:
+        raise LefError(f"{path}: .subckt {cell} holds no devices")
+    return {net: tuple(pair) for net, pair in areas.items()}
+
+
+def antenna_lines(net, kind, gate, diffusion):
+    """ANTENNAGATEAREA where the pin reaches a gate, ANTENNADIFFAREA where it reaches diffusion."""
+    if kind == "INPUT" and gate == 0 and diffusion == 0:
+        raise LefError(f"input {net} reaches no gate or diffusion in the netlist")
+    if kind != "INPUT" and diffusion == 0:
+        raise LefError(f"output {net} reaches no diffusion in the netlist")
+    lines = []
+    if gate > 0:
+        lines.append(f"    ANTENNAGATEAREA {gate:.4f} ;")
+    if diffusion > 0:
+        lines.append(f"    ANTENNADIFFAREA {diffusion:.4f} ;")
+    return lines
+
+
 def order(nets, kinds):
     def key(net):
         if net in SUPPLIES:
@@ -80,7 +176,7 @@ def order(nets, kinds):
     return sorted(nets, key=key)
 
 
-def write_lef(gds, out_dir, verilog_dir="verilog"):
+def write_lef(gds, out_dir, verilog_dir="verilog", netlist_dir="build/extracted"):
     layout = db.Layout()
     layout.read(str(gds))
     cell = layout.top_cell()
@@ -107,6 +203,12 @@ def write_lef(gds, out_dir, verilog_dir="verilog"):
         raise LefError(f"{name}: layout pins {sorted(signals)} differ from the Verilog ports "
                        f"{sorted(set(kinds) - set(SUPPLIES))}")
 
+    whole = net_metal(layout, cell, pins)
+    for net, by_layer in whole.items():
+        for layer, region in by_layer.items():
+            pins[net][layer] = list((region + db.Region(pins[net][layer])).merged().each())
+    areas = antenna_areas(Path(netlist_dir) / f"{name}.spice", name, sorted(signals))
+
     def rect(box):
         return (f"RECT {box.left * dbu:.3f} {box.bottom * dbu:.3f} "
                 f"{box.right * dbu:.3f} {box.top * dbu:.3f} ;")
@@ -127,7 +229,10 @@ def write_lef(gds, out_dir, verilog_dir="verilog"):
     pin_regions = {layer: db.Region() for layer in ROUTING}
     for net in order(pins, kinds):
         lines += [f"  PIN {net}", f"    DIRECTION {kinds[net]} ;",
-                  f"    USE {SUPPLIES.get(net, 'SIGNAL')} ;", "    PORT"]
+                  f"    USE {SUPPLIES.get(net, 'SIGNAL')} ;"]
+        if net in signals:
+            lines += antenna_lines(net, kinds[net], *areas[net])
+        lines.append("    PORT")
         for layer, boxes in pins[net].items():
             region = db.Region(boxes)
             pin_regions[layer] += region
@@ -160,10 +265,11 @@ def main(argv=None):
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--out", default="lef")
     parser.add_argument("--verilog", default="verilog", help="folder of the cells' Verilog models")
+    parser.add_argument("--netlists", default="build/extracted", help="folder of signoff extract's netlists")
     args = parser.parse_args(argv)
     for gds in args.gds:
         try:
-            print(write_lef(gds, args.out, args.verilog))
+            print(write_lef(gds, args.out, args.verilog, args.netlists))
         # klayout reports an unreadable GDS as a RuntimeError
         except (LefError, OSError, RuntimeError) as error:
             print(f"asdec.lef: {gds}: {error}", file=sys.stderr)

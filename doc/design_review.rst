@@ -8,7 +8,7 @@ mode changes, and budgets. Their ten findings, R1 to R10, each came with a
 failing case that was measured or computed, and the plan now carries the
 fixes.
 
-Three later rounds added fifteen findings, and the plan carries their fixes
+Four later rounds added twenty-two findings, and the plan carries their fixes
 too.
 
 - S1 to S5 came from the second round. S1 to S4 were found by reading the plan
@@ -22,6 +22,11 @@ too.
 - U1 to U5 came from the fourth round. One reviewer read the changes made
   after the third round and ran ``signoff validate`` on throwaway
   configurations.
+- W1 to W4 and V1 to V3 came from the fifth round. Two probes outside the
+  project built the planned pad ring and placed and routed slices as macros
+  in the flow's ihp-sg13g2 platform (W1 to W4). One reviewer then read the
+  revised die, budget and characterisation sections with ``signoff``'s help
+  and showed V1 to V3.
 
 The table gives each finding with the test or run that covers it and what the
 current build has of it. "Built" means that the covering check runs in
@@ -244,8 +249,9 @@ current build has of it. "Built" means that the covering check runs in
      - The macros carry the typical and slow Liberty that CI builds. At the
        fast corner ``signoff`` times them on the typical view with its 10%
        derate.
-     - ``signoff run signoff/scan.toml`` timing at its three corners.
-     - Not built. Waits for the scan block.
+     - ``signoff run signoff/die.toml`` timing at its three corners, since
+       the scan block became part of the die in the fifth round (W1).
+     - Not built. Waits for the die.
    * - U2
      - The CI budget has no margin, and the die stage is shorter than the
        pad-ring probe alone
@@ -272,17 +278,80 @@ current build has of it. "Built" means that the covering check runs in
      - A FAIL of ``signoff/asdec.toml`` ends CI, and with OPEN the others
        still run with the central rows printed first. Every macro gives its
        schematic as netlist, and the configurations run in the order asdec,
-       periphery, arrays, scan, die.
+       periphery, arrays, die.
      - ``scripts/signoff-all``, which runs ``signoff/asdec.toml`` first and
        stops on its FAIL, with ``tests/test_signoff_order.py``.
-     - Built in part. The macro netlists wait for the scan block.
+     - Built in part. The macro netlists wait for the die.
    * - U5
      - A pass output's max_capacitance leaves little wire to its capture flop
      - medium
      - A placement script puts every capture flop against its slice's output
        edge, and the die's document states the wire bound.
-     - The block's electrical check in ``signoff run signoff/scan.toml``.
-     - Not built. Waits for the scan block and its placement script.
+     - The block's electrical check in ``signoff run signoff/die.toml``.
+     - Not built. Waits for the die and its placement script.
+   * - W1
+     - A flat analog die takes 48 minutes of sign-off on two cores
+     - high
+     - The die is one routed block, kind block, placed by our floorplan
+       through OpenROAD and assembled by our klayout.db script with seal ring
+       and fill. The scan block is part of it.
+     - The die stage's time on two cores in the results note.
+     - Not built. Waits for the die.
+   * - W2
+     - The characterisation pool runs one job at a time on two cores
+     - medium
+     - The pool is as wide as the process's CPU affinity, or a count passed
+       as ``JOBS``, and never reads the load average.
+     - Unit tests of the width in ``tests/test_characterise.py``, and the
+       Liberty stage's time on two pinned cores.
+     - Built. The tests cover the width from the affinity with a high load
+       average, from a given count, a count of 0 or less refused, the width
+       never above the jobs, and two jobs that can only finish side by side.
+       The results note has the stage's time from a pinned run.
+   * - W3
+     - The slices' rails reach no power grid as macros, and their output pins
+       are stubs beside OBS
+     - high
+     - The placement script puts each slice on a row whose bottom rail is
+       VSS, cuts the rows at its edges and bridges its rails. Every Metal2
+       shape of a pin's net is PIN, and every signal pin carries antenna
+       areas.
+     - The LEF writer's tests of whole-net pins and antenna areas, and the
+       die's grid, routing and antenna checks.
+     - Built for the LEF. ``tests/test_lef.py`` holds whole-net pins, the
+       areas against a count from the kit's rules on asdec_postdec_nor2, and
+       failing netlists, and ``[[rebuilt]]`` holds the committed LEF to the
+       rebuilt one. The placement script and the die's checks wait for the
+       die.
+   * - W4
+     - The README's ``make`` fails on a fresh machine
+     - medium
+     - ``make`` creates the venv, and ``.ci/run`` uses the same target.
+     - ``make`` and ``make check`` on a fresh clone with an empty HOME.
+     - Built. ``.ci/run`` calls ``make venv`` and then ``make`` and
+       ``make check``, on a fresh clone with an empty HOME.
+   * - V1
+     - Arrays, rings and pads have no Liberty in the die
+     - high
+     - Arrays and rings get a small Liberty and a Verilog model, and the kit's
+       sg13g2_io Liberty is extra_lib at every corner.
+     - The macros and power checks of ``signoff run signoff/die.toml``.
+     - Not built. Waits for the arrays, the rings and the die.
+   * - V2
+     - The counter's clock fails at the slow corner for short rings
+     - high
+     - Every ring has at least 14 stage inverters, which puts the reference
+       ring near 0.91 ns at typ.
+     - The ring issue's periods, and the die's slack at the slow corner.
+     - Not built. Waits for the rings.
+   * - V3
+     - An array's VDDA meets the kit rows' VDD at its sides
+     - high
+     - Five sites clear of kit cells on both sides of every array in every
+       row it spans, the rows cut there, VSS alone bridged and VDDA fed by its
+       strap.
+     - The die's DRC and LVS.
+     - Not built. Waits for the arrays and the die.
 
 Notes on the findings
 ---------------------
@@ -374,3 +443,17 @@ passing DRC and LVS run, so every central macro failed the block's LVS.
 platform's wire is 0.194 fF/um at max RC, which leaves about 12 um of wire
 under the limit. A flop placed 25 um away would fail the block's electrical
 check.
+
+**W2.** In a ``.ci/run`` pinned to two cores the pool was the cores less the
+machine's load average, which the earlier stages and the pool's own ngspice
+kept near 1. One ngspice ran through the whole Liberty stage, and its time
+followed whatever else the machine was doing.
+
+**W3.** pdngen stops the kit rows' followpins 0.44 um short of a slice and
+reports nothing until the flow's final power check. Each output's PIN was a
+0.2 um strip at the edge with the rest of its Metal2 under OBS, so the router
+left sideways on Metal2, where a resizer buffer gave a short that 32 router
+iterations never cleared.
+
+**W4.** On a fresh clone ``make`` stopped at the Liberty step with ``No
+module named 'liberty'``, because only ``.ci/run`` made the venv.

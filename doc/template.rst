@@ -171,6 +171,12 @@ outputs together at the shared edge at the same height and shorts them, and a
 stack against the rail rule puts a VDD rail on a VSS rail. The LEF abstracts
 declare ``SYMMETRY X``, which allows the mirror in y and no other flip.
 
+In a routed block the kit's rows alternate, and each unflipped row has VSS at
+its bottom. A one-row slice takes a row as a kit cell does, unflipped on an
+unflipped row and mirrored on the next. A four-row slice spans four rows and
+goes only where its bottom rail is VSS, that is with its bottom edge on an
+unflipped row, in either orientation.
+
 The abutment tiles in ``signoff/arrays.toml`` check the legal placements.
 
 - Each slice has three tiles of its own. Two copies stacked mirrored, two
@@ -184,6 +190,21 @@ The abutment tiles in ``signoff/arrays.toml`` check the legal placements.
 - The stacks are pairs rather than one column in pair order, because such a
   column can put a one-row slice between two even-height slices, where neither
   orientation keeps the rail rule.
+
+Abstracts
+---------
+
+``asdec.lef`` writes each slice's LEF from its GDS and from the netlist that
+``signoff extract`` writes for it.
+
+- A pin is every Metal2 shape of its net, joined through Metal1 and Via1, so
+  that a router can land a via anywhere on an output's strips and not only at
+  the edge. Metal1 is an obstruction apart from the rails.
+- Every input pin carries ANTENNAGATEAREA, W times L of every gate its net
+  reaches, and ANTENNADIFFAREA where it also reaches diffusion, as a propagate
+  input does.
+- Every output pin carries ANTENNADIFFAREA, the ad and as of every drain and
+  source on its net.
 
 Kit-cell equivalents
 --------------------

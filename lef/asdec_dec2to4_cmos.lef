@@ -11,6 +11,7 @@ MACRO asdec_dec2to4_cmos
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.7254 ;
     PORT
       LAYER Metal2 ;
         RECT 1.100 1.375 1.300 6.185 ;
@@ -19,6 +20,7 @@ MACRO asdec_dec2to4_cmos
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.7254 ;
     PORT
       LAYER Metal2 ;
         RECT 2.540 1.740 2.740 9.590 ;
@@ -27,33 +29,53 @@ MACRO asdec_dec2to4_cmos
   PIN D0
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6620 ;
     PORT
       LAYER Metal2 ;
-        RECT 3.455 1.790 4.320 1.990 ;
+        RECT 3.455 0.785 3.655 1.790 ;
+        RECT 3.965 1.745 4.165 2.785 ;
+        RECT 3.455 1.790 3.965 1.990 ;
+        RECT 4.165 1.790 4.320 1.990 ;
+        RECT 3.455 1.990 3.655 2.035 ;
     END
   END D0
   PIN D1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6620 ;
     PORT
       LAYER Metal2 ;
+        RECT 3.965 4.775 4.165 5.570 ;
+        RECT 3.455 5.525 3.655 5.570 ;
         RECT 3.455 5.570 4.320 5.770 ;
+        RECT 3.455 5.770 3.655 6.775 ;
+        RECT 3.965 5.770 4.165 5.815 ;
     END
   END D1
   PIN D2
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6620 ;
     PORT
       LAYER Metal2 ;
-        RECT 3.455 9.350 4.320 9.550 ;
+        RECT 3.455 8.345 3.655 9.350 ;
+        RECT 3.965 9.305 4.165 10.345 ;
+        RECT 3.455 9.350 3.965 9.550 ;
+        RECT 4.165 9.350 4.320 9.550 ;
+        RECT 3.455 9.550 3.655 9.595 ;
     END
   END D2
   PIN D3
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6620 ;
     PORT
       LAYER Metal2 ;
+        RECT 3.965 12.335 4.165 13.130 ;
+        RECT 3.455 13.085 3.655 13.130 ;
         RECT 3.455 13.130 4.320 13.330 ;
+        RECT 3.455 13.330 3.655 14.335 ;
+        RECT 3.965 13.330 4.165 13.375 ;
     END
   END D3
   PIN VDD
@@ -135,24 +157,8 @@ MACRO asdec_dec2to4_cmos
       RECT 3.425 13.890 3.685 14.490 ;
       RECT 3.935 13.890 4.195 14.900 ;
     LAYER Metal2 ;
-      RECT 3.455 0.785 3.655 1.790 ;
-      RECT 3.965 1.745 4.165 1.790 ;
-      RECT 3.455 1.990 3.655 2.035 ;
-      RECT 3.965 1.990 4.165 2.785 ;
       RECT 0.620 4.775 0.820 13.745 ;
-      RECT 3.965 4.775 4.165 5.570 ;
-      RECT 3.455 5.525 3.655 5.570 ;
       RECT 1.580 5.530 1.780 13.380 ;
-      RECT 3.455 5.770 3.655 6.775 ;
-      RECT 3.965 5.770 4.165 5.815 ;
-      RECT 3.455 8.345 3.655 9.350 ;
-      RECT 3.965 9.305 4.165 9.350 ;
-      RECT 3.455 9.550 3.655 9.595 ;
-      RECT 3.965 9.550 4.165 10.345 ;
-      RECT 3.965 12.335 4.165 13.130 ;
-      RECT 3.455 13.085 3.655 13.130 ;
-      RECT 3.455 13.330 3.655 14.335 ;
-      RECT 3.965 13.330 4.165 13.375 ;
   END
 END asdec_dec2to4_cmos
 

@@ -11,6 +11,7 @@ MACRO asdec_dec2to4_cmos_inv
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.7254 ;
     PORT
       LAYER Metal2 ;
         RECT 1.100 8.935 1.300 13.745 ;
@@ -19,6 +20,7 @@ MACRO asdec_dec2to4_cmos_inv
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.7254 ;
     PORT
       LAYER Metal2 ;
         RECT 2.540 5.530 2.740 13.380 ;
@@ -27,33 +29,53 @@ MACRO asdec_dec2to4_cmos_inv
   PIN I0
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 ;
     PORT
       LAYER Metal2 ;
+        RECT 3.965 0.785 4.165 1.790 ;
+        RECT 3.455 1.745 3.655 1.790 ;
         RECT 3.455 1.790 4.320 1.990 ;
+        RECT 3.455 1.990 3.655 2.785 ;
+        RECT 3.965 1.990 4.165 2.035 ;
     END
   END I0
   PIN I1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 ;
     PORT
       LAYER Metal2 ;
-        RECT 3.455 5.570 4.320 5.770 ;
+        RECT 3.455 4.775 3.655 5.570 ;
+        RECT 3.965 5.525 4.165 6.775 ;
+        RECT 3.455 5.570 3.965 5.770 ;
+        RECT 4.165 5.570 4.320 5.770 ;
+        RECT 3.455 5.770 3.655 5.815 ;
     END
   END I1
   PIN I2
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 ;
     PORT
       LAYER Metal2 ;
+        RECT 3.965 8.345 4.165 9.350 ;
+        RECT 3.455 9.305 3.655 9.350 ;
         RECT 3.455 9.350 4.320 9.550 ;
+        RECT 3.455 9.550 3.655 10.345 ;
+        RECT 3.965 9.550 4.165 9.595 ;
     END
   END I2
   PIN I3
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 ;
     PORT
       LAYER Metal2 ;
-        RECT 3.455 13.130 4.320 13.330 ;
+        RECT 3.455 12.335 3.655 13.130 ;
+        RECT 3.965 13.085 4.165 14.335 ;
+        RECT 3.455 13.130 3.965 13.330 ;
+        RECT 4.165 13.130 4.320 13.330 ;
+        RECT 3.455 13.330 3.655 13.375 ;
     END
   END I3
   PIN VDD
@@ -135,24 +157,8 @@ MACRO asdec_dec2to4_cmos_inv
       RECT 3.425 13.890 3.685 14.490 ;
       RECT 3.935 13.890 4.195 14.490 ;
     LAYER Metal2 ;
-      RECT 3.965 0.785 4.165 1.790 ;
       RECT 0.620 1.375 0.820 10.345 ;
       RECT 1.580 1.740 1.780 9.590 ;
-      RECT 3.455 1.745 3.655 1.790 ;
-      RECT 3.455 1.990 3.655 2.785 ;
-      RECT 3.965 1.990 4.165 2.035 ;
-      RECT 3.455 4.775 3.655 5.570 ;
-      RECT 3.965 5.525 4.165 5.570 ;
-      RECT 3.455 5.770 3.655 5.815 ;
-      RECT 3.965 5.770 4.165 6.775 ;
-      RECT 3.965 8.345 4.165 9.350 ;
-      RECT 3.455 9.305 3.655 9.350 ;
-      RECT 3.455 9.550 3.655 10.345 ;
-      RECT 3.965 9.550 4.165 9.595 ;
-      RECT 3.455 12.335 3.655 13.130 ;
-      RECT 3.965 13.085 4.165 13.130 ;
-      RECT 3.455 13.330 3.655 13.375 ;
-      RECT 3.965 13.330 4.165 14.335 ;
   END
 END asdec_dec2to4_cmos_inv
 

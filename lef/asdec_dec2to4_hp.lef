@@ -11,6 +11,8 @@ MACRO asdec_dec2to4_hp
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.8216 ;
+    ANTENNADIFFAREA 0.3808 ;
     PORT
       LAYER Metal2 ;
         RECT 0.620 1.740 0.820 13.745 ;
@@ -19,6 +21,8 @@ MACRO asdec_dec2to4_hp
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.4836 ;
+    ANTENNADIFFAREA 1.2648 ;
     PORT
       LAYER Metal2 ;
         RECT 2.540 1.375 2.740 14.335 ;
@@ -27,33 +31,44 @@ MACRO asdec_dec2to4_hp
   PIN D0
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6620 ;
     PORT
       LAYER Metal2 ;
-        RECT 3.070 1.790 3.840 1.990 ;
+        RECT 3.070 0.785 3.270 1.790 ;
+        RECT 3.485 1.745 3.685 2.785 ;
+        RECT 3.070 1.790 3.485 1.990 ;
+        RECT 3.685 1.790 3.840 1.990 ;
+        RECT 3.070 1.990 3.270 2.035 ;
     END
   END D0
   PIN D1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6620 ;
     PORT
       LAYER Metal2 ;
-        RECT 3.070 5.570 3.840 5.770 ;
+        RECT 3.070 4.775 3.270 6.775 ;
+        RECT 3.270 5.570 3.840 5.770 ;
     END
   END D1
   PIN D2
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6620 ;
     PORT
       LAYER Metal2 ;
-        RECT 3.070 9.350 3.840 9.550 ;
+        RECT 3.070 8.345 3.270 10.345 ;
+        RECT 3.270 9.350 3.840 9.550 ;
     END
   END D2
   PIN D3
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6620 ;
     PORT
       LAYER Metal2 ;
-        RECT 3.070 13.130 3.840 13.330 ;
+        RECT 3.070 12.335 3.270 14.335 ;
+        RECT 3.270 13.130 3.840 13.330 ;
     END
   END D3
   PIN VDD
@@ -138,17 +153,7 @@ MACRO asdec_dec2to4_hp
       RECT 2.695 14.045 2.745 14.335 ;
       RECT 3.205 14.045 3.275 14.335 ;
     LAYER Metal2 ;
-      RECT 3.070 0.785 3.270 1.790 ;
-      RECT 3.485 1.745 3.685 1.790 ;
-      RECT 3.070 1.990 3.270 2.035 ;
-      RECT 3.485 1.990 3.685 2.785 ;
       RECT 1.580 4.775 1.780 13.380 ;
-      RECT 3.070 4.775 3.270 5.570 ;
-      RECT 3.070 5.770 3.270 6.775 ;
-      RECT 3.070 8.345 3.270 9.350 ;
-      RECT 3.070 9.550 3.270 10.345 ;
-      RECT 3.070 12.335 3.270 13.130 ;
-      RECT 3.070 13.330 3.270 14.335 ;
   END
 END asdec_dec2to4_hp
 

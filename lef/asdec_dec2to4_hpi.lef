@@ -11,6 +11,8 @@ MACRO asdec_dec2to4_hpi
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.8710 ;
+    ANTENNADIFFAREA 0.2516 ;
     PORT
       LAYER Metal2 ;
         RECT 0.620 1.740 0.820 13.380 ;
@@ -19,6 +21,8 @@ MACRO asdec_dec2to4_hpi
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.4836 ;
+    ANTENNADIFFAREA 1.2648 ;
     PORT
       LAYER Metal2 ;
         RECT 2.540 0.785 2.740 13.745 ;
@@ -27,33 +31,44 @@ MACRO asdec_dec2to4_hpi
   PIN I0
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 ;
     PORT
       LAYER Metal2 ;
-        RECT 3.070 1.790 3.840 1.990 ;
+        RECT 3.070 0.785 3.270 2.785 ;
+        RECT 3.270 1.790 3.840 1.990 ;
     END
   END I0
   PIN I1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 ;
     PORT
       LAYER Metal2 ;
-        RECT 3.070 5.570 3.840 5.770 ;
+        RECT 3.070 4.775 3.270 6.775 ;
+        RECT 3.270 5.570 3.840 5.770 ;
     END
   END I1
   PIN I2
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 ;
     PORT
       LAYER Metal2 ;
-        RECT 3.070 9.350 3.840 9.550 ;
+        RECT 3.070 8.345 3.270 10.345 ;
+        RECT 3.270 9.350 3.840 9.550 ;
     END
   END I2
   PIN I3
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 ;
     PORT
       LAYER Metal2 ;
-        RECT 3.070 13.130 3.840 13.330 ;
+        RECT 3.070 12.335 3.270 13.130 ;
+        RECT 3.485 13.085 3.685 14.335 ;
+        RECT 3.070 13.130 3.485 13.330 ;
+        RECT 3.685 13.130 3.840 13.330 ;
+        RECT 3.070 13.330 3.270 13.375 ;
     END
   END I3
   PIN VDD
@@ -142,16 +157,6 @@ MACRO asdec_dec2to4_hpi
       RECT 3.455 13.890 3.715 14.490 ;
     LAYER Metal2 ;
       RECT 1.580 0.785 1.780 9.590 ;
-      RECT 3.070 0.785 3.270 1.790 ;
-      RECT 3.070 1.990 3.270 2.785 ;
-      RECT 3.070 4.775 3.270 5.570 ;
-      RECT 3.070 5.770 3.270 6.775 ;
-      RECT 3.070 8.345 3.270 9.350 ;
-      RECT 3.070 9.550 3.270 10.345 ;
-      RECT 3.070 12.335 3.270 13.130 ;
-      RECT 3.485 13.085 3.685 13.130 ;
-      RECT 3.070 13.330 3.270 13.375 ;
-      RECT 3.485 13.330 3.685 14.335 ;
   END
 END asdec_dec2to4_hpi
 

@@ -11,6 +11,7 @@ MACRO asdec_postdec_nor2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.2418 ;
     PORT
       LAYER Metal2 ;
         RECT 0.620 0.400 0.820 3.380 ;
@@ -19,6 +20,7 @@ MACRO asdec_postdec_nor2
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.2418 ;
     PORT
       LAYER Metal2 ;
         RECT 1.100 0.400 1.300 3.380 ;
@@ -27,9 +29,14 @@ MACRO asdec_postdec_nor2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6620 ;
     PORT
       LAYER Metal2 ;
-        RECT 1.535 1.790 2.400 1.990 ;
+        RECT 1.535 0.785 1.735 1.790 ;
+        RECT 2.045 1.745 2.245 2.785 ;
+        RECT 1.535 1.790 2.045 1.990 ;
+        RECT 2.245 1.790 2.400 1.990 ;
+        RECT 1.535 1.990 1.735 2.035 ;
     END
   END Y
   PIN VDD
@@ -63,11 +70,6 @@ MACRO asdec_postdec_nor2
       RECT 0.995 2.150 1.255 3.560 ;
       RECT 1.505 2.150 1.765 3.130 ;
       RECT 2.015 2.150 2.275 3.130 ;
-    LAYER Metal2 ;
-      RECT 1.535 0.785 1.735 1.790 ;
-      RECT 2.045 1.745 2.245 1.790 ;
-      RECT 1.535 1.990 1.735 2.035 ;
-      RECT 2.045 1.990 2.245 2.785 ;
   END
 END asdec_postdec_nor2
 

@@ -9,7 +9,7 @@ import pytest
 
 from asdec.characterise.measure import charge, crossing, delay, slew, worst
 from asdec.characterise.ngspice import CharacteriseError, read_wrdata, run
-from asdec.characterise.pool import run_all
+from asdec.characterise.pool import pool_width, run_all
 
 CASES = Path(__file__).resolve().parent / "cases" / "characterise"
 R = 10e3
@@ -143,7 +143,9 @@ def test_run_all_reports_failure_and_runs_others():
         run_all(jobs, workers=2, out=out)
     assert "B1: no crossing" in str(failure.value)
     assert sorted(ran) == ["A0", "B1", "D2"]
-    assert len(out.getvalue().splitlines()) == 3
+    lines = out.getvalue().splitlines()
+    assert lines[0] == "3 jobs, 2 at once"
+    assert len(lines[1:]) == 3
 
 
 def test_run_all_keeps_job_order():
@@ -151,6 +153,44 @@ def test_run_all_keeps_job_order():
     jobs = [(f"job{k}", lambda k=k: time.sleep(0.05 * (3 - k)) or k) for k in range(4)]
     out = io.StringIO()
     assert run_all(jobs, workers=4, out=out) == [0, 1, 2, 3]
-    lines = [line.split() for line in out.getvalue().splitlines()]
+    header, *rest = out.getvalue().splitlines()
+    assert header == "4 jobs, 4 at once"
+    lines = [line.split() for line in rest]
     assert [count for count, _ in lines] == ["1/4", "2/4", "3/4", "4/4"]
     assert sorted(label for _, label in lines) == ["job0", "job1", "job2", "job3"]
+
+
+def test_width_is_the_affinity(monkeypatch):
+    monkeypatch.setattr("os.sched_getaffinity", lambda pid: {0, 3, 5})
+    monkeypatch.setattr("os.getloadavg", lambda: (7.0, 7.0, 7.0))
+    assert pool_width(10) == 3
+
+
+def test_width_is_the_count_given(monkeypatch):
+    monkeypatch.setattr("os.sched_getaffinity", lambda pid: {0, 1})
+    assert pool_width(10, 5) == 5
+    assert pool_width(10, 1) == 1
+
+
+@pytest.mark.parametrize("given", [0, -1])
+def test_width_of_none_or_less_is_refused(given):
+    with pytest.raises(CharacteriseError, match="1 job or more"):
+        pool_width(10, given)
+    with pytest.raises(CharacteriseError, match="1 job or more"):
+        run_all([("job", lambda: 1)], workers=given, out=io.StringIO())
+
+
+def test_width_never_above_the_jobs(monkeypatch):
+    monkeypatch.setattr("os.sched_getaffinity", lambda pid: set(range(8)))
+    assert pool_width(3) == 3
+    assert pool_width(3, 4) == 3
+    assert pool_width(4, 3) == 3
+
+
+def test_two_jobs_run_side_by_side(monkeypatch):
+    # Each job waits for the other at the barrier, so one at a time would break it
+    monkeypatch.setattr("os.sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setattr("os.getloadavg", lambda: (1.9, 1.9, 1.9))
+    barrier = threading.Barrier(2, timeout=30)
+    jobs = [(f"job{k}", lambda k=k: barrier.wait() is not None and k) for k in range(2)]
+    assert run_all(jobs, out=io.StringIO()) == [0, 1]

@@ -22,7 +22,7 @@ def characterise(cells, corner, args):
         if not netlist.is_file():
             raise CharacteriseError(f"no extracted netlist {netlist}")
         jobs += [(cell, kind, label, job) for label, job, kind in tables.jobs(cell, corner, netlist, work)]
-    results = run_all([(label, job) for _, _, label, job in jobs], workers=args.workers)
+    results = run_all([(label, job) for _, _, label, job in jobs], workers=args.jobs)
 
     found = {}
     for (cell, kind, _, _), result in zip(jobs, results):
@@ -54,7 +54,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/lib")
     parser.add_argument("--work", default="build/char")
     parser.add_argument("--prefix", default="asdec")
-    parser.add_argument("--workers", type=int)
+    parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores given)")
     args = parser.parse_args(argv)
 
     try:

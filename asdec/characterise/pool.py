@@ -1,4 +1,4 @@
-"""Characterisation jobs side by side on the free cores."""
+"""Characterisation jobs side by side on the cores the process is given."""
 
 import os
 import sys
@@ -7,15 +7,16 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from asdec.characterise.ngspice import CharacteriseError
 
 
-def free_cores(workers=None):
-    """Cores this process may use less the load average rounded down, at least 1."""
-    if workers is not None and workers < 1:
-        raise CharacteriseError(f"workers must be 1 or more, not {workers}")
-    free = len(os.sched_getaffinity(0)) - int(os.getloadavg()[0])
-    free = max(free, 1)
-    if workers is not None:
-        free = min(free, workers)
-    return free
+def pool_width(jobs, given=None):
+    """Workers for a pool of jobs: the count given, else the cores this process may use.
+
+    The machine's load average is never read, because a pinned run's own ngspice keeps it
+    near the number of cores and the pool would then shrink to one job.
+    """
+    if given is not None and given < 1:
+        raise CharacteriseError(f"the pool needs 1 job or more at once, not {given}")
+    width = given if given is not None else len(os.sched_getaffinity(0))
+    return max(1, min(width, jobs))
 
 
 def run_all(jobs, workers=None, out=sys.stderr):
@@ -32,7 +33,8 @@ def run_all(jobs, workers=None, out=sys.stderr):
 
     # Threads suffice because each job waits on its own ngspice process, and a thread
     # takes closures that a process pool could not pickle.
-    width = min(free_cores(workers), len(jobs))
+    width = pool_width(len(jobs), workers)
+    print(f"{len(jobs)} jobs, {width} at once", file=out, flush=True)
     results = [None] * len(jobs)
     failures = []
     done = 0

@@ -196,7 +196,7 @@ def main(argv=None):
     parser.add_argument("--corner", default=CORNER)
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--work", default="build/reference")
-    parser.add_argument("--workers", type=int)
+    parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores given)")
     args = parser.parse_args(argv)
 
     start = time.monotonic()
@@ -219,7 +219,7 @@ def main(argv=None):
             jobs += [(label, job) for label, job, kind in tables.jobs(cell, corner, netlist, args.work)
                      if kind == "arc"]
 
-        found = compare(library, run_all(jobs, workers=args.workers))
+        found = compare(library, run_all(jobs, workers=args.jobs))
     except (CharacteriseError, ArcError) as error:
         print(f"asdec.characterise.reference: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,6 @@
+* An inverter on the tiny test cell's nets, in the form signoff extract writes
+.subckt tiny A D0 VDD VSS
+X0 D0 A VSS VSS sg13_lv_nmos ad=0.2516p pd=2.16u as=0.2516p ps=2.16u w=0.74u l=0.13u pre_layout=0
+X1 D0 A VDD VDD sg13_lv_pmos ad=0.3808p pd=2.92u as=0.3808p ps=2.92u w=1.12u l=0.13u pre_layout=0
+Cw0 A D0 1.2e-16
+.ends tiny

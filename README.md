@@ -17,8 +17,14 @@ On a fresh machine, from the repository's root:
 column, measures the coupling between input tracks and the margins of shapes from the edges, runs
 the benches' hand checks, runs `signoff` on every configuration through `scripts/signoff-all`, and
 then holds each column's worst delay to a sum of its slices' own.
-`signoff/asdec.toml` goes first, and when it fails no other configuration runs. `.ci/run` installs
-the Python packages into `.venv`, runs `make check` and prints the comparison table.
+`signoff/asdec.toml` goes first, and when it fails no other configuration runs.
+
+The first `make` creates `.venv` with `python3` and installs the package and its dependencies
+into it (`make venv` does that step alone, and does it again when `pyproject.toml` changes).
+Every recipe and `bench/run` use that venv's Python unless `PYTHON=...` is given. `.ci/run` uses
+the same target, then runs `make` and `make check` and prints the comparison table. The
+characterisation runs as many ngspice processes at once as the cores the process may use, or
+`JOBS=N`.
 
 `signoff` runs the paper bench and the leakage bench (`bench/run`) as spec rows of each
 configuration. `make report` prints the comparison table of the slices, their 20T counterparts,
@@ -28,6 +34,21 @@ the kit-cell blocks and the paper's gains from the last runs. It gates nothing.
 postdecoders into Liberty files of their own, and `make views`
 copies the rebuilt LEF and Liberty over the committed ones and rewrites the Verilog models' specify
 blocks from the typical Liberty.
+
+## Placing the slices
+
+The LEF abstracts are CLASS BLOCK on the kit's 3.78 um rows, and their SYMMETRY X allows these
+placements alone.
+
+- Side by side, both unflipped.
+- Stacked, where a slice's bottom rail carries the same supply as the top rail of the slice below.
+  The four-row 2-4 slices have VSS at both edges. A one-row slice goes unflipped above one of them
+  and mirrored below, and copies of a one-row slice stack mirrored.
+- In a routed block, a one-row slice takes a row as a kit cell does, and a four-row slice goes only
+  where its bottom rail is VSS, with its bottom edge on an unflipped row.
+
+Every Metal2 shape of a pin's net is part of that pin, and every signal pin carries antenna areas.
+doc/template.rst gives each slice's tracks and the reasons.
 
 ## Sign-off
 
