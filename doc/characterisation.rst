@@ -20,8 +20,12 @@ Runs
 Every simulation is ngspice 45 with the kit's models, on the netlist that
 ``signoff extract`` writes for the cell. We give each run its own folder under
 ``build/char`` and one ngspice process with one thread, limited by the count
-of its stored points. A worker pool no wider than the machine's free cores
-runs them side by side, so that runs never share files or threads.
+of its stored points. A worker pool runs them side by side, so that runs never
+share files or threads. The pool is as wide as the cores the process may use,
+its CPU affinity, or as ``JOBS=N`` given to ``make``, and never narrower for
+the machine's load. A pinned run's own ngspice keeps the load average near
+the number of its cores, so a width read from the load would shrink the pool
+to one job.
 
 Each run sets ``PDK=ihp-sg13g2`` for the kit's ``.spiceinit``, because the
 machine's default for that variable names another kit.

@@ -676,9 +676,9 @@ CI stage times
 
 We hold every CI stage to the budget that the Asdec architecture plan gives it
 for a 2-core machine, and ``.ci/run`` prints each stage's wall time. The times
-below come from one ``.ci/run`` of commit 038d5fe on a clean clone with an
+below come from one ``.ci/run`` of commit 3a0d63e on a clean clone with an
 empty HOME and a read-only copy of the shared folder beside it, pinned to two
-cores with ``taskset -c 0,1`` on an 8-core machine. The whole run took 21
+cores with ``taskset -c 0,1`` on an 8-core machine. The whole run took 16
 minutes and passed.
 
 .. list-table::
@@ -688,44 +688,44 @@ minutes and passed.
      - Budget
      - Stages of ``.ci/run``
      - Measured
-   * - Install, unit tests
+   * - Install, unit tests, counts, margins, hand checks
      - 3 min
-     - install, unit-tests
-     - 46 s
-   * - Build and extract the cells, tiles, columns and arrays
-     - 4 min
-     - build without the Liberty, extract-count, edge-margins
-     - 19 s
+     - install, validate, unit-tests, extract-count, edge-margins,
+       hand-checks
+     - 1 min 23 s
+   * - Build and extract the cells, tiles, columns and kit-cell blocks
+     - 2 min
+     - build without the Liberty
+     - 11 s
    * - Liberty of 12 slices at 2 corners
      - 14 min
      - the Liberty within build, 8 slices
-     - 13 min 3 s
+     - 7 min 51 s
    * - ``signoff run`` on asdec.toml and periphery.toml
-     - 8 min
-     - validate, hand-checks, signoff-asdec, signoff-periphery
-     - 1 min 57 s
+     - 5 min
+     - signoff-asdec, signoff-periphery
+     - 2 min 11 s
    * - ``signoff run signoff/arrays.toml``
-     - 10 min
+     - 12 min
      - signoff-arrays, column-check
-     - 4 min 59 s
-   * - Scan block
-     - 9 min
-     - not built
-     -
+     - 4 min 43 s
    * - Die build and ``signoff run signoff/die.toml``
-     - 23 min or more
+     - 20 min
      - not built
      -
 
 The Liberty line is the sum of what ``asdec.characterise`` printed for the four
-files, 379 s and 382 s for the central slices at typ and slow and 11 s each
-for the postdecoders. Eight of the twelve slices already take 93% of the
-budget of all twelve, so the characterisation stands in ``signoff/pending``
-until it fits. An earlier pinned run of commit d4aeeb2 took 1081 s for the six
-central slices alone, so the times vary between runs by about a third, and we
-did not find out why. The arrays line holds the columns'
-256-transition benches at two corners, the tiles, the pair tile and the
-kit-cell blocks.
+files, 232 s and 223 s for the central slices at typ and slow and 8 s each for
+the postdecoders. Each file's pool ran two ngspice processes at once, as wide
+as the two cores the run was pinned to. A sampler that counted the run's
+ngspice processes every 5 s found two at every sample of the Liberty stage but
+the last few of each file, where fewer jobs than cores were left. Eight of the
+twelve slices take 56% of the budget of all twelve, under their share of
+eight twelfths. The earlier pinned run of commit 038d5fe took 13 min 3 s for
+the same files, because its pool subtracted the machine's load average from
+the cores and so ran one job at a time (design review W2). The arrays line
+holds the columns' 256-transition benches at two corners, the tiles, the pair
+tile and the kit-cell blocks.
 
 Pinning to two cores limits the processes to two cores but not to a 2-core
 machine's memory or disk. We did not look at how many workers ``signoff``
