@@ -19,10 +19,10 @@ POOL := $(if $(JOBS),--jobs $(JOBS))
 
 SLICES := asdec_dec2to4_cmos asdec_dec2to4_cmos_inv asdec_dec2to4_lp asdec_dec2to4_hp \
 	asdec_dec2to4_lpi asdec_dec2to4_hpi
-PERIPHERY := asdec_postdec_nor2 asdec_postdec_nand2
+PERIPHERY := asdec_postdec_nor2 asdec_postdec_nand2 asdec_mux2_tg asdec_linedrv_tri
 CELLS := $(SLICES) $(PERIPHERY)
 COLUMNS := asdec_dec4to16_lp asdec_dec4to16_hp asdec_dec4to16_cmos
-KIT := kit_dec2to4_nor kit_dec2to4_nand kit_nor2 kit_nand2
+KIT := kit_dec2to4_nor kit_dec2to4_nand kit_nor2 kit_nand2 kit_mux2 kit_ebufn2
 CONFIGS := signoff/asdec.toml signoff/periphery.toml signoff/arrays.toml
 LIMITS := $(wildcard signoff/*.limits.toml)
 
@@ -66,12 +66,13 @@ lib: extract
 	$(PYTHON) -m asdec.characterise --limits signoff/periphery.limits.toml $(POOL) --prefix asdec_periphery \
 		--out build/lib $(PERIPHERY)
 
-# Our method on sg13g2_inv_1 and sg13g2_nor2_1 against the kit's typical tables; it gates nothing
+# Our method on four kit cells against the kit's typical tables; it gates nothing
+REFERENCE := sg13g2_inv_1 sg13g2_nor2_1 sg13g2_mux2_1 sg13g2_ebufn_2
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 reference: gds
-	$(SIGNOFF) extract signoff/asdec.toml sg13g2_inv_1 sg13g2_nor2_1
+	$(SIGNOFF) extract signoff/asdec.toml $(REFERENCE)
 	$(PYTHON) -m asdec.characterise.reference --kit-lib $(KIT_LIB) --netlists build/extracted \
-		--work build/reference $(POOL) sg13g2_inv_1 sg13g2_nor2_1
+		--work build/reference $(POOL) $(REFERENCE)
 
 # Rewrites the Verilog models' specify blocks from the committed typical Liberty
 specify: $(SETUP)
@@ -127,6 +128,7 @@ coupling: extract
 handcheck: extract
 	$(PYTHON) -m asdec.bench.check_paper --netlists build/extracted
 	$(PYTHON) -m asdec.bench.check_leakage --netlists build/extracted
+	$(PYTHON) -m asdec.bench.check_capacitance --netlists build/extracted
 
 # A second simulation of the columns' worst delay, which reads signoff's run of arrays.toml
 column-check: extract

@@ -4,9 +4,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from asdec.slices import decoders, postdecoders
+from asdec.slices import decoders, drivers, muxes, postdecoders
 
-SLICES = {**decoders.SLICES, **postdecoders.SLICES}
+SLICES = {**decoders.SLICES, **postdecoders.SLICES, **muxes.SLICES, **drivers.SLICES}
 
 
 def main(argv=None):

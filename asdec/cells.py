@@ -14,6 +14,8 @@ class Cell:
     # Liberty function of each output, and the outputs reached through a pass path
     outputs: tuple[tuple[str, str], ...] = ()
     passed: tuple[str, ...] = ()
+    # Liberty three_state condition of each three-state output
+    three_state: tuple[tuple[str, str], ...] = ()
     # the columns are judged by their own bench and carry no Liberty
     liberty: bool = True
 
@@ -37,6 +39,7 @@ def minterms(inputs, prefix):
 
 
 DECODE_4TO16 = minterms(("A", "B", "C", "D"), "D")
+MUX = "(A0 & !S) | (A1 & S)"
 
 CELLS = {
     # SLICES
@@ -58,10 +61,12 @@ CELLS = {
                               passed=("I0", "I1", "I2")),
     "asdec_postdec_nor2": Cell("postdecoder NOR2", 2, 2, tracks=("A", "B"), outputs=(("Y", "!(A | B)"),)),
     "asdec_postdec_nand2": Cell("postdecoder NAND2", 2, 2, tracks=("A", "B"), outputs=(("Y", "!(A & B)"),)),
-    "asdec_mux2_tg": Cell("2-1 multiplexer, transmission gates", 3, 3),
+    "asdec_mux2_tg": Cell("2-1 multiplexer, transmission gates", 3, 3, tracks=("S", "A0", "A1", "SN"),
+                          outputs=(("Y", MUX),), passed=("Y",)),
     "asdec_demux2_pt": Cell("1-2 demultiplexer, pass transistors", 5, 1),
     "asdec_demux2_cmos": Cell("1-2 demultiplexer, static CMOS", 7, 7),
-    "asdec_linedrv_tri": Cell("tristate line driver", 6, 6),
+    "asdec_linedrv_tri": Cell("tristate line driver", 6, 6, tracks=("A", "OE", "OEN", "PG"), outputs=(("Z", "A"),),
+                              three_state=(("Z", "!OE"),)),
 
     # COLUMNS, planned as totals only
     "asdec_dec4to16_lp": Cell("4-16 line decoder, mixed logic 4-16LP", total=92, outputs=DECODE_4TO16,
@@ -76,6 +81,8 @@ CELLS = {
 KIT_CELLS = {
     "sg13g2_inv_1": Cell("kit inverter", 1, 1, outputs=(("Y", "!A"),)),
     "sg13g2_nor2_1": Cell("kit NOR2", 2, 2, outputs=(("Y", "!(A | B)"),)),
+    "sg13g2_mux2_1": Cell("kit 2-1 multiplexer", 6, 6, outputs=(("X", MUX),)),
+    "sg13g2_ebufn_2": Cell("kit tristate buffer", 4, 4, outputs=(("Z", "A"),), three_state=(("Z", "TE_B"),)),
 }
 
 # KIT-CELL BLOCKS on our template, benched beside the slices they stand for
@@ -85,4 +92,8 @@ KIT_BLOCKS = {
                              outputs=DECODE_INVERTED),
     "kit_nor2": Cell("kit-cell equivalent of asdec_postdec_nor2", 2, 2, outputs=(("Y", "!(A | B)"),)),
     "kit_nand2": Cell("kit-cell equivalent of asdec_postdec_nand2", 2, 2, outputs=(("Y", "!(A & B)"),)),
+    "kit_mux2": Cell("kit-cell equivalent of asdec_mux2_tg", 6, 6, outputs=(("Y", MUX),)),
+    # sg13g2_ebufn_2 is enabled by TE_B low; its bench drives TE_B with the complement of OE
+    "kit_ebufn2": Cell("kit-cell equivalent of asdec_linedrv_tri", 4, 4, outputs=(("Z", "A"),),
+                       three_state=(("Z", "TE_B"),)),
 }

@@ -140,26 +140,43 @@ def elements(text, path, cell):
 
 
 def count_devices(path, cell):
+    """Devices of the cell's .subckt by model.
+
+    Magic lists each finger of a device as a line of its own, and lvs merges them back into one
+    device. Lines of one model with the same gate, the same two channel nets, the same body and
+    the same L are therefore the fingers of one device and count once, as the schematic's ng
+    does, while m on a line counts that many devices.
+    """
     path = Path(path)
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise CountError(f"cannot read {path}: {error}") from None
 
-    count = Count()
+    devices = {}
     for where, tokens, ours in elements(text, path, cell):
         head = tokens[0].lower()
         if head[0] in "cr":
             continue
         if head[0] not in "xm":
             raise CountError(f"{where}: unparsed line: {' '.join(tokens)}")
-        model, m = device(tokens, where)
-        if ours:
-            if model == "sg13_lv_nmos":
-                count.nmos += m
-            else:
-                count.pmos += m
+        nodes, model, parameters = device_parts(tokens, where)
+        m = multiplier(parameters.get("m", "1"), where)
+        if not ours:
+            continue
+        length = si_value(parameters.get("l", ""))
+        if length is None:
+            raise CountError(f"{where}: {tokens[0]} gives no length l")
+        drain, gate, source, body = (node.casefold() for node in nodes)
+        key = (model, gate, frozenset((drain, source)), body, round(length * 1e9, 3))
+        devices[key] = max(devices.get(key, 0), m)
 
+    count = Count()
+    for (model, *_), m in devices.items():
+        if model == "sg13_lv_nmos":
+            count.nmos += m
+        else:
+            count.pmos += m
     if count.total == 0:
         raise CountError(f"{path}: .subckt {cell} holds no devices")
     return count

@@ -1,5 +1,5 @@
-"""Kit-cell equivalents of the 2-4 decoder and postdecoder slices, built of sg13g2_stdcell
-instances on the slice template with our own Metal2 tracks and output pins."""
+"""Kit-cell equivalents of the 2-4 decoder, postdecoder, multiplexer and driver slices, built of
+sg13g2_stdcell instances on the slice template with our own Metal2 tracks and output pins."""
 
 import argparse
 import sys
@@ -11,12 +11,16 @@ import klayout.db as db
 from asdec import template as T
 from asdec.layout import M2_WIDTH, VIA, VIA_END, VIA_SIDE, Slice, row_trans, write_gds
 from asdec.lef import SUPPLIES
+from asdec.slices.drivers import DRIVER_TRACKS, PIN_SPANS as DRIVER_SPANS
+from asdec.slices.muxes import MUX_TRACKS, PIN_SPANS as MUX_SPANS
 from asdec.slices.postdecoders import PIN_SPAN, POSTDECODER_TRACKS
 from asdec.tiles import Kit, label_pins, read_kit
 
 INVERTER = "sg13g2_inv_1"
 NOR = "sg13g2_nor2_1"
 NAND = "sg13g2_nand2_1"
+MUX = "sg13g2_mux2_1"
+BUFFER = "sg13g2_ebufn_2"
 FILLS = ("sg13g2_fill_2", "sg13g2_fill_1")
 
 ROWS = 4
@@ -32,6 +36,13 @@ INPUTS = ("A", "B")
 NOR2_WIDTH = 2.40
 NAND2_WIDTH = 2.88
 
+# The multiplexer and driver blocks are as wide as their kit cell, which fills the row.
+MUX2_WIDTH = 4.80
+EBUFN2_WIDTH = 4.80
+MUX_INPUTS = ("A0", "A1", "S")
+# TE_B takes the track of the driver's OE
+BUFFER_TRACKS = {"A": "A", "TE_B": "OE"}
+
 # VIA PLACEMENT
 HALF = VIA / 2
 SIDE = HALF + VIA_SIDE      # via centre from a Metal1 edge that holds it by the side rule
@@ -40,6 +51,10 @@ PAD = M2_WIDTH / 2
 M2_SPACE = 0.21         # Mn.b
 # Outputs run to their drop at this height above VSS, clear of the input vias below
 ROUTE = 2.34
+
+# The foot of the ebufn_2's Z Metal1 beside its nMOS drains, in cell coordinates. It is not part
+# of the pin shape, and it is the one part of Z clear of the TE_B track.
+BUFFER_FOOT = db.DBox(0.74, 0.845, 1.025, 1.08)
 
 # Metal1 of the nand2_1's output along its nMOS drain, in cell coordinates. It is not part of
 # the pin shape, but it is the one side of the output that Metal1 can leave from.
@@ -87,9 +102,10 @@ class Block(Slice):
     """Rows of kit cells on the slice template, with our tracks, vias and output pins. tracks
     gives each net's track number."""
 
-    def __init__(self, name, library, rows=ROWS, width=WIDTH, tracks=TRACKS):
+    def __init__(self, name, library, rows=ROWS, width=WIDTH, tracks=TRACKS, inputs=INPUTS):
         self.library = library
         self.positions = tracks
+        self.inputs = inputs
         self.kits = {}
         self.spans = {}
         super().__init__(name, rows, width, device_dir=".")
@@ -168,6 +184,10 @@ class Block(Slice):
         """A via at (x, y), Metal2 along y to drop and down to the row's middle, and the pin from
         there to the right edge."""
         self.via(row, x, y, metal1)
+        self.leave(row, net, x, y, drop)
+
+    def leave(self, row, net, x, y, drop):
+        """Metal2 from (x, y) along y to drop, to the row's middle and on to the right edge."""
         middle = T.PITCH / 2
         if abs(x - drop) < 1e-6:
             self.m2(drop - PAD, min(y - END, middle - PAD), drop + PAD, max(y + END, middle + PAD), row)
@@ -178,14 +198,15 @@ class Block(Slice):
         self.m2(box.left, box.bottom, box.right, box.top)
         self.pin(net, "Metal2", (box.left, box.bottom, box.right, box.top))
 
-    def tracks(self, least=None):
-        """Each track from its lowest Metal2 to its highest, and over least = (y1, y2) at least;
-        A and B are the input pins."""
+    def tracks(self, least=None, spans=None):
+        """Each track from its lowest Metal2 to its highest, and over least = (y1, y2) at least,
+        or over a net's own span in spans; the inputs are the pins."""
         for (net, _), ys in self.spans.items():
             low, high = min(ys), max(ys)
-            if least is not None:
-                low, high = min(low, least[0]), max(high, least[1])
-            if net in INPUTS:
+            span = (spans or {}).get(net, least)
+            if span is not None:
+                low, high = min(low, span[0]), max(high, span[1])
+            if net in self.inputs:
                 self.input_track(net, self.positions[net], low, high)
             else:
                 x = self.track(net)
@@ -200,6 +221,11 @@ def low(pin):
 def past(edge):
     """x of an output's drop 0.01 um more than a Metal2 space right of edge."""
     return edge + M2_SPACE + 0.01 + PAD
+
+
+def under(edge):
+    """y of an output's run 0.01 um more than a Metal2 space below edge."""
+    return edge - M2_SPACE - 0.01 - PAD
 
 
 # INVERTERS
@@ -361,11 +387,81 @@ def nand2(library):
     return b
 
 
+# MULTIPLEXER AND DRIVER
+def toward(pin, x):
+    """x of a via on the pin, held by the side rule, as near x as the pin allows."""
+    return min(max(x, pin.left + SIDE), pin.right - SIDE)
+
+
+def mux2(library):
+    """kit_mux2: Y = S ? A1 : A0 of one mux2_1. Each input's via sits on its pin at the side
+    nearer its track, and the output leaves the X pin by its right side, right of every track."""
+    tracks = {net: MUX_TRACKS[net] for net in MUX_INPUTS}
+    b = Block("kit_mux2", library, rows=1, width=MUX2_WIDTH, tracks=tracks, inputs=MUX_INPUTS)
+    (gate,) = b.row(0, (MUX, 0.0))
+
+    for net in MUX_INPUTS:
+        pin = gate.pin(net)
+        b.connect(0, net, toward(pin, b.track(net)), low(pin), pin)
+    out = gate.pin("X")
+    x = out.right - SIDE
+    b.output(0, "Y", x, low(out), out, drop=x)
+
+    b.tracks(spans={net: MUX_SPANS[net] for net in MUX_INPUTS})
+    return b
+
+
+def ebufn2(library):
+    """kit_ebufn2: Z = A while TE_B is low, of one ebufn_2.
+
+    The kit cell has its inputs at the right, TE_B left of A, and Z at the left, where the TE_B
+    track passes beside the pin, and both tracks run through the row's channel. TE_B therefore
+    crosses A's track on a bus at the top and comes down to its pin. A dips under TE_B's via to
+    its own, and Z leaves from the foot of its Metal1, under both tracks, right of A's via.
+    """
+    tracks = {net: DRIVER_TRACKS[ours] for net, ours in BUFFER_TRACKS.items()}
+    spans = {net: DRIVER_SPANS[ours] for net, ours in BUFFER_TRACKS.items()}
+    b = Block("kit_ebufn2", library, rows=1, width=EBUFN2_WIDTH, tracks=tracks, inputs=tuple(tracks))
+    (gate,) = b.row(0, (BUFFER, 0.0))
+    enable, data = gate.pin("TE_B"), gate.pin("A")
+
+    # TE_B, its via as high on the pin as the endcap allows
+    x, y = enable.left + SIDE, enable.top - END
+    b.via(0, x, y, enable)
+    pad = b.m2(x - END, y - PAD, x + END, y + PAD, 0)
+    bus = spans["A"][1] + M2_SPACE
+    b.m2(x - PAD, pad.bottom, x + PAD, bus + M2_WIDTH, 0)
+    b.m2(b.track("TE_B") - PAD, bus, x + PAD, bus + M2_WIDTH, 0)
+    b.spans[("TE_B", None)] = [bus, bus + M2_WIDTH]
+
+    # A, a Metal2 space under TE_B's pad
+    x = data.left + SIDE
+    b.via(0, x, low(data), data)
+    top = pad.bottom - M2_SPACE
+    b.m2(x - PAD, data.bottom, x + PAD, low(data) + END, 0)
+    b.m2(b.track("A") - PAD, top - M2_WIDTH, x + PAD, top, 0)
+    b.spans[("A", None)] = [top - M2_WIDTH, top]
+
+    # Z, our Metal1 widening the foot to hold a via by the endcap
+    foot = gate.metal1(BUFFER_FOOT)
+    held = db.DBox(foot.left, foot.bottom, foot.left + VIA + 2 * VIA_END, foot.top)
+    b.m1(held.left, held.bottom, held.right, held.top, 0)
+    x, y = held.center().x, held.bottom + SIDE
+    b.via(0, x, y, held)
+    b.m2(held.left, y - PAD, held.right, y + PAD, 0)
+    b.leave(0, "Z", x, under(top - M2_WIDTH), drop=past(data.left + SIDE + PAD))
+
+    b.tracks(spans=spans)
+    return b
+
+
 BLOCKS = {
     "kit_dec2to4_nor": dec2to4_nor,
     "kit_dec2to4_nand": dec2to4_nand,
     "kit_nor2": nor2,
     "kit_nand2": nand2,
+    "kit_mux2": mux2,
+    "kit_ebufn2": ebufn2,
 }
 
 

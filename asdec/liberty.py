@@ -29,7 +29,7 @@ THRESHOLDS = [
     ("slew_lower_threshold_pct_fall", 20), ("slew_lower_threshold_pct_rise", 20),
     ("slew_upper_threshold_pct_fall", 80), ("slew_upper_threshold_pct_rise", 80),
 ]
-TEMPLATES = {"static": decks.LOADS_STATIC, "passed": decks.LOADS_PASSED}
+TEMPLATES = {"static": decks.LOADS_STATIC, "passed": decks.LOADS_PASSED, "line": decks.LOADS_LINE}
 
 
 def numbers(values):
@@ -76,7 +76,7 @@ def timing_group(entry):
               for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
     pairs = [("related_pin", EscapedString(entry["related_pin"])),
              ("timing_sense", entry["sense"]),
-             ("timing_type", "combinational")]
+             ("timing_type", entry.get("timing_type", "combinational"))]
     if entry["when"]:
         pairs.append(("when", EscapedString(entry["when"])))
     return Group("timing", [], attributes(pairs), groups)
@@ -105,12 +105,19 @@ def cell_group(name, area, content):
     for pin, found in content["outputs"].items():
         if not found["timing"]:
             raise LibertyError(f"{name}: output {pin} has no arc")
-        groups.append(Group("pin", [pin], attributes([
-            ("direction", "output"),
-            ("function", EscapedString(found["function"])),
-            ("max_capacitance", found["max_capacitance"]),
-        ]), [timing_group(entry) for entry in found["timing"]]
-            + [power_group(entry) for entry in found["power"]]))
+        pairs = [("direction", "output"), ("function", EscapedString(found["function"]))]
+        if "three_state" in found:
+            # a floating output loads the line it shares (Design review note, case R9)
+            measured = [found.get(key) for key in ("capacitance", "rise_capacitance", "fall_capacitance")]
+            if not all(value is not None and np.isfinite(value) and value > 0 for value in measured):
+                raise LibertyError(f"{name}: three-state output {pin} has no capacitance")
+            pairs += [("three_state", EscapedString(found["three_state"]))]
+            pairs += [(key, float(f"{value:.6g}"))
+                      for key, value in zip(("capacitance", "rise_capacitance", "fall_capacitance"), measured)]
+        pairs.append(("max_capacitance", found["max_capacitance"]))
+        groups.append(Group("pin", [pin], attributes(pairs),
+                            [timing_group(entry) for entry in found["timing"]]
+                            + [power_group(entry) for entry in found["power"]]))
     return Group("cell", [name], attributes([
         ("area", float(f"{area:.6g}")),
         ("cell_leakage_power", float(f"{content['cell_leakage']:.6g}")),
@@ -125,9 +132,14 @@ def library(name, corner, cells, note):
     ]
     groups = [Group("operating_conditions", [corner.name], attributes([
         ("process", 1), ("temperature", corner.temp), ("voltage", corner.vdd)]))]
+    # only the templates that its cells use, so that a new one stays out of the other libraries
+    used = {template_of(entry["loads"]) for _, content in cells.values()
+            for found in content["outputs"].values() for entry in found["timing"]}
     for kind, prefix, variable in (("lu_table_template", "delay", "total_output_net_capacitance"),
                                    ("power_lut_template", "energy", "total_output_net_capacitance")):
         for template, loads in TEMPLATES.items():
+            if template not in used:
+                continue
             first = "input_net_transition" if prefix == "delay" else "input_transition_time"
             groups.append(Group(kind, [f"{prefix}_{template}"], attributes([
                 ("variable_1", first), ("variable_2", variable),

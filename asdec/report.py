@@ -28,6 +28,8 @@ PAIRS = {
     "asdec_dec2to4_cmos_inv": (None, "kit_dec2to4_nand"),
     "asdec_postdec_nor2": (None, "kit_nor2"),
     "asdec_postdec_nand2": (None, "kit_nand2"),
+    "asdec_mux2_tg": (None, "kit_mux2"),
+    "asdec_linedrv_tri": (None, "kit_ebufn2"),
     "asdec_dec4to16_lp": ("asdec_dec4to16_cmos", None),
     "asdec_dec4to16_hp": ("asdec_dec4to16_cmos", None),
     "asdec_dec4to16_cmos": (None, None),
@@ -42,14 +44,21 @@ NO_LEAKAGE = ("asdec_dec4to16_lp", "asdec_dec4to16_hp", "asdec_dec4to16_cmos")
 # the spec rows' prefixes in each configuration
 PREFIXES = {
     "asdec": {"asdec_dec2to4_" + short: short for short in ("cmos", "cmos_inv", "lp", "hp", "lpi", "hpi")},
-    "periphery": {"asdec_postdec_nor2": "nor2", "asdec_postdec_nand2": "nand2"},
+    "periphery": {"asdec_postdec_nor2": "nor2", "asdec_postdec_nand2": "nand2",
+                  "asdec_mux2_tg": "mux2", "asdec_linedrv_tri": "linedrv"},
     "arrays": {"kit_dec2to4_nor": "nor", "kit_dec2to4_nand": "nand", "kit_nor2": "kit_nor2",
-               "kit_nand2": "kit_nand2", "asdec_dec4to16_lp": "col_lp", "asdec_dec4to16_hp": "col_hp",
+               "kit_nand2": "kit_nand2", "kit_mux2": "kit_mux2", "kit_ebufn2": "kit_ebufn2",
+               "asdec_dec4to16_lp": "col_lp", "asdec_dec4to16_hp": "col_hp",
                "asdec_dec4to16_cmos": "col_cmos"},
 }
 
 MEASURES = ("delay", "power", "pdp")
 STATES = ("00", "01", "10", "11")
+# the input states of each cell with other inputs than two, read in name order
+STATES_OF = {cell: tuple(f"{k:03b}" for k in range(8)) for cell in ("asdec_mux2_tg", "kit_mux2")}
+# kit_ebufn2's leakage rows read A and TE_B, and its bench drives TE_B with the complement of the
+# driver's OE, so each of the driver's states is read from the row of the opposite TE_B
+ROWS_OF = {"kit_ebufn2": {"00": "01", "01": "00", "10": "11", "11": "10"}}
 # the paper's gains are judged at the typical corner, the nearest to its averaged runs
 JUDGED = "typ_1p20V_25C"
 # A slice is behind its kit cell when a figure is worse by more than this, in %. Our 20T
@@ -86,6 +95,10 @@ def area(figures, cell):
     return float(found[0])
 
 
+def states_of(cell):
+    return STATES_OF.get(cell, STATES)
+
+
 def figures_of(runs, cell, corner):
     """area, delay, power, PDP and leakage per state of one cell at one corner."""
     for run, prefixes in PREFIXES.items():
@@ -98,9 +111,10 @@ def figures_of(runs, cell, corner):
             if cell in NO_LEAKAGE:
                 found["leakage"] = None
                 return found
-            for state in STATES:
-                found[state] = lookup(values, f"{short}_leakage_{state}", corner)
-            found["leakage"] = sum(found[state] for state in STATES) / len(STATES)
+            rows = ROWS_OF.get(cell, {})
+            for state in states_of(cell):
+                found[state] = lookup(values, f"{short}_leakage_{rows.get(state, state)}", corner)
+            found["leakage"] = sum(found[state] for state in states_of(cell)) / len(states_of(cell))
             return found
     raise ReportError(f"no configuration holds {cell}")
 
@@ -162,22 +176,36 @@ def behind_key(cell, name):
     return f"brief:kit:{cell}.{name}"
 
 
+def figure_rows(runs, corner):
+    """Each cell's row of figures, slices beside their kit-cell equivalents, grouped by the
+    cells' input states."""
+    groups = {}
+    for cell in PAIRS:
+        for who in (cell, PAIRS[cell][1]) if PAIRS[cell][0] is None else (cell,):
+            if who is None:
+                continue
+            found = figures_of(runs, who, corner)
+            leakage = "".join(f" {found[state]:12.2f}" for state in states_of(who)) \
+                if found["leakage"] is not None else ""
+            groups.setdefault(states_of(who), []).append(
+                f"{who:24} {found['area']:9.1f} {found['delay']:9.1f} {found['power']:9.3f} "
+                f"{found['pdp']:8.3f}" + leakage)
+    return groups
+
+
 def table(runs, pending):
     lines = []
     for corner in corners_of(runs):
         lines += [f"Figures at {corner}", ""]
-        header = f"{'cell':24} {'area um2':>9} {'delay ps':>9} {'power uW':>9} {'PDP fJ':>8}" + \
-            "".join(f" {'leak ' + state + ' pA':>12}" for state in STATES)
-        lines.append(header)
-        for cell in PAIRS:
-            for who in (cell, PAIRS[cell][1]) if PAIRS[cell][0] is None else (cell,):
-                if who is None:
-                    continue
-                found = figures_of(runs, who, corner)
-                leakage = "".join(f" {found[state]:12.2f}" for state in STATES) \
-                    if found["leakage"] is not None else ""
-                lines.append(f"{who:24} {found['area']:9.1f} {found['delay']:9.1f} {found['power']:9.3f} "
-                             f"{found['pdp']:8.3f}" + leakage)
+        for states, rows in figure_rows(runs, corner).items():
+            header = f"{'cell':24} {'area um2':>9} {'delay ps':>9} {'power uW':>9} {'PDP fJ':>8}" + \
+                "".join(f" {'leak ' + state + ' pA':>12}" for state in states)
+            if lines[-1]:
+                lines.append("")
+            lines.append(header)
+            lines += rows
+        lines += ["", "A state reads A0 A1 S on the multiplexers, A OE on the line drivers "
+                  "(kit_ebufn2 with TE_B the complement of OE) and A B on every other cell."]
         lines += ["", f"Percent less than the counterpart at {corner}, a cost negative, "
                   "leakage as the mean of the states", ""]
         lines.append(f"{'slice':24} {'against':24} {'area':>7} {'delay':>7} {'power':>7} {'PDP':>7} "
@@ -198,6 +226,12 @@ def table(runs, pending):
                     paper = PAPER[cell]
                     row += f" {paper['delay']:12.1f} {paper['power']:12.1f} {paper['pdp']:10.1f}"
                 lines.append(row)
+
+        lines += ["", f"Leakage per state, percent less than the kit-cell equivalent at {corner}", ""]
+        for cell, kit in KIT_EQUIVALENTS.items():
+            ours, theirs = figures_of(runs, cell, corner), figures_of(runs, kit, corner)
+            lines.append(f"{cell:24} {kit:24}" + "".join(
+                f" {state} {gain(ours[state], theirs[state]):6.1f}" for state in states_of(cell)))
         lines.append("")
 
     lines += [f"Paper gains missed at {JUDGED}", ""]

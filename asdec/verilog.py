@@ -49,6 +49,26 @@ def condition(when):
     return "if (" + " && ".join(terms) + ") "
 
 
+def attribute(group, name, default=""):
+    return group[name] if name in [found.name for found in group.attributes] else default
+
+
+def three_state_path(related, output, groups):
+    """One path for an enable pin's enable and disable arcs, in Verilog's order of the six
+    transitions 01, 10, 0z, z1, 1z and z0. The pin alone never takes the output from one level
+    to the other, so 01 and 10 repeat z1 and z0."""
+    missing = [kind for kind in ("three_state_enable", "three_state_disable") if kind not in groups]
+    if missing:
+        raise VerilogError(f"{related} to {output} has no {' or '.join(missing)} arc")
+    enable, disable = groups["three_state_enable"], groups["three_state_disable"]
+    if attribute(enable, "when") or attribute(disable, "when"):
+        raise VerilogError(f"{related} to {output} enables or disables under a when")
+    to_one, to_zero = point(enable, "cell_rise"), point(enable, "cell_fall")
+    from_zero, from_one = point(disable, "cell_rise"), point(disable, "cell_fall")
+    delays = ", ".join(f"{value:.4f}" for value in (to_one, to_zero, from_zero, to_one, from_one, to_zero))
+    return f"\t\t({related} => {output}) = ({delays});"
+
+
 def paths(library, cell):
     try:
         group = select_cell(library, cell)
@@ -58,11 +78,23 @@ def paths(library, cell):
     for pin in group.groups:
         if pin.group_name != "pin":
             continue
-        for timing in (found for found in pin.groups if found.group_name == "timing"):
+        output = pin.args[0]
+        # an enable and its disable make one path, where the first of them stands
+        written, enables = [], {}
+        for timing in (entry for entry in pin.groups if entry.group_name == "timing"):
             related = unquoted(timing["related_pin"])
-            when = timing["when"] if "when" in [a.name for a in timing.attributes] else ""
+            kind = unquoted(attribute(timing, "timing_type", "combinational"))
+            if kind in ("three_state_enable", "three_state_disable"):
+                if related not in enables:
+                    written.append(related)
+                enables.setdefault(related, {})[kind] = timing
+                continue
+            if kind != "combinational":
+                raise VerilogError(f"{related} to {output} is a {kind} arc, which has no path here")
             rise, fall = point(timing, "cell_rise"), point(timing, "cell_fall")
-            lines.append(f"\t\t{condition(when)}({related} => {pin.args[0]}) = ({rise:.4f}, {fall:.4f});")
+            when = condition(attribute(timing, "when"))
+            written.append(f"\t\t{when}({related} => {output}) = ({rise:.4f}, {fall:.4f});")
+        lines += [three_state_path(line, output, enables[line]) if line in enables else line for line in written]
     if not lines:
         raise VerilogError(f"{cell} has no timing arc in the Liberty")
     return lines

@@ -1,12 +1,12 @@
 Cells
 =====
 
-Asdec has six 2-4 line-decoder slices and two postdecoder slices. Four of the
-2-4 slices are the mixed-logic decoders of
+Asdec has six 2-4 line-decoder slices, two postdecoder slices, a multiplexer
+and a line driver. Four of the 2-4 slices are the mixed-logic decoders of
 "Design of Low-Power High-Performance 2-4 and 4-16 Mixed-Logic Line Decoders"
 (Balobas and Konofaos), whose TGL and DVL gates are described in Section II
 and whose decoders are described in Section III. The other two are the static
-20T decoders they are compared with. All six sit on the row template of the
+20T decoders they are compared with. All ten sit on the row template of the
 Slice template note.
 
 What the six share
@@ -20,7 +20,8 @@ What the six share
 - A and B arrive on vertical Metal2 tracks. The inverted inputs AN and BN run
   on Metal2 tracks too, and the LEF lists those as obstructions.
 - Each output leaves on a horizontal Metal2 pin at the middle of its row and
-  ends at the right edge.
+  ends at the right edge. The pin also holds the Metal2 risers from the
+  output's strips, and the pin tables give the horizontal strip alone.
 - Every device has the kit's X1 size, Wn 0.74 um, Wp 1.12 um and L 0.13 um.
   The nMOS bodies are on VSS and the pMOS bodies on VDD.
 - VDD is on two Metal1 rails, at y = 3.560 to 4.000 um and 11.120 to
@@ -1345,7 +1346,7 @@ five grid steps where the kit's sg13g2_nor2_1 takes four.
      - output
      - Metal2
      - 1.535 to 2.400
-     - 1.790 to 1.990
+     - 0.785 to 2.785
    * - VDD
      - inout, power
      - Metal1
@@ -1358,7 +1359,8 @@ five grid steps where the kit's sg13g2_nor2_1 takes four.
      - -0.220 to 0.220
 
 The input pins run most of the row's height, so that a column's Metal3
-jumpers can land on them anywhere between the rails. S is the series node.
+jumpers can land on them anywhere between the rails. Y's pin is the strip at
+the middle of the row and the risers from the output's nMOS and pMOS strips. S is the series node.
 
 asdec_postdec_nor2
 ~~~~~~~~~~~~~~~~~~
@@ -1453,3 +1455,301 @@ asdec_postdec_nand2
      - B
      - VDD
      - VDD
+
+Multiplexer and line driver
+---------------------------
+
+The multiplexer and the line driver are one row of 3.78 um each, with VSS at
+the bottom, so they stack mirrored on each other and on the postdecoders. Both
+use the kit's X1 widths, and the driver's output stage has the two fingers of
+sg13g2_ebufn_2, so that each compares with its kit cell at equal device size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Circuit
+     - Transistors (N/P)
+     - Width x height
+   * - asdec_mux2_tg
+     - An inverter of S and two transmission gates, Y = S ? A1 : A0
+     - 6 (3/3)
+     - 3.360 x 3.780 um
+   * - asdec_linedrv_tri
+     - An inverter of OE, a NAND2 and a NOR2 driving a two-finger output
+       pMOS and nMOS, Z = A while OE is high
+     - 12 (6/6)
+     - 5.280 x 3.780 um
+
+asdec_mux2_tg
+~~~~~~~~~~~~~
+
+S selects A1 and its complement SN selects A0. Each transmission gate passes
+its input to Y, so Y swings fully but is not restored, and whatever drives A0
+or A1 also drives Y's load. Y is a pass output and carries max_capacitance of
+5 fF in Liberty (design review S2). S switches Y in both senses, rising with
+A0 low and A1 high and falling with A0 high and A1 low, so Liberty gives S one
+timing group for each of those two side states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Type
+     - W (um)
+     - L (um)
+     - Drain
+     - Gate
+     - Source
+     - Body
+   * - XN0
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - SN
+     - S
+     - VSS
+     - VSS
+   * - XP0
+     - sg13_lv_pmos
+     - 1.12
+     - 0.13
+     - SN
+     - S
+     - VDD
+     - VDD
+   * - XN1
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - Y
+     - SN
+     - A0
+     - VSS
+   * - XP1
+     - sg13_lv_pmos
+     - 1.12
+     - 0.13
+     - Y
+     - S
+     - A0
+     - VDD
+   * - XN2
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - Y
+     - S
+     - A1
+     - VSS
+   * - XP2
+     - sg13_lv_pmos
+     - 1.12
+     - 0.13
+     - Y
+     - SN
+     - A1
+     - VDD
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - x span
+     - y span
+   * - S
+     - input
+     - Metal2, track 1
+     - 0.620 to 0.820
+     - 0.400 to 3.380
+   * - A0
+     - input
+     - Metal2, track 3
+     - 1.580 to 1.780
+     - 0.400 to 3.380
+   * - A1
+     - input
+     - Metal2, track 6
+     - 3.020 to 3.220
+     - 0.400 to 1.580
+   * - Y
+     - output
+     - Metal2
+     - 2.060 to 3.360
+     - 0.785 to 2.785
+   * - VDD
+     - inout, power
+     - Metal1
+     - the full width
+     - 3.560 to 4.000
+   * - VSS
+     - inout, ground
+     - Metal1
+     - the full width
+     - -0.220 to 0.220
+
+Y's pin is the strip at the middle of the row and the riser from the output's
+nMOS and pMOS strips.
+
+asdec_linedrv_tri
+~~~~~~~~~~~~~~~~~
+
+While OE is high, OEN is low and both gates invert A, so PG and NG are both
+A's complement and the output stage drives Z to A. While OE is low, PG is
+high and NG low, both output devices are off and Z floats. Neither output
+device is stacked, so Z's drive is that of one two-finger device. S1 and S2
+are the series nodes of the NAND2 and the NOR2. Liberty gives Z
+``three_state : "!OE"``, A to Z arcs while OE is high, OE's arcs as
+three-state enable and disable, and a capacitance of Z measured with OE low
+(design review R9).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Type
+     - W (um)
+     - L (um)
+     - Drain
+     - Gate
+     - Source
+     - Body
+   * - XN0
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - OEN
+     - OE
+     - VSS
+     - VSS
+   * - XP0
+     - sg13_lv_pmos
+     - 1.12
+     - 0.13
+     - OEN
+     - OE
+     - VDD
+     - VDD
+   * - XN1
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - PG
+     - A
+     - S1
+     - VSS
+   * - XN2
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - S1
+     - OE
+     - VSS
+     - VSS
+   * - XP1
+     - sg13_lv_pmos
+     - 1.12
+     - 0.13
+     - PG
+     - A
+     - VDD
+     - VDD
+   * - XP2
+     - sg13_lv_pmos
+     - 1.12
+     - 0.13
+     - PG
+     - OE
+     - VDD
+     - VDD
+   * - XN3
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - NG
+     - A
+     - VSS
+     - VSS
+   * - XN4
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - NG
+     - OEN
+     - VSS
+     - VSS
+   * - XP3
+     - sg13_lv_pmos
+     - 1.12
+     - 0.13
+     - NG
+     - A
+     - S2
+     - VDD
+   * - XP4
+     - sg13_lv_pmos
+     - 1.12
+     - 0.13
+     - S2
+     - OEN
+     - VDD
+     - VDD
+   * - XN5
+     - sg13_lv_nmos
+     - 1.48, two fingers
+     - 0.13
+     - Z
+     - NG
+     - VSS
+     - VSS
+   * - XP5
+     - sg13_lv_pmos
+     - 2.24, two fingers
+     - 0.13
+     - Z
+     - PG
+     - VDD
+     - VDD
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - x span
+     - y span
+   * - OE
+     - input
+     - Metal2, track 2
+     - 1.100 to 1.300
+     - 1.285 to 3.070
+   * - A
+     - input
+     - Metal2, track 4
+     - 2.060 to 2.260
+     - 1.285 to 3.070
+   * - Z
+     - output, three-state
+     - Metal2
+     - 4.465 to 5.280
+     - 0.785 to 2.785
+   * - VDD
+     - inout, power
+     - Metal1
+     - the full width
+     - 3.560 to 4.000
+   * - VSS
+     - inout, ground
+     - Metal1
+     - the full width
+     - -0.220 to 0.220
+
+Magic lists each finger of the output stage as a device of its own, so the
+netlist of ``signoff extract`` holds 14 lines. lvs merges the fingers, and
+``asdec.count`` counts lines of one model, gate, channel nets and length once,
+which gives the plan's 6/6.
+
+``make pictures`` draws both slices in ``build/pictures``.

@@ -3,7 +3,8 @@ Characterisation
 
 ``make lib`` characterises the six central slices at the two CI corners and
 writes ``lib/asdec_typ_1p20V_25C.lib`` and ``lib/asdec_slow_1p08V_125C.lib``.
-The postdecoder slices go into ``lib/asdec_periphery_typ_1p20V_25C.lib`` and
+The postdecoders, the multiplexer and the line driver go into
+``lib/asdec_periphery_typ_1p20V_25C.lib`` and
 ``lib/asdec_periphery_slow_1p08V_125C.lib``, because ``signoff`` judges them
 in a configuration of their own after the central slices.
 ``signoff`` judges those files against fresh simulations of its own, and
@@ -92,11 +93,41 @@ slice has eight arcs, one for each input and output.
   every output unloaded, at each side state, the larger kept.
 - Leakage is a DC operating point of every input state, with the definition
   below, and the cell's leakage is their mean.
-- Where several side states let one pin switch one output, the arc keeps the
-  slower table at every point and no ``when``. No 2-4 slice has such an arc.
+- Where several side states let one pin switch one output in one sense, the
+  arc keeps the slower table at every point and no ``when``. No 2-4 slice has
+  such an arc. The multiplexer's A0 and A1 do, the other data input being
+  free.
+- Where a pin switches an output in both senses, each side state keeps a
+  timing group of its own with its ``when`` and sense, as the kit's
+  sg13g2_mux2_1 does. The multiplexer's S is positive_unate with A0 low and A1
+  high and negative_unate with A0 high and A1 low.
+
+The line driver's Z is three-state with ``three_state : "!OE"``.
+
+- A to Z is a combinational group with OE high. OE's groups are
+  three_state_enable, with A low and A high, and three_state_disable.
+- Z is loaded from 1 to 300 fF (1, 8, 30, 100 and 300 fF), and its runs settle
+  for 20 ns per pF of load, which moved timing by under 0.05% and energy by
+  under 0.4% against 70 ns per pF.
+- An enable edge starts with Z held at the other rail until 10 ps before OE's
+  ramp, as ``signoff`` simulates it.
+- ``signoff`` does not simulate the disable, so its definition is ours. Z is
+  held at mid-rail through 100 Ohm, the delay runs to the last moment the
+  driver's current there is above 10% of its held value, and the transition is
+  the time the current takes to fall from 80% to 20%. OpenSTA warns on a
+  disable group with no transition table.
+- OE's energy on Z is that of the enabling edge alone.
+- Z's capacitance is the charge over swing with OE low at both levels of A,
+  the larger kept (design review of the plan, finding R9). The writer refuses
+  a three-state output without one.
+
+Each library holds only the table templates its cells use.
 
 ``asdec.verilog`` writes each Verilog model's specify block from the typical
-Liberty, at the second slew and the middle load of each table.
+Liberty, at the second slew and the middle load of each table. The
+multiplexer's S has one conditional path for each ``when``, and OE to Z is one
+path with the six delays 01, 10, 0z, z1, 1z and z0. Icarus reads it, and Yosys
+keeps only the first two.
 
 Against the kit's own tables
 ----------------------------
@@ -196,6 +227,63 @@ beyond the rail is judged as on it. Delay, power and PDP are stretch rows,
 which record the figures for the comparison table and gate nothing. A
 transition whose output does not cross in its step has no delay, and its
 end-of-step sample counts as a decode error, so the errors row fails.
+
+Multiplexer and line driver
+---------------------------
+
+The same bench walks every pin that the cell's output function or three-state
+condition reads.
+
+- asdec_mux2_tg and kit_mux2 walk the 64 transitions of A0, A1 and S with
+  3 fF on Y. ngspice may take steps of up to 10 ps there. Against steps of
+  2 ps on both cells at both corners, that moved delay and power by 0.2% at
+  most, while 20 ps moved the slice's delay by 1.4%.
+- asdec_linedrv_tri and kit_ebufn2 walk the 16 transitions of A and OE with
+  100 fF on Z, a shared line of about 250 um of Metal2 with the inputs and
+  the other drivers' outputs on it, which a two-finger output stage is meant
+  for. At 300 fF, the top of the Liberty's load index, sg13g2_ebufn_2 leaves
+  Z at 0.65 VDD at the end of a 2 ns step at the slow corner, so the bench
+  could not judge its swing there.
+- kit_ebufn2 is enabled by TE_B low. An ideal source gives TE_B the complement
+  of OE, through the same two bench inverters as every other pin, and the
+  bench prints so.
+
+Z floats while OE is low, so errors and swing judge Z only at the end of the
+steps in which it is driven, 8 of the 17, and the bench prints that count. A
+driven step whose expected level is neither 0 nor 1 fails the bench. The worst
+delay covers A to Z while OE is high and OE's enabling edges, and an enabling
+edge counts only where Z had floated on the other side of VDD/2. OE's falling
+edge releases Z and gives no delay.
+
+In the leakage bench the states with OE low leave Z floating, and Z settles on
+leakage alone. For each such state the bench also prints Z's distance from its
+operating-point level at the end of the hold and its change over the hold's
+last quarter, as stretch rows. The current settles within the 1% rule in every
+state even where Z is still moving. In the runs of the benches on the
+extracted netlists at typ, the driver's Z in state 10 (entered with Z low)
+ended 13 mV from its operating point and still moved 34 mV over the last
+quarter, and kit_ebufn2's Z with TE_B low and A high ended 159 mV short and
+moved 52 mV. The plan's current-based rule does not see those voltages.
+
+Z's capacitance
+~~~~~~~~~~~~~~~
+
+``make handcheck`` runs ``asdec.bench.check_capacitance``. It measures Z's
+capacitance on the extracted driver at typ with OE low, as charge over swing
+at both levels of A with the larger kept, the definition that the Liberty
+uses. It compares that with a sum from the kit's PSP parameters at 0 V and
+the extracted netlist.
+
+- The output devices' drain junctions, bottom, sidewall and gate edge, from
+  their ad, as, pd and ps.
+- The gate-drain overlap and the outer fringe of both output devices at the
+  tt factors.
+- The extracted wiring capacitance on Z.
+
+The two must agree within 40%, so that a factor of 2 either way fails, and a
+unit test plants both. We leave out the junctions' fall with reverse bias
+over the swing, about 16% of the junction terms, and the overlap's own bias
+dependence.
 
 Average power
 -------------

@@ -77,9 +77,11 @@ current build has of it. "Built" means that the covering check runs in
      - Built in part. The leakage bench holds every state 200 us at typ and
        slow, fails a hold whose averages differ by more than 1%, and enters
        each state from the one before. A unit test walks a NOR2 through its
-       states and sees state 11, entered from 10, fail with a 5 us hold. The
-       line driver and the demux are not built, and the cold corner waits for
-       ``make corners``.
+       states and sees state 11, entered from 10, fail with a 5 us hold, and
+       ``test_short_hold_of_the_driver_with_oe_low_after_z_low_fails`` sees
+       the line driver's state with OE low and A high, entered with Z low,
+       17.9% apart after 5 us at typ. The demux is not built, and the cold
+       corner waits for ``make corners``.
    * - R4
      - An analog configuration with two corners does not run
      - high
@@ -128,7 +130,12 @@ current build has of it. "Built" means that the covering check runs in
        kept, and the writer refuses a three-state pin without one.
      - The liberty and arcs checks on asdec_linedrv_tri, and a unit test of
        the writer's refusal.
-     - Not built. Waits for the line driver and Liberty.
+     - Built. ``signoff/periphery.toml`` runs the liberty and arcs checks on
+       asdec_linedrv_tri, whose Z capacitance is measured with OE low at both
+       levels of A.
+       ``test_three_state_output_without_capacitance_refused`` shows the
+       writer's refusal, and ``make handcheck`` holds the measured
+       capacitance to a sum from the kit's model parameters.
    * - R10
      - The pass-transistor demux output never reaches 80% of VDD
      - medium
@@ -144,19 +151,23 @@ current build has of it. "Built" means that the covering check runs in
        high only, in the bench and in Liberty.
      - Leakage cases for asdec_mux2_tg at S = 0, A0 = 0, A1 = 1 and for
        2-4LPI at A = B = 0.
-     - Built in part. The leakage bench and the Liberty use the definition.
-       In the leakage bench of ``signoff run`` on commit 0637c2d, 2-4LPI at
-       A = B = 0 and typ draws 236.5 pA from VDD, and its two low inputs sink
-       221.0 pA of it, so the net input current would read 15.4 pA. A unit
-       test holds the same on a NOR2. asdec_mux2_tg is not built.
+     - Built. The leakage bench and the Liberty use the definition. In the
+       leakage bench of ``signoff run`` on commit 0637c2d, 2-4LPI at A = B = 0
+       and typ draws 236.5 pA from VDD, and its two low inputs sink 221.0 pA
+       of it, so the net input current would read 15.4 pA. A unit test holds
+       the same on a NOR2, and
+       ``test_mux_leakage_from_a1_is_counted_not_netted`` runs the review's
+       case on asdec_mux2_tg. There VDD draws 55.3 pA and A1 delivers
+       61.1 pA, the bench counts their sum, and the netted currents would
+       read 34.7 pA.
    * - S2
      - Liberty hides the output load from the cell that drives a pass input
      - high
      - max_capacitance = 5 fF on every pass-path output. Pin capacitance
        stays charge over swing with the output unloaded.
      - ``tests/test_liberty.py``, which reads max_capacitance on every output
-       of both committed Liberty files (5 fF on the pass outputs), and the
-       ring prediction rows.
+       of the committed Liberty files (5 fF on the pass outputs, asdec_mux2_tg's
+       Y among them), and the ring prediction rows.
      - Built in part. The ring prediction rows wait for the rings.
    * - S3
      - The die cannot measure delay beside the kit-cell equivalents

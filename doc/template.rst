@@ -246,6 +246,20 @@ tracks 1 and 2 over the postdecoder slices' span.
   left, under both tracks. Each input's delay therefore compares crosswise
   with the slice, and the states 01 and 10 trade leakage.
 
+The multiplexer and driver blocks each hold one kit cell, which fills its
+block's 4.80 um.
+
+- kit_mux2 is an sg13g2_mux2_1 with S, A0 and A1 on the mux slice's tracks 1,
+  3 and 6 over the slice's spans. Each input's via sits on its kit pin at the
+  side nearer its track, and Y leaves the kit's X pin on its right and drops
+  to the row's middle at x = 4.485 um.
+- kit_ebufn2 is an sg13g2_ebufn_2 whose TE_B is the block's own pin, on the
+  track where the driver slice has OE, with A on A's track. The kit's TE_B pin
+  lies left of its A pin, so TE_B crosses over A's track on a Metal2 bus at
+  the top of the row and A dips under TE_B's via. Z leaves the bottom of its
+  Metal1 and runs under both tracks to its drop at x = 4.22 um. The block is
+  enabled by TE_B low, and the bench drives TE_B with OE's complement.
+
 Joined supplies
 ---------------
 
@@ -296,9 +310,19 @@ in ``build/pictures``, and the Cells note gives each slice's devices.
    * - asdec_postdec_nand2
      - One static NAND2 (4 transistors)
      - 2.400 x 3.780 um
+   * - asdec_mux2_tg
+     - An inverter of S and two transmission gates (6 transistors)
+     - 3.360 x 3.780 um
+   * - asdec_linedrv_tri
+     - An inverter of OE, a NAND2, a NOR2 and a two-finger output stage
+       (12 transistors)
+     - 5.280 x 3.780 um
 
 The outputs, VDD and VSS are the same in all six 2-4 slices apart from the output
-pins' left ends. The inverting slices name their outputs I0 to I3.
+pins' left ends. The inverting slices name their outputs I0 to I3. Each output
+pin also holds the Metal2 risers from its row's output strips, 2.0 um tall
+about the row's middle, as the Abstracts section says. The table gives the
+strip that reaches the right edge.
 
 .. list-table::
    :header-rows: 1
@@ -459,6 +483,106 @@ The postdecoder slices
 Both postdecoder slices put A on track 1 and B on track 2, and each input pin
 runs most of the row's height. The Cells note gives their pin table and where
 the gate sits.
+
+The multiplexer slice
+~~~~~~~~~~~~~~~~~~~~~
+
+asdec_mux2_tg is 3.36 um wide. The inverter of S stands at the left with its
+SN strip at the outside, and the two transmission gates follow. Each gate line
+holds the nMOS of one transmission gate and the pMOS of the other, so the two
+lines carry crossed nets.
+
+- S reaches its three gates on poly, along the top of the channel from the
+  inverter's gate and down a step between the two gate lines. SN runs on
+  Metal1 along lane U, so it needs no Metal2 track.
+- The two gate lines stand 0.885 um apart instead of at the 0.51 um pitch.
+  The S step needs 0.79 um for the poly space to the SN pads, and the
+  contacts of the two devices over the shared Y diffusion need 0.85 um for
+  the contact space. Activ and Metal1 are filled over that diffusion.
+- The output vias sit on x = 2.16 um, a grid step right of A0's track, and the
+  output pin crosses A1's column to the right edge. A1's strips therefore join
+  on Metal1 through the channel, and its pin stops a Metal2 space below the
+  output pin.
+- At 2.88 um the row would hold the inverter, the Activ space and the
+  transmission gates only with the gate lines 0.84 um apart, under the 0.85 um
+  that the contacts need.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Track
+     - Net
+     - x span
+     - y span
+   * - 1
+     - S
+     - 0.620 to 0.820
+     - 0.400 to 3.380
+   * - 3
+     - A0
+     - 1.580 to 1.780
+     - 0.400 to 3.380
+   * - 6
+     - A1
+     - 3.020 to 3.220
+     - 0.400 to 1.580
+
+The driver slice
+~~~~~~~~~~~~~~~~
+
+asdec_linedrv_tri is 5.28 um wide, one grid step wider than sg13g2_ebufn_2, in
+seven gate columns on two diffusion runs. The left run is the inverter of OE
+and the NAND2 of A and OE, which drives PG. The right run is the NOR2 of A and
+OEN, which drives NG, and the output stage, each finger drawn as a device of
+its own with the nMOS and pMOS fingers in shared columns but on separate gates.
+
+- PG has one nMOS diffusion and NG one pMOS diffusion, so no order of the
+  columns makes a single run, and the NAND2 in the left run drives the output
+  pMOS from the far end. PG runs on a Metal2 bus above the pMOS band and OEN
+  on one below the nMOS band, and each rises on track 8 or 7 to its pad.
+- OE reaches its two gates over a poly bar under its track, and A reaches its
+  two over a poly bar across the gap between the runs.
+- A riser's via on lane U stands under another net's pMOS strip, so the two
+  riser vias sit 0.02 um lower than the decoders' lane-U vias, and NG's
+  lane-L wire below them runs 0.03 um lower than lane L.
+- The internal tracks OEN and PG sit one grid step from the pins OE and A,
+  against the two steps that the decoders keep between tracks that share rows.
+  The largest coupling between the four track nets is 0.498 fF, between A and
+  PG, in the netlist of ``signoff extract``.
+- At 4.80 um the left run's end strip would fall in the left margin, where
+  OEN cannot reach Metal2. We worked the other column orders on paper only,
+  and none closed its channel wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Track
+     - Net
+     - Pin
+     - x span
+     - y span
+   * - 1
+     - OEN
+     - no
+     - 0.620 to 0.820
+     - 0.300 to 2.785, from its bus
+   * - 2
+     - OE
+     - input
+     - 1.100 to 1.300
+     - 1.285 to 3.070
+   * - 3
+     - PG
+     - no
+     - 1.580 to 1.780
+     - 0.785 to 3.480, to its bus
+   * - 4
+     - A
+     - input
+     - 2.060 to 2.260
+     - 1.285 to 3.070
+
+Z's vias sit at x = 4.565 um, and its pin runs from there to the right edge.
 
 Columns
 -------

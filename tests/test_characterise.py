@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from asdec.characterise.measure import charge, crossing, delay, slew, worst
+from asdec.characterise.measure import charge, crossing, delay, last_crossing, slew, worst
 from asdec.characterise.ngspice import CharacteriseError, read_wrdata, run
 from asdec.characterise.pool import pool_width, run_all
 
@@ -97,6 +97,39 @@ def test_crossing_after():
     assert crossing(T, V, 0.5, False) == pytest.approx(2.625)
     with pytest.raises(CharacteriseError):
         crossing(T, V, 0.5, True, after=1.5)
+
+
+# a current that falls, comes back above a tenth and falls for good
+CURRENT_T = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+CURRENT = np.array([1.0, 0.05, 0.3, 0.2, 0.0, 0.0])
+
+
+def test_last_crossing_passes_over_an_early_dip():
+    assert last_crossing(CURRENT_T, CURRENT, 0.1, 0.0, 5.0) == pytest.approx(3.5)
+
+
+def test_last_crossing_within_its_window():
+    assert last_crossing(CURRENT_T, CURRENT, 0.1, 0.0, 1.5) == pytest.approx(1 - 0.05 / 0.95, abs=1e-12)
+
+
+@pytest.mark.parametrize("end, fails", [(1e-9, False), (-1e-9, True)])
+def test_last_crossing_of_a_current_that_ends_just_off_the_level(end, fails):
+    values = np.array([1.0, 0.1 - end])
+    if fails:
+        with pytest.raises(CharacteriseError, match="still at or above"):
+            last_crossing(np.array([0.0, 1.0]), values, 0.1, 0.0, 1.0)
+    else:
+        assert last_crossing(np.array([0.0, 1.0]), values, 0.1, 0.0, 1.0) == pytest.approx(1.0)
+
+
+def test_last_crossing_of_a_current_never_above_fails():
+    with pytest.raises(CharacteriseError, match="never at or above"):
+        last_crossing(CURRENT_T, CURRENT, 2.0, 0.0, 5.0)
+
+
+def test_last_crossing_of_an_empty_window_fails():
+    with pytest.raises(CharacteriseError, match="no samples"):
+        last_crossing(CURRENT_T, CURRENT, 0.1, 5.5, 6.0)
 
 
 def test_charge_interpolates_at_both_ends():

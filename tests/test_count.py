@@ -18,6 +18,7 @@ def run(case, cell, capsys):
     ("good", "asdec_dec2to4_lp", "asdec_dec2to4_lp  nmos 9/9  pmos 5/5  ok"),
     ("multiplier", "asdec_postdec_nor2", "asdec_postdec_nor2  nmos 2/2  pmos 2/2  ok"),
     ("column", "asdec_dec4to16_lp", "asdec_dec4to16_lp  total 92/92  ok"),
+    ("fingers", "asdec_linedrv_tri", "asdec_linedrv_tri  nmos 6/6  pmos 6/6  ok"),
 ])
 def test_right_count_passes(case, cell, line, capsys):
     code, out, err = run(case, cell, capsys)
@@ -44,11 +45,18 @@ def test_wrong_count_fails(case, line, capsys):
     ("other_model", "asdec_postdec_nor2", "sg13_hv_pmos"),
     ("fractional_m", "asdec_postdec_nor2", "m=1.5"),
     ("good", "asdec_dec3to8", "not a cell"),
+    ("no_length", "asdec_linedrv_tri", "X0 gives no length l"),
 ])
 def test_bad_input_fails(case, cell, reason, capsys):
     code, out, err = run(case, cell, capsys)
     assert (code, out) == (1, "")
     assert reason in err
+
+
+# A finger at another length, or on another gate, is a device of its own
+def test_fingers_apart_count_as_devices(capsys):
+    code, out, _ = run("fingers_apart", "asdec_linedrv_tri", capsys)
+    assert (code, out.strip()) == (1, "asdec_linedrv_tri  nmos 7/6  pmos 7/6  MISMATCH")
 
 
 @pytest.mark.parametrize("value, devices", [("1", 1), ("2.0", 2), ("2e0", 2)])

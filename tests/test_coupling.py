@@ -1,11 +1,13 @@
 import shutil
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from asdec import template as T
+from asdec.cells import CELLS
 from asdec.coupling import (CouplingError, femtofarads, largest, main, pair_coupling,
                             sidewall_coefficients, sidewall_estimate)
 from asdec.magic import magicrc
@@ -80,13 +82,19 @@ def test_largest_in_either_order(pairs, expected):
     ("unparsed", LP, "unparsed line: A an 3.1e-16"),
     ("not_a_number", LP, "capacitor value 3.1x-16 is not a number"),
     ("absent_net", LP, f".subckt {LP} has no net AN"),
-    ("under", "asdec_mux2_tg", "names no pair of track nets"),
     ("under", "asdec_dec3to8", "not a cell"),
 ])
 def test_bad_input_fails(case, cell, reason, capsys):
     code, out, err = run(case, cell, capsys)
     assert (code, out) == (1, [])
     assert reason in err
+
+
+def test_cell_without_tracks_fails(monkeypatch, capsys):
+    monkeypatch.setitem(CELLS, LP, replace(CELLS[LP], tracks=()))
+    code, out, err = run("under", LP, capsys)
+    assert (code, out) == (1, [])
+    assert "names no pair of track nets" in err
 
 
 @pytest.mark.parametrize("value, expected", [

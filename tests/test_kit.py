@@ -1,4 +1,5 @@
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -6,13 +7,18 @@ import klayout.db as db
 import pytest
 
 from asdec import template as T
-from asdec.kit import (NAND, NAND2_WIDTH, NAND_DRAIN, NOR, NOR2_WIDTH, WIDTH, Block, KitError, enclosed,
-                       main)
+from asdec.kit import (BUFFER, BUFFER_FOOT, EBUFN2_WIDTH, FILLS, MUX, MUX2_WIDTH, NAND, NAND2_WIDTH, NAND_DRAIN,
+                       NOR, NOR2_WIDTH, SIDE, WIDTH, Block, KitError, enclosed, main, mux2, toward)
 from asdec.margins import measure
+from asdec.slices.drivers import DRIVER_TRACKS
+from asdec.slices.drivers import PIN_SPANS as DRIVER_SPANS
+from asdec.slices.muxes import MUX_TRACKS
+from asdec.slices.muxes import PIN_SPANS as MUX_SPANS
 from asdec.slices.postdecoders import PIN_SPAN
 from asdec.tiles import Kit, cell_content, read_kit
 
-CASES = Path(__file__).resolve().parent / "cases" / "kit"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "kit"
 LIBRARY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 FILL_1, FILL_2, INVERTER = "sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_inv_1"
 
@@ -32,13 +38,18 @@ ROWS = {
     ],
     "kit_nor2": [[(NOR, 0), (FILL_1, 1.92)]],
     "kit_nand2": [[(FILL_1, 0), (NAND, 0.48), (FILL_1, 2.40)]],
+    "kit_mux2": [[(MUX, 0)]],
+    "kit_ebufn2": [[(BUFFER, 0)]],
 }
-WIDTHS = {"kit_dec2to4_nor": WIDTH, "kit_dec2to4_nand": WIDTH, "kit_nor2": NOR2_WIDTH, "kit_nand2": NAND2_WIDTH}
+WIDTHS = {"kit_dec2to4_nor": WIDTH, "kit_dec2to4_nand": WIDTH, "kit_nor2": NOR2_WIDTH, "kit_nand2": NAND2_WIDTH,
+          "kit_mux2": MUX2_WIDTH, "kit_ebufn2": EBUFN2_WIDTH}
 OUTPUTS = {
     "kit_dec2to4_nor": ["D0", "D1", "D2", "D3"],
     "kit_dec2to4_nand": ["I0", "I1", "I2", "I3"],
     "kit_nor2": ["Y"],
     "kit_nand2": ["Y"],
+    "kit_mux2": ["Y"],
+    "kit_ebufn2": ["Z"],
 }
 # input tracks at the x of the slices each block stands for
 TRACKS = {
@@ -46,8 +57,15 @@ TRACKS = {
     "kit_dec2to4_nand": {"A": 1.20, "B": 2.64},
     "kit_nor2": {"A": 0.72, "B": 1.20},
     "kit_nand2": {"A": 0.72, "B": 1.20},
+    "kit_mux2": {net: T.track_x(MUX_TRACKS[net]) for net in ("A0", "A1", "S")},
+    "kit_ebufn2": {"A": T.track_x(DRIVER_TRACKS["A"]), "TE_B": T.track_x(DRIVER_TRACKS["OE"])},
 }
 POSTDECODERS = ("kit_nor2", "kit_nand2")
+# least span of each input pin, that of the slice's pin on the same track
+SPANS = {
+    "kit_mux2": MUX_SPANS,
+    "kit_ebufn2": {"A": DRIVER_SPANS["A"], "TE_B": DRIVER_SPANS["OE"]},
+}
 
 
 @pytest.fixture(scope="module")
@@ -118,6 +136,28 @@ def test_postdecoder_inputs_span_the_slices_pins(built, name):
     for net in ("A", "B"):
         (box,) = found[net]
         assert (box.bottom, box.top) == (pytest.approx(PIN_SPAN[0]), pytest.approx(PIN_SPAN[1]))
+
+
+@pytest.mark.parametrize("name", SPANS)
+def test_inputs_span_the_slices_pins(built, name):
+    layout = built[name]
+    found = pins(layout, layout.cell(name), "Metal2")
+    for net, (low, high) in SPANS[name].items():
+        (box,) = found[net]
+        assert box.bottom <= low + 1e-6 and box.top >= high - 1e-6
+
+
+@pytest.mark.parametrize("name", ROWS)
+def test_pins_are_the_schematic_ports(built, name):
+    """The inputs and outputs on Metal2 and the supplies on Metal1 are the ports of the
+    schematic, and no net internal to a slice is a pin."""
+    layout = built[name]
+    top = layout.cell(name)
+    found = set(pins(layout, top, "Metal2")) | set(pins(layout, top, "Metal1"))
+    text = (ROOT / "schematic" / f"{name}.spice").read_text()
+    (ports,) = re.findall(rf"^\.subckt {name} (.*)$", text, re.MULTILINE)
+    assert found == set(ports.split())
+    assert found == set(TRACKS[name]) | set(OUTPUTS[name]) | {"VDD", "VSS"}
 
 
 @pytest.mark.parametrize("name", ROWS)
@@ -194,6 +234,29 @@ def test_track_over_its_vias_and_the_least_span(library, least, span):
     assert (box[1], box[3]) == (pytest.approx(span[0]), pytest.approx(span[1]))
 
 
+def test_own_span_before_the_least(library):
+    block = Block("spans", library, rows=1, width=2.40, tracks={"A": 1, "B": 2}, inputs=("A", "B"))
+    block.connect(0, "A", 0.72, 1.665, db.DBox(0.35, 1.52, 0.965, 1.85))
+    block.connect(0, "B", 1.20, 1.665, db.DBox(1.05, 1.52, 1.35, 1.85), upright=True)
+    block.tracks(least=(0.40, 3.38), spans={"A": (1.00, 1.20)})
+    found = {net: (box[1], box[3]) for net, _, box in block.pins}
+    assert found["A"] == (pytest.approx(1.00), pytest.approx(1.765))
+    assert found["B"] == (pytest.approx(0.40), pytest.approx(3.38))
+
+
+@pytest.mark.parametrize("x, via", [
+    (0.735, 0.74),     # the track just left of the side rule's limit
+    (0.74, 0.74),
+    (0.85, 0.85),
+    (1.00, 1.00),
+    (1.005, 1.00),     # and just right of the other limit
+])
+def test_via_toward_the_track(x, via):
+    pin = db.DBox(0.635, 1.50, 1.105, 1.87)
+    assert toward(pin, x) == pytest.approx(via)
+    assert enclosed(pin, toward(pin, x), pin.bottom + SIDE + 0.04)
+
+
 def test_row_past_the_edge_refused(library):
     block = Block("overflow", library)
     assert [placed.x for placed in block.row(0, (NOR, WIDTH - 1.92))] == [WIDTH - 1.92]
@@ -209,7 +272,23 @@ def test_metal1_the_kit_does_not_draw_refused(library):
         gate.metal1(NAND_DRAIN.enlarged(0.001, 0))
 
 
+def test_metal1_beside_the_buffer_pin_the_kit_does_not_draw_refused(library):
+    block = Block("foot", library, rows=1, width=EBUFN2_WIDTH)
+    (gate,) = block.row(0, (BUFFER, 0.0))
+    assert gate.metal1(BUFFER_FOOT) == BUFFER_FOOT
+    with pytest.raises(KitError, match="no Metal1 over all of"):
+        gate.metal1(BUFFER_FOOT.enlarged(0, 0.001))
+
+
 # INPUTS
+def test_library_without_the_kit_mux_fails(library):
+    partial = db.Layout()
+    for name in FILLS:
+        partial.create_cell(name).copy_tree(library.cell(name))
+    with pytest.raises(RuntimeError, match="no cell sg13g2_mux2_1 in the kit cell library"):
+        mux2(partial)
+
+
 def test_missing_pdk_root_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     assert main(["--out", str(tmp_path), "kit_dec2to4_nor"]) == 1

@@ -12,7 +12,10 @@ from asdec.characterise.ngspice import CharacteriseError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "leakage"
 LIMITS = ROOT / "signoff" / "asdec.limits.toml"
+PERIPHERY = ROOT / "signoff" / "periphery.limits.toml"
 NOR2 = "sg13g2_nor2_1"
+MUX = "asdec_mux2_tg"
+DRIVER = "asdec_linedrv_tri"
 STATES = [(("A", 0), ("B", 0)), (("A", 0), ("B", 1)), (("A", 1), ("B", 0)), (("A", 1), ("B", 1))]
 VDD = 1.2
 PICO = 1e-12
@@ -123,6 +126,28 @@ def test_main_prints_every_figure_then_fails_unsettled(monkeypatch):
 
 # SEQUENCE
 
+def test_states_of_the_new_cells():
+    assert [leakage.bits(state) for state in leakage.sequence(MUX)] == [f"{k:03b}" for k in range(8)]
+    assert [state for state in leakage.sequence(DRIVER)][1] == (("A", 0), ("OE", 1))
+    assert [pin for pin, _ in leakage.sequence("kit_ebufn2")[0]] == ["A", "TE_B"]
+
+
+@pytest.mark.parametrize("cell, state, floats", [
+    (DRIVER, (("A", 1), ("OE", 0)), ["Z"]), (DRIVER, (("A", 1), ("OE", 1)), []),
+    ("kit_ebufn2", (("A", 0), ("TE_B", 1)), ["Z"]), ("kit_ebufn2", (("A", 0), ("TE_B", 0)), []),
+    (MUX, (("A0", 0), ("A1", 1), ("S", 0)), [])])
+def test_floating_outputs(cell, state, floats):
+    assert leakage.floating(cell, state) == floats
+
+
+@pytest.mark.parametrize("last", [0.98, 1.02])
+def test_floating_output_figures_are_distances(last):
+    results = [leakage.Result(STATES[0], 100 * PICO, 100 * PICO, 100 * PICO, (("Z", 1.0, last, last - 1.0),))]
+    found = dict(leakage.figures(results))
+    assert found["z_00_from_dc_mV"] == pytest.approx(20)
+    assert found["z_00_drift_mV"] == pytest.approx(20)
+
+
 @pytest.mark.parametrize("temp, hold", [(-0.5, 2e-3), (0, 200e-6), (125, 200e-6)])
 def test_hold_is_longer_below_zero(temp, hold):
     assert leakage.hold(Corner("corner", "tt", VDD, temp)) == hold
@@ -172,6 +197,11 @@ def test_bad_operating_points_fail(case, reason):
         leakage.operating_points((CASES / case).read_text(), STATES)
 
 
+def test_operating_point_without_the_floating_level_fails():
+    with pytest.raises(BenchError, match="printed no dc_0_v_z"):
+        leakage.operating_points((CASES / "printed_no_level.log").read_text(), STATES, ["Z"])
+
+
 # NGSPICE
 
 @pytest.fixture(scope="module")
@@ -209,6 +239,66 @@ def test_short_hold_of_state_11_entered_from_10_fails(tmp_path, monkeypatch):
     assert leakage.agreement(last.dc, last.half) > 5
     with pytest.raises(BenchError, match="11 by"):
         leakage.check_settled(results)
+
+
+# THREE INPUTS AND A THREE-STATE OUTPUT
+
+@pytest.fixture(scope="module")
+def mux(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mux") / "typ"
+    setting = own_setting(MUX, PERIPHERY, "typ_1p20V_25C", ROOT / "schematic" / f"{MUX}.spice", folder)
+    results = leakage.measure_cell(setting)
+    log = (folder / "leakage" / "ngspice.log").read_text()
+    return results, leakage.operating_points(log, leakage.sequence(MUX))
+
+
+def test_mux_leakage_from_a1_is_counted_not_netted(mux):
+    # Design review note, case S1: with S = 0, A0 = 0 and A1 = 1 the off transmission gate leaks
+    # from A1 into A0, and a net input current would cancel it
+    results, points = mux
+    index = [leakage.bits(item.state) for item in results].index("010")
+    result, point = results[index], points[index]
+    assert result.state == (("A0", 0), ("A1", 1), ("S", 0))
+    assert point["vin_a1"] < 0 < point["vin_a0"]
+    assert result.dc == pytest.approx(-point["vdd"] - point["vin_a1"])
+    assert -point["vin_a1"] > 0.4 * result.dc
+    netted = -point["vdd"] - point["vin_a1"] - point["vin_a0"]
+    assert netted < -point["vdd"]
+    assert leakage.agreement(result.dc, result.half) < 5
+
+
+def test_mux_agrees_and_settles_in_every_state(mux):
+    results, _ = mux
+    found = dict(leakage.figures(results))
+    assert len(results) == 8
+    assert found["agreement_pct"] < 5
+    assert found["settling_pct"] < 1
+
+
+def test_short_hold_of_the_driver_with_oe_low_after_z_low_fails(tmp_path, monkeypatch):
+    # Design review of the plan, finding R3: Z floats with OE low and settles on leakage alone
+    monkeypatch.setattr(leakage, "HOLD", 5e-6)
+    netlist = ROOT / "schematic" / f"{DRIVER}.spice"
+    setting = own_setting(DRIVER, PERIPHERY, "typ_1p20V_25C", netlist, tmp_path / "typ")
+    results = leakage.measure_cell(setting)
+    late = results[2]
+    assert leakage.bits(late.state) == "10"
+    (output, point, last, _), = late.floating
+    assert output == "Z" and point - last > 0.5
+    assert leakage.agreement(late.dc, late.half) > 5
+    with pytest.raises(BenchError, match="10 by"):
+        leakage.check_settled(results)
+
+
+def test_driver_with_oe_low_settles_in_the_hold(tmp_path):
+    netlist = ROOT / "schematic" / f"{DRIVER}.spice"
+    setting = own_setting(DRIVER, PERIPHERY, "typ_1p20V_25C", netlist, tmp_path / "typ")
+    results = leakage.measure_cell(setting)
+    leakage.check_settled(results)
+    found = dict(leakage.figures(results))
+    assert found["agreement_pct"] < 5
+    assert [leakage.bits(item.state) for item in results if item.floating] == ["00", "10"]
+    assert found["z_00_from_dc_mV"] < 5 and found["z_10_from_dc_mV"] < 5
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -53,7 +53,7 @@ def ideal():
 
 # SEQUENCE
 
-@pytest.mark.parametrize("inputs", [["A", "B"], ["A", "B", "C", "D"]])
+@pytest.mark.parametrize("inputs", [["A", "B"], ["A0", "A1", "S"], ["A", "B", "C", "D"]])
 def test_sequence_holds_every_transition_once(inputs):
     states = paper.sequence(inputs)
     numbers = [sum(state[pin] << (len(inputs) - 1 - k) for k, pin in enumerate(inputs)) for state in states]
@@ -211,12 +211,156 @@ def test_bench_outside_signoff_fails(monkeypatch):
     assert main(["paper", CELL]) == 1
 
 
-@pytest.mark.parametrize("inputs, step", [(["A", "B"], paper.MAX_STEP), (["A", "B", "C", "D"], paper.LONG_MAX_STEP)])
+@pytest.mark.parametrize("inputs, step", [(["A", "B"], paper.MAX_STEP), (["A0", "A1", "S"], paper.MIDDLE_MAX_STEP),
+                                          (["A", "B", "C", "D"], paper.LONG_MAX_STEP)])
 def test_longest_step_of_each_sequence(inputs, step, tmp_path):
     netlist = tmp_path / "cell.spice"
-    cell = "asdec_dec2to4_lp" if len(inputs) == 2 else "asdec_dec4to16_lp"
+    cell = {2: "asdec_dec2to4_lp", 3: "asdec_mux2_tg", 4: "asdec_dec4to16_lp"}[len(inputs)]
     outputs = [name for name, _ in paper.cell_entry(cell).outputs]
     netlist.write_text(f".subckt {cell} {' '.join(inputs + outputs)} VDD VSS\n.ends\n")
     setting = Setting(cell, Corner("typ", "tt", 1.2, 25), tmp_path / "header.spice", netlist, tmp_path)
     text, _ = paper.deck(setting, paper.sequence(inputs))
     assert f"0 {step:g}\n" in text
+
+
+@pytest.mark.parametrize("transitions, step", [(16, 5e-12), (17, 10e-12), (64, 10e-12), (65, 20e-12), (256, 20e-12)])
+def test_longest_step_just_either_side_of_each_bound(transitions, step):
+    assert paper.longest_step(transitions) == step
+
+
+# MULTIPLEXER
+
+def test_mux_levels_follow_select():
+    states = [{"A0": 1, "A1": 0, "S": 0}, {"A0": 1, "A1": 0, "S": 1}]
+    assert paper.expected("asdec_mux2_tg", states) == {"Y": [1, 0]}
+
+
+# THREE-STATE OUTPUTS
+
+DRIVER = "asdec_linedrv_tri"
+KIT_DRIVER = "kit_ebufn2"
+
+
+def subckt(tmp_path, cell, ports):
+    netlist = tmp_path / f"{cell}.spice"
+    netlist.write_text(f".subckt {cell} {' '.join(ports)}\n.ends\n")
+    return netlist
+
+
+@pytest.fixture
+def floating_driver():
+    """An ideal driver: A and OE after INPUT_DELAY, Z after OUTPUT_DELAY wherever OE is high,
+    and holding its last level wherever OE is low, from a start at VDD."""
+    found = paper.Names(["A", "OE"], ["Z"])
+    states = paper.sequence(found.inputs)
+    wanted = paper.expected(DRIVER, states, found)
+    held, last = [], 1
+    for level in wanted["Z"]:
+        last = last if level == paper.FLOATING else level
+        held.append(last)
+    wave = {}
+    for pin in found.inputs:
+        wave["time"], wave[pin.lower()] = ramps([state[pin] for state in states], INPUT_DELAY)
+    _, wave["z"] = ramps(held, OUTPUT_DELAY)
+    return wave, found, states, wanted
+
+
+def test_driver_floats_while_oe_is_low():
+    states = [{"A": 1, "OE": 1}, {"A": 1, "OE": 0}, {"A": 0, "OE": 1}, {"A": 0, "OE": 0}]
+    assert paper.expected(DRIVER, states) == {"Z": [1, paper.FLOATING, 0, paper.FLOATING]}
+
+
+def test_kit_driver_takes_the_complement_of_oe(tmp_path):
+    found, _ = paper.names(KIT_DRIVER, subckt(tmp_path, KIT_DRIVER, ["A", "TE_B", "Z", "VDD", "VSS"]))
+    assert found.inputs == ["A", "OE"]
+    assert found.pins == ["A", "TE_B"]
+    assert found.levels({"A": 1, "OE": 1}) == {"A": 1, "TE_B": 0}
+    states = [{"A": 1, "OE": 1}, {"A": 1, "OE": 0}]
+    assert paper.expected(KIT_DRIVER, states, found) == {"Z": [1, paper.FLOATING]}
+
+
+def test_kit_driver_deck_drives_te_b_inverted(tmp_path):
+    netlist = subckt(tmp_path, KIT_DRIVER, ["A", "TE_B", "Z", "VDD", "VSS"])
+    setting = Setting(KIT_DRIVER, Corner("typ", "tt", VDD, 25), tmp_path / "header.spice", netlist, tmp_path)
+    found, _ = paper.names(KIT_DRIVER, netlist)
+    states = paper.sequence(found.inputs)
+    text, labels = paper.deck(setting, states)
+    source = next(line for line in text.splitlines() if line.startswith("vsource_te_b"))
+    assert source.split("pwl(")[1].split()[1] == f"{(1 - states[0]['OE']) * VDD:g}"
+    assert "te_b" in labels and "oe" not in labels
+
+
+def test_line_load_on_three_state_outputs_only():
+    assert paper.loads(DRIVER, ["Z"]) == {"Z": paper.LINE_LOAD}
+    assert paper.loads("asdec_mux2_tg", ["Y"]) == {"Y": paper.LOAD}
+    assert paper.loads(DRIVER, ["Z"], 0) == {"Z": 0}
+
+
+def test_complement_of_a_missing_pin_fails(tmp_path, monkeypatch):
+    monkeypatch.setitem(paper.COMPLEMENTS, KIT_DRIVER, {"EN": "OE"})
+    with pytest.raises(BenchError, match="no input EN"):
+        paper.names(KIT_DRIVER, subckt(tmp_path, KIT_DRIVER, ["A", "TE_B", "Z", "VDD", "VSS"]))
+
+
+def test_floating_samples_are_not_judged(floating_driver):
+    wave, found, states, wanted = floating_driver
+    # Z floats at mid-rail wherever OE is low, which would be an error and a poor swing if judged
+    for k, level in enumerate(wanted["Z"]):
+        if level == paper.FLOATING:
+            start = paper.starts(states)[k]
+            inside = (wave["time"] > start + OUTPUT_DELAY + RAMP) & (wave["time"] <= start + paper.STEP)
+            wave["z"][inside] = 0.5 * VDD
+    levels = paper.samples(wave, found, states, VDD)
+    assert paper.decode_errors(levels, wanted) == 0
+    assert paper.swing(levels, wanted) == (0.0, 1.0)
+    assert paper.driven_steps(wanted) == {"Z": 8}
+
+
+@pytest.mark.parametrize("level", [None, 0.5, "x"])
+def test_driven_step_without_a_level_fails(floating_driver, level):
+    wave, found, states, wanted = floating_driver
+    driven = next(k for k, value in enumerate(wanted["Z"]) if value != paper.FLOATING)
+    wanted["Z"][driven] = level
+    levels = paper.samples(wave, found, states, VDD)
+    with pytest.raises(BenchError, match=f"step {driven}: Z is driven"):
+        paper.decode_errors(levels, wanted)
+    with pytest.raises(BenchError, match=f"step {driven}: Z is driven"):
+        paper.swing(levels, wanted)
+
+
+def test_delays_of_a_three_state_output(floating_driver):
+    wave, found, states, wanted = floating_driver
+    delays, missed = paper.transitions(wave, found, states, wanted, VDD)
+    assert not missed
+    assert [value for value, _ in delays] == pytest.approx([OUTPUT_DELAY - INPUT_DELAY] * len(delays), abs=1e-13)
+    labels = [label for _, label in delays]
+    # Z starts high and is first enabled low; it next floats low and is enabled high
+    assert labels[:2] == ["step 2 Z fall on enable", "step 6 Z rise on enable"]
+    # an enabling step in which Z already holds its new level, and every release, give none
+    for k in range(1, len(states)):
+        if wanted["Z"][k] == paper.FLOATING:
+            assert not any(label.startswith(f"step {k} ") for label in labels)
+    assert len(delays) == 4
+
+
+def test_kit_driver_delay_counts_from_te_b(floating_driver):
+    wave, found, states, wanted = floating_driver
+    kit = paper.Names(["A", "OE"], ["Z"], {"TE_B": "OE"})
+    # TE_B crosses 30 ps after OE would have
+    _, wave["te_b"] = ramps([1 - state["OE"] for state in states], INPUT_DELAY + 30e-12)
+    del wave["oe"]
+    delays, _ = paper.transitions(wave, kit, states, wanted, VDD)
+    enabled = [value for value, label in delays if label.endswith("on enable")]
+    assert enabled == pytest.approx([OUTPUT_DELAY - INPUT_DELAY - 30e-12] * 2, abs=1e-13)
+
+
+def test_driver_that_stays_floating_is_missed_and_an_error(floating_driver):
+    wave, found, states, wanted = floating_driver
+    # Z keeps the high level it floated at through the enabling step that drives it low
+    first = wanted["Z"].index(0)
+    start = paper.starts(states)[first]
+    inside = (wave["time"] >= start) & (wave["time"] <= start + paper.STEP)
+    wave["z"][inside] = VDD
+    _, missed = paper.transitions(wave, found, states, wanted, VDD)
+    assert missed == [f"step {first} Z fall on enable"]
+    assert paper.decode_errors(paper.samples(wave, found, states, VDD), wanted) == 1

@@ -133,3 +133,67 @@ def test_report_line_gives_least_and_greatest_in_either_order(values):
     line = reference.percent(values).split()
     assert line[0] == "3"
     assert (line[3], line[4]) == ("-20.0", "+10.0")
+
+
+# THE KIT'S GROUP OF AN ARC
+def kit_values(name, cell, pin, when=None):
+    """The first cell_rise value of the kit group taken for our arc, which tells the groups apart."""
+    library = read_library(CASES / name)
+    arc = next(arc for arc in arcs(cell) if arc.pin == pin and (when is None or arc.when == when))
+    timing = kit_arc(kit_cell(library, cell), arc)
+    return kit_table(library, timing, "cell_rise")[2][0, 0]
+
+
+@pytest.mark.parametrize("name", ["mux.lib", "mux_reversed.lib"])
+@pytest.mark.parametrize("when, value", [("!A0 & A1", 1.0), ("A0 & !A1", 3.0)])
+def test_select_takes_the_group_of_its_own_condition_in_either_order(name, when, value):
+    assert kit_values(name, "sg13g2_mux2_1", "S", when) == value
+
+
+@pytest.mark.parametrize("when", ["!A0 & A1", "A0 & !A1"])
+def test_select_without_a_group_of_its_condition_fails(when):
+    with pytest.raises(CharacteriseError, match="none of the kit's 3 groups of S holds"):
+        kit_values("mux_no_match.lib", "sg13g2_mux2_1", "S", when)
+
+
+def test_merged_data_arc_takes_the_group_without_a_condition():
+    assert kit_values("mux.lib", "sg13g2_mux2_1", "A0") == 1.0
+
+
+def test_decoder_arc_takes_the_kit_group_of_every_state():
+    library = read_library(CASES / "kit.lib")
+    arc = arcs("sg13g2_inv_1")[0]
+    assert kit_arc(kit_cell(library, "sg13g2_inv_1"), arc).get("timing_sense") == "negative_unate"
+
+
+def test_enable_takes_the_kit_enable_group():
+    assert kit_values("mux.lib", "sg13g2_ebufn_2", "TE_B", "A") == 6.0
+    assert kit_values("mux.lib", "sg13g2_ebufn_2", "A") == 4.0
+
+
+# A THREE-STATE OUTPUT'S LOAD INDEX
+def index_and_pin(name):
+    library = read_library(CASES / name)
+    group = kit_cell(library, "sg13g2_ebufn_2")
+    arc = next(arc for arc in arcs("sg13g2_ebufn_2") if arc.pin == "A")
+    _, index_2, _ = kit_table(library, kit_arc(group, arc), "cell_fall")
+    return reference.kit_pin(group, "sg13g2_ebufn_2", "Z"), index_2
+
+
+def test_kit_load_index_counts_the_output_own_capacitance():
+    pin, index_2 = index_and_pin("mux.lib")
+    shift = reference.own_load(pin, "cell_fall", index_2)
+    assert shift == pytest.approx(0.0045)
+    assert 0.001 + shift == index_2[0]
+
+
+def test_kit_load_index_that_starts_elsewhere_fails():
+    pin, index_2 = index_and_pin("mux_no_match.lib")
+    with pytest.raises(CharacteriseError, match="is not min_capacitance"):
+        reference.own_load(pin, "cell_fall", index_2)
+
+
+def test_output_that_is_not_three_state_keeps_our_loads():
+    library = read_library(CASES / "mux.lib")
+    pin = reference.kit_pin(kit_cell(library, "sg13g2_mux2_1"), "sg13g2_mux2_1", "X")
+    assert reference.own_load(pin, "cell_rise", np.array([0.001, 0.004])) == 0.0

@@ -18,7 +18,9 @@ def runs(changes=None):
         figures, values = {}, {}
         for cell, short in prefixes.items():
             figures[f"{cell}.area_um2"] = changes.get((cell, "area"), 100.0)
-            for name in report.MEASURES + tuple(f"leakage_{state}" for state in report.STATES):
+            rows = report.ROWS_OF.get(cell, {})
+            leakage = tuple(f"leakage_{rows.get(state, state)}" for state in report.states_of(cell))
+            for name in report.MEASURES + leakage:
                 values[(f"{short}_{name}", CORNER)] = changes.get((cell, name), 100.0)
         made[run] = (figures, values)
     return made
@@ -111,3 +113,58 @@ def test_columns_have_no_leakage_figures():
     for column in report.NO_LEAKAGE:
         assert report.figures_of(made, column, CORNER)["leakage"] is None
     assert "asdec_dec4to16_hp" in report.table(made, {})
+
+
+# MULTIPLEXER AND LINE DRIVER
+
+def test_new_slices_are_paired_with_their_kit_blocks():
+    assert report.KIT_EQUIVALENTS["asdec_mux2_tg"] == "kit_mux2"
+    assert report.KIT_EQUIVALENTS["asdec_linedrv_tri"] == "kit_ebufn2"
+    assert report.PREFIXES["periphery"]["asdec_mux2_tg"] == "mux2"
+    assert report.PREFIXES["arrays"]["kit_ebufn2"] == "kit_ebufn2"
+
+
+def test_mux_leakage_is_the_mean_of_eight_states():
+    found = report.figures_of(runs({("asdec_mux2_tg", "leakage_111"): 180.0}), "asdec_mux2_tg", CORNER)
+    assert found["111"] == 180.0
+    assert found["leakage"] == pytest.approx(110.0)
+
+
+@pytest.mark.parametrize("enabled, disabled", [(120.0, 40.0), (40.0, 120.0)])
+def test_kit_driver_states_read_the_opposite_te_b(enabled, disabled):
+    # the kit's row 00 holds TE_B low, the driver's state 01 with OE high
+    made = runs({("kit_ebufn2", "leakage_00"): enabled, ("kit_ebufn2", "leakage_01"): disabled})
+    found = report.figures_of(made, "kit_ebufn2", CORNER)
+    assert (found["01"], found["00"]) == (enabled, disabled)
+
+
+@pytest.mark.parametrize("ours, kit, listed", [(120.0, 100.0, True), (100.0, 120.0, False)])
+def test_driver_behind_its_kit_block_in_either_order(ours, kit, listed):
+    found = report.behind(runs({("asdec_linedrv_tri", "delay"): ours, ("kit_ebufn2", "delay"): kit}))
+    assert (("asdec_linedrv_tri", "delay") in [(cell, name) for cell, name, _, _ in found]) is listed
+
+
+@pytest.mark.parametrize("ours, kit, listed", [(100.2, 100.0, True), (100.0, 100.2, False)])
+def test_mux_behind_its_kit_block_in_leakage_in_either_order(ours, kit, listed):
+    made = runs({("asdec_mux2_tg", "leakage_010"): ours * 8 - 700, ("kit_mux2", "leakage_010"): kit * 8 - 700})
+    found = report.behind(made)
+    assert (("asdec_mux2_tg", "leakage") in [(cell, name) for cell, name, _, _ in found]) is listed
+
+
+def test_missing_mux_state_fails():
+    made = runs()
+    del made["periphery"][1][("mux2_leakage_111", CORNER)]
+    with pytest.raises(ReportError, match="mux2_leakage_111"):
+        report.figures_of(made, "asdec_mux2_tg", CORNER)
+
+
+def test_table_puts_each_new_slice_beside_its_kit_block():
+    text = report.table(runs({("kit_mux2", "leakage_101"): 50.0}), {})
+    lines = text.splitlines()
+    mux = next(k for k, line in enumerate(lines) if line.startswith("asdec_mux2_tg "))
+    assert lines[mux + 1].startswith("kit_mux2 ")
+    assert "leak 111 pA" in lines[mux - 1]
+    driver = next(k for k, line in enumerate(lines) if line.startswith("asdec_linedrv_tri "))
+    assert lines[driver + 1].startswith("kit_ebufn2 ")
+    per_state = next(line for line in lines if line.startswith("asdec_mux2_tg") and " 101 " in line)
+    assert " 101 -100.0" in per_state

@@ -10,7 +10,7 @@ import numpy as np
 
 from asdec.bench.common import BenchError, figure, printed_values
 from asdec.characterise import measure, ngspice
-from asdec.characterise.arcs import ArcError, states
+from asdec.characterise.arcs import ArcError, states, three_states, value
 from asdec.characterise.decks import instance, ports
 
 # TIMES, s
@@ -41,6 +41,9 @@ class Result:
     dc: float           # A
     half: float         # A, transient over the last half of the hold
     quarter: float      # A, over the last quarter
+    # (output, level at the operating point, at the end of the hold, and its change over the
+    # last quarter) in V, of each output that floats in the state
+    floating: tuple = ()
 
 
 def bits(state):
@@ -53,6 +56,10 @@ def source(pin):
 
 def node(pin):
     return f"in_{pin.lower()}"
+
+
+def level(output):
+    return f"v_{output.lower()}"
 
 
 def hold(corner):
@@ -68,6 +75,12 @@ def sequence(cell):
     if len(found) < 2:
         raise BenchError(f"{cell}: {len(found)} input state, no sequence to walk")
     return found
+
+
+def floating(cell, state):
+    """The outputs whose three-state condition holds in the state."""
+    levels = dict(state)
+    return [output for output, condition in three_states(cell).items() if value(condition, levels)]
 
 
 # MEASURES
@@ -125,6 +138,13 @@ def figures(results):
     settled, _ = greatest((settling(r.half, r.quarter), bits(r.state)) for r in results)
     agreed, _ = greatest((agreement(r.dc, r.half), bits(r.state)) for r in results)
     found += [("settling_pct", settled), ("agreement_pct", agreed)]
+    # a floating output settles on leakage alone, so its distance from its operating point shows
+    # whether the hold settled it
+    for result in results:
+        for output, point, last, change in result.floating:
+            name = f"{output.lower()}_{bits(result.state)}"
+            found += [(f"{name}_from_dc_mV", abs(last - point) * 1e3),
+                      (f"{name}_drift_mV", abs(change) * 1e3)]
     return found
 
 
@@ -180,6 +200,7 @@ def deck(setting, order, state_list):
     from the operating point of the last state because the sources' waveforms begin there."""
     duration = hold(setting.corner)
     inputs = [pin for pin, _ in state_list[0]]
+    outputs = list(three_states(setting.cell))
     lines = circuit(setting, order, state_list, duration)
     lines += [".control", "set numdgt=12"]
 
@@ -189,11 +210,14 @@ def deck(setting, order, state_list):
         names = [f"dc_{index}_vdd"] + [f"dc_{index}_{pin.lower()}" for pin in inputs]
         lines.append(f"let dc_{index}_vdd = i(vdd)")
         lines += [f"let dc_{index}_{pin.lower()} = i({source(pin)})" for pin in inputs]
+        names += [f"dc_{index}_{level(output)}" for output in outputs]
+        lines += [f"let dc_{index}_{level(output)} = v({output.lower()})" for output in outputs]
         lines.append(f"print {' '.join(names)}")
 
     stop = LEAD + len(state_list) * duration + TAIL
     vectors = (["i(vdd)"] + [f"i({source(pin)})" for pin in inputs]
-               + [f"v({node(pin)})" for pin in inputs])
+               + [f"v({node(pin)})" for pin in inputs]
+               + [f"v({output.lower()})" for output in outputs])
     lines += [
         f"tran {PRINT_STEP:g} {stop:.12g} 0 {duration / STEPS_PER_HOLD:g}",
         f"wrdata transient.txt {' '.join(vectors)}",
@@ -207,13 +231,16 @@ def deck(setting, order, state_list):
 PRINTED = re.compile(r"^(dc_\d+_\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
-def operating_points(log, state_list):
-    """The branch currents of each state's operating point, as the deck printed them."""
+def operating_points(log, state_list, outputs=()):
+    """The branch currents of each state's operating point, and the levels of the given
+    outputs, as the deck printed them."""
     printed = printed_values(PRINTED.findall(log))
     found = []
     for index, state in enumerate(state_list):
         currents = {}
-        for key, pin in [("vdd", "vdd")] + [(source(pin), pin.lower()) for pin, _ in state]:
+        keys = [("vdd", "vdd")] + [(source(pin), pin.lower()) for pin, _ in state]
+        keys += [(level(output), level(output)) for output in outputs]
+        for key, pin in keys:
             name = f"dc_{index}_{pin}"
             if name not in printed:
                 raise BenchError(f"the operating point of state {bits(state)} printed no {name}")
@@ -222,8 +249,9 @@ def operating_points(log, state_list):
     return found
 
 
-def transient_names(inputs):
-    return ["vdd"] + [source(pin) for pin in inputs] + [node(pin) for pin in inputs]
+def transient_names(inputs, outputs=()):
+    return ["vdd"] + [source(pin) for pin in inputs] + [node(pin) for pin in inputs] + \
+        [output.lower() for output in outputs]
 
 
 def check_levels(wave, state_list, vdd, duration):
@@ -241,16 +269,38 @@ def check_levels(wave, state_list, vdd, duration):
                                  f"not the {level * vdd:g} V of state {bits(state)}")
 
 
-def transients(path, state_list, vdd, duration):
-    """Last-half and last-quarter means of every hold, from the transient's wrdata file."""
+def read_transient(path, state_list, vdd, duration, outputs=()):
+    """The transient's wrdata file, with every input checked against its states."""
     inputs = [pin for pin, _ in state_list[0]]
-    wave = ngspice.read_wrdata(path, transient_names(inputs))
+    wave = ngspice.read_wrdata(path, transient_names(inputs, outputs))
     check_levels(wave, state_list, vdd, duration)
+    return wave
+
+
+def hold_means(wave, state_list, duration):
+    """Last-half and last-quarter means of every hold."""
     found = []
     for index, state in enumerate(state_list):
         current = drawn(wave, state)
         found.append(averages(wave["time"], current, state_end(index, duration), duration))
     return found
+
+
+def transients(path, state_list, vdd, duration):
+    """Last-half and last-quarter means of every hold, from the transient's wrdata file."""
+    return hold_means(read_transient(path, state_list, vdd, duration), state_list, duration)
+
+
+def floating_levels(wave, point, cell, state, index, duration):
+    """(output, level at the operating point, at the end of the hold, and change over its last
+    quarter) of each output that floats in the state, in V."""
+    end = state_end(index, duration)
+    found = []
+    for output in floating(cell, state):
+        last = float(np.interp(end, wave["time"], wave[output.lower()]))
+        earlier = float(np.interp(end - duration / 4, wave["time"], wave[output.lower()]))
+        found.append((output, point[level(output)], last, last - earlier))
+    return tuple(found)
 
 
 # BENCH
@@ -267,12 +317,16 @@ def measure_cell(setting):
 
     folder = Path(setting.folder) / "leakage"
     log = ngspice.run(deck(setting, order, state_list), folder)
-    points = operating_points(log, state_list)
-    means = transients(folder / "transient.txt", state_list, setting.corner.vdd, hold(setting.corner))
+    outputs = list(three_states(setting.cell))
+    points = operating_points(log, state_list, outputs)
+    duration = hold(setting.corner)
+    wave = read_transient(folder / "transient.txt", state_list, setting.corner.vdd, duration, outputs)
+    means = hold_means(wave, state_list, duration)
 
     results = []
-    for state, currents, (half, quarter) in zip(state_list, points, means):
-        results.append(Result(state, float(drawn(currents, state)), half, quarter))
+    for index, (state, currents, (half, quarter)) in enumerate(zip(state_list, points, means)):
+        results.append(Result(state, float(drawn(currents, state)), half, quarter,
+                              floating_levels(wave, currents, setting.cell, state, index, duration)))
     return results
 
 
@@ -280,4 +334,9 @@ def main(setting):
     results = measure_cell(setting)
     for name, value in figures(results):
         figure(name, value)
+    for result in results:
+        for output, point, last, change in result.floating:
+            print(f"{output} floats in state {bits(result.state)}: {point:.4f} V at the operating point, "
+                  f"{last:.4f} V at the end of the hold, {change * 1e3:+.3f} mV over its last quarter, "
+                  f"its current settled to {settling(result.half, result.quarter):.3g}%")
     check_settled(results)

@@ -1,14 +1,15 @@
 """The paper's bench ("Design of Low-Power High-Performance 2-4 and 4-16 Mixed-Logic Line
-Decoders", Section IV.A) on an extracted decoder."""
+Decoders", Section IV.A) on an extracted slice or kit-cell block."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
 import numpy as np
 
 from asdec.bench.common import BenchError, figure
-from asdec.characterise.arcs import cell_entry, functions, value
+from asdec.characterise import arcs
+from asdec.characterise.arcs import ArcError, cell_entry, functions, three_states, value
 from asdec.characterise.decks import ports
 from asdec.characterise.measure import charge, crossing, worst
 from asdec.characterise.ngspice import CharacteriseError, read_wrdata, run
@@ -20,17 +21,32 @@ BUFFER_WN = 0.74
 BUFFER_WP = 0.89
 
 LOAD = 3e-15            # F on each output, about one sg13g2_nor2_1 input
+# F on each three-state output, a shared line of about 250 um of Metal2 with the inputs and
+# driver outputs on it, which a two-finger output stage is meant for. At 300 fF sg13g2_ebufn_2
+# leaves Z at 0.65 VDD at the end of a step at the slow corner.
+LINE_LOAD = 100e-15
 STEP = 2e-9             # s between input changes
 EDGE = 20e-12           # s, ramp of the ideal sources
 TIME_STEP = 1e-12
 MAX_STEP = 5e-12        # s, the characterisation's longest step
+LONG = 16               # transitions past which a sequence is long
+# The 64 transitions of a three-input slice take 10 ps. Against a 2 ps run that moved the
+# multiplexers' delay and power by 0.2% at most, where 20 ps moved the delay by 1.4%.
+MIDDLE_MAX_STEP = 10e-12
+MIDDLE = 64
 # The 256 transitions of a column take a longer step. Against 5 ps it moved a column's delay
 # by 0.04% and its power by 0.14% at most, for a quarter of the run time.
 LONG_MAX_STEP = 20e-12
-LONG = 16               # transitions past which a sequence is long
 # s run past the last step, which rounding of the stop time would otherwise cut
 TAIL = 10e-12
 THRESHOLD = 0.5
+# the expected level of an output while its three-state condition holds
+FLOATING = "z"
+
+# A kit block enabled by a low pin is driven from the complement of the slice's enable, so that
+# its figures stand beside the slice's over the same sequence. The complement is an ideal source,
+# through the same two bench inverters as every other pin.
+COMPLEMENTS = {"kit_ebufn2": {"TE_B": "OE"}}
 
 
 # SEQUENCE
@@ -69,11 +85,41 @@ def sequence(inputs):
             for number in numbers]
 
 
-def expected(cell, states):
-    """Each output's level in each state, from the cell's functions."""
+def expected(cell, states, found=None):
+    """Each output's level in each state, from the cell's functions, and FLOATING wherever its
+    three-state condition holds. found maps the sequence's inputs onto the cell's pins."""
     parsed, _ = functions(cell)
-    return {output: [value(function, state) for state in states]
-            for output, function in parsed.items()}
+    conditions = three_states(cell)
+    wanted = {}
+    for output, function in parsed.items():
+        levels = []
+        for k, state in enumerate(states):
+            pins = found.levels(state) if found is not None else state
+            try:
+                if output in conditions and value(conditions[output], pins):
+                    levels.append(FLOATING)
+                else:
+                    levels.append(value(function, pins))
+            except ArcError as error:
+                raise BenchError(f"step {k}: {output} has no defined level: {error}") from None
+        wanted[output] = levels
+    return wanted
+
+
+def judged(level, output, k):
+    """Whether a step's sample of an output is judged: a driven level is and a floating one is
+    not. A driven step without a level of 0 or 1 fails."""
+    if level == FLOATING:
+        return False
+    if level in (0, 1):
+        return True
+    raise BenchError(f"step {k}: {output} is driven and has no defined level ({level!r})")
+
+
+def driven_steps(wanted):
+    """Each output's count of judged steps."""
+    return {output: sum(judged(level, output, k) for k, level in enumerate(levels))
+            for output, levels in wanted.items()}
 
 
 def starts(states):
@@ -95,37 +141,74 @@ def sources(states, vdd):
 
 @dataclass(frozen=True)
 class Names:
-    inputs: list
+    inputs: list            # the sequence's inputs
     outputs: list
+    # pin: the input whose complement drives it
+    complements: dict = field(default_factory=dict)
+
+    def pin(self, name):
+        """The pin that an input of the sequence drives, and whether through its complement."""
+        for pin, source in self.complements.items():
+            if source == name:
+                return pin, True
+        return name, False
+
+    @property
+    def pins(self):
+        return [self.pin(name)[0] for name in self.inputs]
+
+    def levels(self, state):
+        """The pins' levels in a state of the sequence."""
+        found = {}
+        for name in self.inputs:
+            pin, inverted = self.pin(name)
+            found[pin] = 1 - state[name] if inverted else state[name]
+        return found
 
 
 def names(cell, netlist):
-    _, inputs = functions(cell)
+    pins = arcs.inputs(cell)
+    complements = COMPLEMENTS.get(cell, {})
+    strange = [pin for pin in complements if pin not in pins]
+    if strange:
+        raise BenchError(f"{cell} has no input {' '.join(strange)} to drive by a complement")
+    inputs = sorted(complements.get(pin, pin) for pin in pins)
     outputs = [output for output, _ in cell_entry(cell).outputs]
     order = ports(netlist, cell)
-    absent = [pin for pin in inputs + outputs + ["VDD", "VSS"] if pin not in order]
+    absent = [pin for pin in pins + outputs + ["VDD", "VSS"] if pin not in order]
     if absent:
         raise BenchError(f"{netlist}: {cell} has no port {' '.join(absent)}")
-    extra = [pin for pin in order if pin not in inputs + outputs + ["VDD", "VSS"]]
+    extra = [pin for pin in order if pin not in pins + outputs + ["VDD", "VSS"]]
     if extra:
         raise BenchError(f"{netlist}: {cell} has ports the bench does not drive: {' '.join(extra)}")
-    return Names(inputs, outputs), order
+    return Names(inputs, outputs, dict(complements)), order
+
+
+def loads(cell, outputs, load=None):
+    """The load on each output: the given load on all, or else the line load on a three-state
+    output and the bench's load on every other."""
+    if load is not None:
+        return {output: load for output in outputs}
+    floating = three_states(cell)
+    return {output: LINE_LOAD if output in floating else LOAD for output in outputs}
 
 
 def vectors(found):
     """wrdata labels and the expressions behind them."""
-    pairs = [(pin.lower(), f"v({pin.lower()})") for pin in found.inputs + found.outputs]
+    pairs = [(pin.lower(), f"v({pin.lower()})") for pin in found.pins + found.outputs]
     pairs += [("slice", "i(vslice)"), ("buffer", "i(vbuffer)")]
-    pairs += [(f"pin_{pin.lower()}", f"i(vpin_{pin.lower()})") for pin in found.inputs]
+    pairs += [(f"pin_{pin.lower()}", f"i(vpin_{pin.lower()})") for pin in found.pins]
     return pairs
 
 
-def deck(setting, states, with_slice=True, load=LOAD, data="paper.txt"):
+def deck(setting, states, with_slice=True, load=None, data="paper.txt"):
+    """The bench's deck and its wrdata labels. load, where given, replaces the bench's own
+    loads on every output."""
     found, order = names(setting.cell, setting.netlist)
     vdd = setting.corner.vdd
 
     inputs = []
-    for pin, points in sources(states, vdd).items():
+    for pin, points in sources([found.levels(state) for state in states], vdd).items():
         net = pin.lower()
         pwl = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
         inputs += [f"vsource_{net} source_{net} 0 pwl({pwl})",
@@ -136,8 +219,8 @@ def deck(setting, states, with_slice=True, load=LOAD, data="paper.txt"):
     if with_slice:
         nodes = {"VDD": "vdd_slice", "VSS": "vss"}
         cell = [f"xcell {' '.join(nodes.get(port, port.lower()) for port in order)} {setting.cell}"]
-        if load:
-            cell += [f"cload_{output.lower()} {output.lower()} 0 {load:g}" for output in found.outputs]
+        cell += [f"cload_{output.lower()} {output.lower()} 0 {value:g}"
+                 for output, value in loads(setting.cell, found.outputs, load).items() if value]
         pairs = vectors(found)
     else:
         # outputs that nothing drives would leave the loads floating
@@ -145,7 +228,7 @@ def deck(setting, states, with_slice=True, load=LOAD, data="paper.txt"):
         pairs = [pair for pair in vectors(found) if pair[0] not in [o.lower() for o in found.outputs]]
 
     stop = starts(states)[-1] + STEP + TAIL
-    max_step = LONG_MAX_STEP if len(states) - 1 > LONG else MAX_STEP
+    max_step = longest_step(len(states) - 1)
     template = Template(DECK.read_text())
     return template.substitute(
         cell=setting.cell, header=Path(setting.header).resolve(),
@@ -155,7 +238,16 @@ def deck(setting, states, with_slice=True, load=LOAD, data="paper.txt"):
         vectors=" ".join(expression for _, expression in pairs)), [label for label, _ in pairs]
 
 
-def simulate(setting, states, folder, with_slice=True, load=LOAD):
+def longest_step(transitions):
+    """ngspice's longest time step for a sequence of so many transitions."""
+    if transitions <= LONG:
+        return MAX_STEP
+    if transitions <= MIDDLE:
+        return MIDDLE_MAX_STEP
+    return LONG_MAX_STEP
+
+
+def simulate(setting, states, folder, with_slice=True, load=None):
     text, labels = deck(setting, states, with_slice, load)
     run(text, folder)
     return read_wrdata(Path(folder) / "paper.txt", labels)
@@ -178,19 +270,23 @@ def samples(wave, found, states, vdd):
 
 
 def decode_errors(levels, wanted):
-    """Samples on the wrong side of half VDD."""
+    """Samples of driven outputs on the wrong side of half VDD."""
     count = 0
     for output, fractions in levels.items():
-        for fraction, level in zip(fractions, wanted[output]):
-            if (fraction > THRESHOLD) != bool(level):
+        for k, (fraction, level) in enumerate(zip(fractions, wanted[output])):
+            if judged(level, output, k) and (fraction > THRESHOLD) != bool(level):
                 count += 1
     return count
 
 
 def swing(levels, wanted):
-    """The highest low and the lowest high level over every sample, as fractions of VDD."""
-    lows = [f for output, fractions in levels.items() for f, level in zip(fractions, wanted[output]) if not level]
-    highs = [f for output, fractions in levels.items() for f, level in zip(fractions, wanted[output]) if level]
+    """The highest low and the lowest high level over every sample of a driven output, as
+    fractions of VDD."""
+    lows, highs = [], []
+    for output, fractions in levels.items():
+        for k, (fraction, level) in enumerate(zip(fractions, wanted[output])):
+            if judged(level, output, k):
+                (highs if level else lows).append(fraction)
     if not lows or not highs:
         raise BenchError("the sequence holds no low or no high sample of an output")
     return max(lows), min(highs)
@@ -199,26 +295,35 @@ def swing(levels, wanted):
 def transitions(wave, found, states, wanted, vdd):
     """(delay, label) of every output that changes, from the latest input crossing before it.
 
-    An output that does not cross within its step is left out and returned as missed; the
-    end-of-step samples count it as a decode error.
+    A driven output's level before an enabling step is the one it floated at when the step
+    began. A step that leaves an output floating gives no delay. An output that does not cross
+    within its step is left out and returned as missed; the end-of-step samples count it as a
+    decode error.
     """
     t = wave["time"]
     level = THRESHOLD * vdd
     delays, missed = [], []
     for k in range(1, len(states)):
         start, end = starts(states)[k], starts(states)[k] + STEP
-        changed = [pin for pin in found.inputs if states[k][pin] != states[k - 1][pin]]
+        changed = [name for name in found.inputs if states[k][name] != states[k - 1][name]]
         inputs = []
-        for pin in changed:
+        for name in changed:
+            pin, inverted = found.pin(name)
+            rising = bool(states[k][name]) != inverted
             try:
-                inputs.append(crossing(t, wave[pin.lower()], level, bool(states[k][pin]), start))
+                inputs.append(crossing(t, wave[pin.lower()], level, rising, start))
             except CharacteriseError:
                 raise BenchError(f"input {pin} does not switch in step {k}") from None
         for output in found.outputs:
             before, after = wanted[output][k - 1], wanted[output][k]
+            if not judged(after, output, k):
+                continue
+            enabling = not judged(before, output, k - 1)
+            if enabling:
+                before = int(float(np.interp(start, t, wave[output.lower()])) > level)
             if before == after:
                 continue
-            label = f"step {k} {output} {'rise' if after else 'fall'}"
+            label = f"step {k} {output} {'rise' if after else 'fall'}" + (" on enable" if enabling else "")
             out = last_crossing(t, wave[output.lower()], level, bool(after), start, end)
             earlier = [time for time in inputs if time <= out] if out is not None else []
             if not earlier:
@@ -262,6 +367,12 @@ class Result:
     swing_low: float
     swing_high: float
     missed: list
+    # steps of the sequence, and those in which each output is driven
+    steps: int = 0
+    driven: dict = field(default_factory=dict)
+    # delays measured, and those of them on an enabling edge
+    edges: int = 0
+    enables: int = 0
 
     @property
     def pdp(self):
@@ -275,7 +386,7 @@ def measure(with_slice, without, found, states, wanted, vdd):
     total = sum(drawn) - sum(bare)
 
     into = 0.0
-    for pin in found.inputs:
+    for pin in found.pins:
         current = with_slice[f"pin_{pin.lower()}"]
         into += vdd * charge(with_slice["time"], np.clip(current, 0, None), *window)
 
@@ -286,14 +397,16 @@ def measure(with_slice, without, found, states, wanted, vdd):
     if missed and not errors:
         raise BenchError(f"transitions not measured yet every sample decodes: {', '.join(missed)}")
     delay, label = worst_delay(delays)
+    driven = driven_steps(wanted)
+    enables = sum(1 for _, text in delays if text.endswith("on enable"))
     return Result(delay, label, total / (window[1] - window[0]), total, drawn[0], into,
-                  errors, low, high, missed)
+                  errors, low, high, missed, len(states), driven, len(delays), enables)
 
 
-def bench(setting, load=LOAD):
+def bench(setting, load=None):
     found, _ = names(setting.cell, setting.netlist)
     states = sequence(found.inputs)
-    wanted = expected(setting.cell, states)
+    wanted = expected(setting.cell, states, found)
     folder = Path(setting.folder)
     with_slice = simulate(setting, states, folder / "slice", True, load)
     without = simulate(setting, states, folder / "bare", False, load)
@@ -314,3 +427,12 @@ def main(setting):
     print(f"worst delay: {result.delay_label}")
     for label in result.missed:
         print(f"not measured: {label}")
+    for pin, source in COMPLEMENTS.get(setting.cell, {}).items():
+        print(f"{pin} is driven by the complement of {source}, an ideal source through the two bench inverters")
+    floating = three_states(setting.cell)
+    for output in floating:
+        print(f"{output} driven in {result.driven[output]} of {result.steps} steps, "
+              "which alone the errors and swing judge")
+    if floating:
+        print(f"delays: {result.edges - result.enables} while enabled and {result.enables} on enable; "
+              "a step that releases an output gives none")

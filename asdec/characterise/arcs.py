@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from itertools import product
 
 import sympy
+from lark.exceptions import LarkError
 from liberty.types import parse_boolean_function
 
 from asdec.cells import CELLS, KIT_BLOCKS, KIT_CELLS
@@ -13,13 +14,19 @@ class ArcError(Exception):
     pass
 
 
+COMBINATIONAL = "combinational"
+THREE_STATE = "three_state"
+
+
 @dataclass(frozen=True)
 class Arc:
     cell: str
     pin: str
     output: str
     side: tuple            # ((pin, level), ...) of the other inputs, levels 0 or 1
-    positive: bool         # the output follows the pin
+    positive: bool         # the output follows the pin; for a three-state arc, the pin's rise enables
+    kind: str = COMBINATIONAL
+    level: int | None = None   # a three-state arc's output level once enabled
 
     @property
     def when(self):
@@ -65,31 +72,58 @@ def functions(cell):
     return parsed, inputs
 
 
-def arcs(cell):
-    """Every pin, output and side state in which the pin alone switches the output.
+def three_states(cell):
+    """Each three-state output's parsed condition, under which it floats."""
+    outputs = [name for name, _ in cell_entry(cell).outputs]
+    found = {}
+    for output, text in cell_entry(cell).three_state:
+        if output not in outputs:
+            raise ArcError(f"{cell}: three-state output {output} has no function")
+        try:
+            found[output] = parse_boolean_function(text)
+        except LarkError as error:
+            first = str(error).splitlines()[0]
+            raise ArcError(f"{cell}: three-state condition {text!r} of {output} unreadable: {first}") from None
+    return found
 
-    A decoder arc has one such side state. Where a pin switches an output in both senses
-    the arc is refused, because a unate table cannot hold it.
+
+def inputs(cell):
+    """The pins that the functions and the three-state conditions read, in name order."""
+    _, read = functions(cell)
+    enables = {str(symbol) for found in three_states(cell).values() for symbol in found.free_symbols}
+    return sorted(set(read) | enables)
+
+
+def arcs(cell):
+    """Every pin, output and side state in which the pin alone switches the output, or turns a
+    three-state output on and off.
+
+    A pin may switch an output in one sense under some side states and in the other under
+    others, as a mux's select does; each side state is an arc of its own.
     """
-    parsed, inputs = functions(cell)
+    parsed, _ = functions(cell)
+    floating = three_states(cell)
+    pins = inputs(cell)
     found = []
     for output, function in parsed.items():
-        for pin in inputs:
-            others = [other for other in inputs if other != pin]
-            senses = set()
+        off = floating.get(output, sympy.false)
+        for pin in pins:
+            others = [other for other in pins if other != pin]
             for levels in product((0, 1), repeat=len(others)):
                 side = tuple(zip(others, levels))
-                low = value(function, {**dict(side), pin: 0})
-                high = value(function, {**dict(side), pin: 1})
-                if low != high:
-                    senses.add(high > low)
-                    found.append(Arc(cell, pin, output, side, high > low))
-            if len(senses) > 1:
-                raise ArcError(f"{cell}: {pin} switches {output} both ways")
+                low, high = ({**dict(side), pin: level} for level in (0, 1))
+                if value(off, low) != value(off, high):
+                    enabling = 0 if value(off, high) else 1
+                    level = value(function, low if enabling == 0 else high)
+                    found.append(Arc(cell, pin, output, side, enabling == 1, THREE_STATE, level))
+                elif value(off, low):
+                    continue
+                elif value(function, low) != value(function, high):
+                    found.append(Arc(cell, pin, output, side, value(function, high) > value(function, low)))
     return found
 
 
 def states(cell):
     """Every input state as a tuple of (pin, level), for leakage."""
-    _, inputs = functions(cell)
-    return [tuple(zip(inputs, levels)) for levels in product((0, 1), repeat=len(inputs))]
+    found = inputs(cell)
+    return [tuple(zip(found, levels)) for levels in product((0, 1), repeat=len(found))]

@@ -34,6 +34,23 @@ def crossing(t, v, level, rising, after=0.0):
     raise CharacteriseError(f"no {sense} crossing of {level:g} V after {after:g} s")
 
 
+def last_crossing(t, v, level, after, until):
+    """Time of the last falling crossing of level within [after, until], beyond which v stays
+    below it."""
+    t, v = waveform(t, v)
+    inside = (t >= after) & (t <= until)
+    if not inside.any():
+        raise CharacteriseError(f"no samples between {after:g} s and {until:g} s")
+    times, values = t[inside], v[inside]
+    if values[-1] >= level:
+        raise CharacteriseError(f"still at or above {level:g} at {times[-1]:g} s")
+    above = np.flatnonzero(values >= level)
+    if not above.size:
+        raise CharacteriseError(f"never at or above {level:g} after {after:g} s")
+    k = above[-1]
+    return float(times[k] + (level - values[k]) * (times[k + 1] - times[k]) / (values[k + 1] - values[k]))
+
+
 def delay(t, vin, vout, vdd, in_rising, out_rising, threshold=0.5, after=0.0):
     """From the input's crossing of threshold x vdd to the output's next one."""
     start = crossing(t, vin, threshold * vdd, in_rising, after)

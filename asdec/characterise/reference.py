@@ -2,7 +2,9 @@
 python -m asdec.characterise.reference --kit-lib PATH --netlists DIR --work DIR CELL ...
 
 The kit's tables are interpolated at our grid points that lie inside their indices. An error
-is ours less the kit's, over the kit's. Its size never fails the run.
+is ours less the kit's, over the kit's. Its size never fails the run. Of a three-state output
+the enable is compared and the disable is not, since the kit's disable delay is flat along the
+load with a transition equal to it, which is no measure of ours.
 """
 
 import argparse
@@ -16,7 +18,7 @@ from liberty.parser import parse_liberty
 from liberty.types import EscapedString, parse_boolean_function
 
 from asdec.characterise import decks, tables
-from asdec.characterise.arcs import ArcError, arcs
+from asdec.characterise.arcs import THREE_STATE, ArcError, arcs
 from asdec.characterise.ngspice import CharacteriseError
 from asdec.characterise.pool import run_all
 from asdec.liberty import THRESHOLDS, UNITS
@@ -73,22 +75,54 @@ def same_states(first, second):
     return sympy.satisfiable(sympy.Xor(first, second)) is False
 
 
+def kit_pin(cell_group, cell, output):
+    pins = [group for group in cell_group.get_groups("pin") if plain(group.args[0]) == output]
+    return only(pins, f"pin {output} of {cell} in the kit Liberty")
+
+
 def kit_arc(cell_group, arc):
-    """The kit's timing group of our arc: the same pin and output, with no when or with ours."""
-    pins = [group for group in cell_group.get_groups("pin") if plain(group.args[0]) == arc.output]
-    output = only(pins, f"pin {arc.output} of {arc.cell} in the kit Liberty")
-    found = []
-    for group in output.get_groups("timing"):
-        if plain(group.get("related_pin")) != arc.pin:
-            continue
-        when = plain(group.get("when", ""))
-        if not when or same_states(when, arc.when):
-            found.append(group)
-    group = only(found, f"the kit's arc for {arc.label}")
+    """The kit's timing group of our arc, of the same pin, output and kind. Of the pin's groups
+    the one whose when holds exactly our side state is taken; where none has a when, their one
+    group serves every side state."""
+    output = kit_pin(cell_group, arc.cell, arc.output)
+    kind = "three_state_enable" if arc.kind == THREE_STATE else "combinational"
+    groups = [group for group in output.get_groups("timing") if plain(group.get("related_pin")) == arc.pin
+              and plain(group.get("timing_type", "combinational")) == kind]
+    what = f"the kit's arc for {arc.label}"
+    bare = [group for group in groups if not plain(group.get("when", ""))]
+    matching = [group for group in groups if group not in bare and arc.when
+                and same_states(plain(group.get("when")), arc.when)]
+    if matching:
+        group = only(matching, what)
+    elif arc.when and arc.kind != THREE_STATE and len(bare) != len(groups):
+        raise CharacteriseError(f"{what}: none of the kit's {len(groups)} groups of {arc.pin} holds "
+                                f"the condition {arc.when}")
+    else:
+        group = only(bare, what)
     sense = plain(group.get("timing_sense"))
     if sense != arc.sense:
         raise CharacteriseError(f"{arc.label}: the kit's arc is {sense}, ours {arc.sense}")
     return group
+
+
+def own_load(pin, kind, index_2):
+    """The kit counts a three-state output's own capacitance in its tables' load index, whose
+    first load is min_capacitance plus the pin's capacitance of the table's edge. Our load is
+    the one outside the pin, so it is shifted by the first load less min_capacitance, which
+    puts our lightest load on the kit's first where the two start alike."""
+    if not plain(pin.get("three_state", "")):
+        return 0.0
+    edge = "rise" if "rise" in kind else "fall"
+    try:
+        own, least = (float(plain(pin.get(name))) for name in (f"{edge}_capacitance", "min_capacitance"))
+    except (TypeError, ValueError):
+        raise CharacteriseError(f"three-state pin {plain(pin.args[0])}: no {edge}_capacitance "
+                                "or min_capacitance") from None
+    shift = index_2[0] - least
+    if abs(shift - own) > 1e-6 * index_2[0]:
+        raise CharacteriseError(f"three-state pin {plain(pin.args[0])}: the {kind} table's first load "
+                                f"{index_2[0]:g} is not min_capacitance {least:g} plus {own:g}")
+    return shift
 
 
 def kit_table(library, timing, kind):
@@ -157,11 +191,14 @@ def compare(library, runs):
     found = []
     for run in runs:
         arc = run["arc"]
-        timing = kit_arc(kit_cell(library, arc.cell), arc)
-        ours = tables.timing(run)
-        for kind in DELAYS + TRANSITIONS:
+        cell = kit_cell(library, arc.cell)
+        timing = kit_arc(cell, arc)
+        pin = kit_pin(cell, arc.cell, arc.output)
+        ours = tables.enable_timing(run) if arc.kind == THREE_STATE else tables.timing(run)
+        for kind in (kind for kind in DELAYS + TRANSITIONS if kind in ours):
             index_1, index_2, values = kit_table(library, timing, kind)
-            points = errors(ours[kind], decks.SLEWS, run["loads"], index_1, index_2, values)
+            loads = [load + own_load(pin, kind, index_2) for load in run["loads"]]
+            points = errors(ours[kind], decks.SLEWS, loads, index_1, index_2, values)
             if not points:
                 raise CharacteriseError(f"{arc.label} {kind}: none of our points lies inside the kit's table")
             found.append((arc, kind, points))

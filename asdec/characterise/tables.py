@@ -8,17 +8,23 @@ from pathlib import Path
 import numpy as np
 
 from asdec.characterise import decks, measure, ngspice
-from asdec.characterise.arcs import arcs, cell_entry, condition, states
+from asdec.characterise.arcs import THREE_STATE, arcs, cell_entry, condition, states, three_states, value
 from asdec.characterise.ngspice import CharacteriseError
 from asdec.liberty import worst
 
 ARC_COLUMNS = ["input", "output", "supply", "driven", "side"]
+LINE_COLUMNS = ARC_COLUMNS + ["sense"]
 # the quiet tail of an edge's window, for the leakage drawn meanwhile
 QUIET = 0.3
 
 
 def loads(cell, output):
-    return decks.LOADS_PASSED if output in cell_entry(cell).passed else decks.LOADS_STATIC
+    entry = cell_entry(cell)
+    if output in entry.passed:
+        return decks.LOADS_PASSED
+    if output in dict(entry.three_state):
+        return decks.LOADS_LINE
+    return decks.LOADS_STATIC
 
 
 # RUNS
@@ -32,7 +38,7 @@ def arc_run(arc, corner, netlist, folder):
     for i, slew in enumerate(decks.SLEWS):
         ramp = decks.ramp_time(slew)
         for j, load in enumerate(table_loads):
-            rise, fall, stop = decks.edges(slew, load)
+            rise, fall, stop = decks.edges(slew, load, loads=table_loads)
             wave = ngspice.read_wrdata(folder / f"point_{i}_{j}.txt", ARC_COLUMNS)
             time = wave["time"] * 1e9
             for edge, start, end in (("rise", rise, fall), ("fall", fall, stop)):
@@ -51,6 +57,56 @@ def arc_run(arc, corner, netlist, folder):
                     "supply": supply * vdd, "leakage": quiet * (end - start) * vdd,
                     "inputs": inputs, "load": load, "ramp": ramp,
                 }
+    return {"arc": arc, "loads": table_loads, "points": points}
+
+
+def enable_run(arc, corner, netlist, folder):
+    """Every point of a three-state arc's table: the output enabled from the other rail, and
+    the disable delay of the output held at mid-rail."""
+    folder = Path(folder)
+    table_loads = loads(arc.cell, arc.output)
+    ngspice.run(decks.enable_deck(arc, corner, netlist, table_loads), folder)
+    vdd = corner.vdd
+    out_rising = arc.level == 1
+    points = {"enable": {}, "disable": {}}
+    for i, slew in enumerate(decks.SLEWS):
+        ramp = decks.ramp_time(slew)
+        for j, load in enumerate(table_loads):
+            enable, disable, middle, stop = decks.enable_edges(arc, slew, load, table_loads)
+            wave = ngspice.read_wrdata(folder / f"point_{i}_{j}.txt", LINE_COLUMNS)
+            time = wave["time"] * 1e9
+
+            # ENABLE
+            end = middle if arc.positive else stop
+            crossed = measure.crossing(time, wave["input"], vdd / 2, arc.positive, after=enable)
+            delay = measure.crossing(time, wave["output"], vdd / 2, out_rising, after=enable) - crossed
+            slew_out = measure.slew(time, wave["output"], vdd, out_rising,
+                                    decks.SLEW_LOW, decks.SLEW_HIGH, after=enable)
+            supply = -measure.charge(time, wave["supply"], enable, end) * 1e3
+            quiet = -measure.charge(time, wave["supply"], end - QUIET, end) * 1e3 / QUIET
+            inputs = -measure.charge(time, wave["driven"] + wave["side"], enable, end) * 1e3
+            points["enable"][(i, j)] = {
+                "delay": delay, "slew": slew_out,
+                "supply": supply * vdd, "leakage": quiet * (end - enable) * vdd,
+                "inputs": inputs, "load": load, "ramp": ramp,
+            }
+
+            # DISABLE, until the driver lets go of the output held at mid-rail
+            current = wave["sense"] * (1 if arc.level else -1)
+            until = stop if arc.positive else middle
+            held = float(np.interp(disable, time, current))
+            if not held > decks.HELD_LEAST:
+                raise CharacteriseError(f"{folder}: point {i}, {j}: the driver gives {held * 1e6:.3g} uA "
+                                        "at mid-rail before the disabling edge")
+            crossed = measure.crossing(time, wave["input"], vdd / 2, not arc.positive, after=disable)
+            let_go = measure.last_crossing(time, current, decks.LET_GO * held, disable, until)
+            # its slew is the current's, between the library's thresholds
+            high, low = (measure.last_crossing(time, current, share * held, disable, until)
+                         for share in (decks.SLEW_HIGH, decks.SLEW_LOW))
+            if not low > high:
+                raise CharacteriseError(f"{folder}: point {i}, {j}: the driver's current falls past "
+                                        f"{decks.SLEW_LOW:g} of its held value before {decks.SLEW_HIGH:g}")
+            points["disable"][(i, j)] = {"delay": let_go - crossed, "slew": low - high}
     return {"arc": arc, "loads": table_loads, "points": points}
 
 
@@ -103,24 +159,25 @@ def grid(points, key):
 
 def energy(run, edge, capacitance, vdd):
     """Internal energy of one input edge: from VDD, less leakage, less the load's C V^2 where
-    VDD charged the load (Design review note, case R2).
-
-    Who charged the load is read at the table's largest load, where the load's charge
-    dominates: the inputs did when they delivered at least half of it beyond the switching
-    pin's own charge over swing.
-    """
+    VDD charged the load (Design review note, case R2)."""
     arc = run["arc"]
-    points = run["points"][edge]
-    out_rising = (edge == "rise") == arc.positive
+    own = capacitance * vdd * (1 if edge == "rise" else -1)
+    return edge_energy(run["points"][edge], run["loads"], (edge == "rise") == arc.positive, own, vdd)
+
+
+def edge_energy(points, table_loads, out_rising, own, vdd):
+    """An edge's energy table from VDD less leakage, and less the load's C V^2 where VDD charged
+    a rising output. Who charged the load is read at the table's largest load, where the load's
+    charge dominates: the inputs did when they delivered at least half of it beyond the
+    switching pin's own charge over swing."""
     table = grid(points, "supply") - grid(points, "leakage")
     if not out_rising:
         return table
-    own = capacitance * vdd * (1 if edge == "rise" else -1)
-    largest = points[(len(decks.SLEWS) - 1, len(run["loads"]) - 1)]
+    largest = points[(len(decks.SLEWS) - 1, len(table_loads) - 1)]
     by_inputs = largest["inputs"] - own >= 0.5 * largest["load"] * vdd
     if by_inputs:
         return table
-    return table - np.array(run["loads"])[None, :] * vdd * vdd
+    return table - np.array(table_loads)[None, :] * vdd * vdd
 
 
 def timing(run):
@@ -133,6 +190,26 @@ def timing(run):
         "rise_transition": grid(run["points"][out_rise_edge], "slew"),
         "cell_fall": grid(run["points"][out_fall_edge], "delay"),
         "fall_transition": grid(run["points"][out_fall_edge], "slew"),
+    }
+
+
+def enable_timing(run):
+    """The enable's delay and slew of a three-state run, for the output edge of its level."""
+    points = run["points"]["enable"]
+    edge = "rise" if run["arc"].level else "fall"
+    return {f"cell_{edge}": grid(points, "delay"), f"{edge}_transition": grid(points, "slew")}
+
+
+def combinational(run, capacitance, vdd):
+    """The timing and power entry of one combinational arc run."""
+    arc = run["arc"]
+    out_rise_edge = "rise" if arc.positive else "fall"
+    out_fall_edge = "fall" if arc.positive else "rise"
+    return {
+        "related_pin": arc.pin, "sense": arc.sense, "timing_type": "combinational", "when": arc.when,
+        "loads": run["loads"], "tables": timing(run),
+        "rise_power": energy(run, out_rise_edge, capacitance[f"{out_rise_edge}_capacitance"], vdd),
+        "fall_power": energy(run, out_fall_edge, capacitance[f"{out_fall_edge}_capacitance"], vdd),
     }
 
 
@@ -154,39 +231,89 @@ def merged(entries):
     return {**first, "when": "", "tables": tables, "rise_power": rise_power, "fall_power": fall_power}
 
 
+def arcs_of_pin(entries):
+    """The timing groups of one pin to an output. A pin that switches the output one way under
+    every side state has one group, merged; one that switches it both ways, as a mux's select
+    does, keeps each side state as a group with its own when and sense."""
+    if len({entry["sense"] for entry in entries}) == 1:
+        return [merged(entries)]
+    return list(entries)
+
+
+def three_state_entries(runs, capacitance, vdd):
+    """The enable and the disable group of one pin and three-state output, from its runs at
+    each enabled level, the worst run of a level at every point."""
+    arc = runs[0]["arc"]
+    found = {}
+    for run in runs:
+        level, points = run["arc"].level, run["points"]
+        edge = "rise" if run["arc"].positive else "fall"
+        own = capacitance[f"{edge}_capacitance"] * vdd * (1 if edge == "rise" else -1)
+        delay, slew = enable_timing(run).values()
+        tables = {
+            "delay": delay,
+            "slew": slew,
+            "energy": edge_energy(points["enable"], run["loads"], level == 1, own, vdd),
+            "disable": grid(points["disable"], "delay"),
+            "let_go": grid(points["disable"], "slew"),
+        }
+        if level in found:
+            tables = {kind: worst(found[level][kind], tables[kind]) for kind in tables}
+        found[level] = tables
+    if sorted(found) != [0, 1]:
+        raise CharacteriseError(f"{arc.cell}: {arc.pin} enables {arc.output} at level "
+                                f"{' and '.join(map(str, sorted(found)))} only")
+    low, high = found[0], found[1]
+    common = {"related_pin": arc.pin, "when": "", "loads": runs[0]["loads"]}
+    enable = {**common, "sense": arc.sense, "timing_type": "three_state_enable",
+              "tables": {"cell_rise": high["delay"], "rise_transition": high["slew"],
+                         "cell_fall": low["delay"], "fall_transition": low["slew"]},
+              "rise_power": high["energy"], "fall_power": low["energy"]}
+    # a disable's rise is the output leaving 0, its fall the output leaving 1; its transition is
+    # how fast the driver's current falls, since the floating output itself stays where it was
+    disable = {**common, "sense": "negative_unate" if arc.positive else "positive_unate",
+               "timing_type": "three_state_disable",
+               "tables": {"cell_rise": low["disable"], "rise_transition": low["let_go"],
+                          "cell_fall": high["disable"], "fall_transition": high["let_go"]}}
+    return enable, disable
+
+
 def assemble(cell, corner, arc_runs, capacitances, leakages):
     """The cell's Liberty content at one corner, from its runs."""
     vdd = corner.vdd
+    entry = cell_entry(cell)
     pins = {}
     for found in capacitances:
         pin = pins.setdefault(found["pin"], {"rise": [], "fall": []})
         pin["rise"].append(found["rise"])
         pin["fall"].append(found["fall"])
-    inputs = {}
+    measured = {}
     for name, found in pins.items():
         rise, fall = max(found["rise"]), max(found["fall"])
-        inputs[name] = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": max(rise, fall)}
+        measured[name] = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": max(rise, fall)}
+    names = [name for name, _ in entry.outputs]
+    inputs = {name: found for name, found in measured.items() if name not in names}
 
     outputs = {}
-    for name, function in cell_entry(cell).outputs:
+    floating = dict(entry.three_state)
+    for name, function in entry.outputs:
         outputs[name] = {"function": function, "max_capacitance": loads(cell, name)[-1],
                          "timing": [], "power": []}
+        if name in floating:
+            outputs[name]["three_state"] = floating[name]
+            outputs[name].update(measured.get(name, {}))
     by_path = {}
     for run in arc_runs:
-        arc = run["arc"]
-        edge_pin = {"rise": inputs[arc.pin]["rise_capacitance"], "fall": inputs[arc.pin]["fall_capacitance"]}
-        out_rise_edge = "rise" if arc.positive else "fall"
-        out_fall_edge = "fall" if arc.positive else "rise"
-        by_path.setdefault((arc.output, arc.pin), []).append({
-            "related_pin": arc.pin, "sense": arc.sense, "when": arc.when,
-            "loads": run["loads"], "tables": timing(run),
-            "rise_power": energy(run, out_rise_edge, edge_pin[out_rise_edge], vdd),
-            "fall_power": energy(run, out_fall_edge, edge_pin[out_fall_edge], vdd),
-        })
-    for (output, _), entries in by_path.items():
-        entry = merged(entries)
-        outputs[output]["timing"].append(entry)
-        outputs[output]["power"].append(entry)
+        by_path.setdefault((run["arc"].output, run["arc"].pin), []).append(run)
+    for (output, pin), runs in by_path.items():
+        if runs[0]["arc"].kind == THREE_STATE:
+            enable, disable = three_state_entries(runs, inputs[pin], vdd)
+            outputs[output]["timing"] += [enable, disable]
+            outputs[output]["power"].append(enable)
+            continue
+        entries = arcs_of_pin([combinational(run, inputs[pin], vdd) for run in runs])
+        outputs[output]["timing"] += entries
+        outputs[output]["power"] += entries
 
     leakage = [(condition(state), value) for state, value in leakages]
     return {"inputs": inputs, "outputs": outputs, "leakage": leakage,
@@ -200,8 +327,9 @@ def jobs(cell, corner, netlist, root):
     cell_arcs = arcs(cell)
     for index, arc in enumerate(cell_arcs):
         folder = root / f"arc_{index}"
+        run = enable_run if arc.kind == THREE_STATE else arc_run
         found.append((f"{corner.name} {arc.label}",
-                      lambda arc=arc, folder=folder: arc_run(arc, corner, netlist, folder), "arc"))
+                      lambda arc=arc, folder=folder, run=run: run(arc, corner, netlist, folder), "arc"))
     pins = sorted({arc.pin for arc in cell_arcs})
     for pin in pins:
         others = [other for other in pins if other != pin]
@@ -213,6 +341,16 @@ def jobs(cell, corner, netlist, root):
             found.append((f"{corner.name} {cell} {pin} capacitance {side}",
                           lambda pin=pin, side=side, folder=folder:
                           capacitance_run(cell, corner, netlist, pin, side, folder), "capacitance"))
+    # a three-state output's capacitance, floating at every state that turns it off (Design
+    # review note, case R9)
+    for output, floating in three_states(cell).items():
+        for index, state in enumerate(states(cell)):
+            if not value(floating, dict(state)):
+                continue
+            folder = root / f"capacitance_{output}_{index}"
+            found.append((f"{corner.name} {cell} {output} capacitance {state}",
+                          lambda output=output, state=state, folder=folder:
+                          capacitance_run(cell, corner, netlist, output, state, folder), "capacitance"))
     found.append((f"{corner.name} {cell} leakage",
                   lambda: leakage_run(cell, corner, netlist, root / "leakage"), "leakage"))
     return found

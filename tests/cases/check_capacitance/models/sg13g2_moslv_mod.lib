@@ -1,0 +1,7 @@
+* The parameter defaults of the kit's device wrappers, for the capacitance check's tests
+.subckt sg13_lv_nmos d g s b
++ w=0.35u l=0.34u ng=1 m=1 as=0 ad=0 pd=0 ps=0 rfmode=0 pre_layout=1
+.ends
+.subckt sg13_lv_pmos d g s b
++ w=0.35u l=0.28u ng=1 m=1 as=0 ad=0 pd=0 ps=0 rfmode=0 pre_layout=1
+.ends
