@@ -132,13 +132,26 @@ keeps only the first two.
 Against the kit's own tables
 ----------------------------
 
-``make reference`` runs the same arc runs on the extracted sg13g2_inv_1 and
-sg13g2_nor2_1 at typ and compares each of our table points with the kit's
-typical Liberty, read off its tables by bilinear interpolation. Our 0.01 ns
-slew row lies below the kit's lowest slew and is left out, so each table
-compares 20 points. It gates nothing. The figures below come from one run of
-``make reference`` on commit d4aeeb2. An error is ours less the kit's, over
-the kit's.
+``make reference`` runs the same arc runs on the extracted sg13g2_inv_1,
+sg13g2_nor2_1, sg13g2_mux2_1 and sg13g2_ebufn_2 at typ and compares each of
+our table points with the kit's typical Liberty, read off its tables by
+bilinear interpolation. Our 0.01 ns slew row lies below the kit's lowest slew
+and is left out, so each table compares 20 points. It gates nothing. An error
+is ours less the kit's, over the kit's.
+
+- Each of our arcs takes the kit's timing group whose ``when`` is exactly our
+  side state. Where the kit gives the pin one group with no ``when``, that
+  group serves, and where it gives several and none matches, the comparison
+  fails. The kit gives the mux's S two groups with a ``when`` and one
+  without, so our two S arcs take the two with a ``when``.
+- The three-state arcs are compared with the kit's enable groups. The kit's
+  disable tables are flat along the load, with the transition equal to the
+  delay, so we leave them out.
+- The kit's load index for Z holds Z's own capacitance, so our loads are
+  shifted by it before the kit's tables are read. The shift is checked
+  against the kit's min_capacitance plus the pin's capacitance.
+
+The figures below come from one run of ``make reference`` on commit 1a39190.
 
 .. list-table::
    :header-rows: 1
@@ -158,14 +171,30 @@ the kit's.
      - -1.0%
      - 5.9% of 80 points
      - -2.1%
+   * - sg13g2_mux2_1
+     - 3.3% of 240 points
+     - +0.2%
+     - 3.5% of 240 points
+     - -1.8%
+   * - sg13g2_ebufn_2
+     - 5.5% of 80 points
+     - -5.4%
+     - 3.2% of 80 points
+     - -2.5%
 
 The medians sit within a few percent of the kit's, with no bias in slews.
-Single delays lie from -12.6% to +19.7% of the kit's and single slews from
--18.2% to +15.3%. The largest errors above the kit's fall at 3 and 8 fF with
-the 0.6 ns input slew, where the kit's load index jumps from 1 to 23.4 fF and
-its values between are a straight line. The largest below fall at 30 fF. We
-did not test how much of the spread that interpolation and the kit's input
-waveform cause, against the simulation itself.
+Single delays of the inverter and the NOR2 lie from -12.6% to +19.7% of the
+kit's and single slews from -18.2% to +15.3%. The largest errors above the
+kit's fall at 3 and 8 fF with the 0.6 ns input slew, where the kit's load
+index jumps from 1 to 23.4 fF and its values between are a straight line. The
+largest below fall at 30 fF. We did not test how much of the spread that
+interpolation and the kit's input waveform cause, against the simulation
+itself.
+
+sg13g2_ebufn_2's enabling delay to 0 lies 25.2% below the kit's at the median
+and its enabling delay to 1 down to 38.4% below at single points, while
+``signoff``'s arcs check agrees with our figures for our own driver. We did not
+find what the kit's characteriser does differently for an enable.
 
 Leakage
 -------

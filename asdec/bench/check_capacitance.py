@@ -25,6 +25,7 @@ from pathlib import Path
 
 from asdec.bench.common import BenchError
 from asdec.characterise.decks import corners
+from asdec.characterise.measure import worst
 from asdec.characterise.ngspice import KIT, CharacteriseError
 from asdec.characterise.tables import capacitance_run
 from asdec.count import CountError, device_parts, elements, si_value
@@ -330,18 +331,14 @@ def measured(netlist, corner, folder):
 
 
 def largest(pairs):
-    """The greatest (value, label), the first of equals."""
+    """The greatest (value, label), the first of equals; every value must be above zero."""
     pairs = list(pairs)
     if not pairs:
         raise BenchError("nothing measured")
     for value, label in pairs:
-        if not math.isfinite(value) or value <= 0:
+        if not value > 0:
             raise BenchError(f"{label}: {value:g} F is not above zero")
-    best = pairs[0]
-    for pair in pairs[1:]:
-        if pair[0] > best[0]:
-            best = pair
-    return best
+    return worst(pairs)
 
 
 def difference(hand, found):

@@ -43,21 +43,26 @@ def arc_run(arc, corner, netlist, folder):
             time = wave["time"] * 1e9
             for edge, start, end in (("rise", rise, fall), ("fall", fall, stop)):
                 in_rising = edge == "rise"
-                out_rising = in_rising == arc.positive
-                crossed = measure.crossing(time, wave["input"], vdd / 2, in_rising, after=start)
-                delay = measure.crossing(time, wave["output"], vdd / 2, out_rising, after=start) - crossed
-                slew_out = measure.slew(time, wave["output"], vdd, out_rising,
-                                        decks.SLEW_LOW, decks.SLEW_HIGH, after=start)
-                # charges in pC, from ns and A
-                supply = -measure.charge(time, wave["supply"], start, end) * 1e3
-                quiet = -measure.charge(time, wave["supply"], end - QUIET, end) * 1e3 / QUIET
-                inputs = -measure.charge(time, wave["driven"] + wave["side"], start, end) * 1e3
-                points[edge][(i, j)] = {
-                    "delay": delay, "slew": slew_out,
-                    "supply": supply * vdd, "leakage": quiet * (end - start) * vdd,
-                    "inputs": inputs, "load": load, "ramp": ramp,
-                }
+                points[edge][(i, j)] = edge_point(time, wave, vdd, in_rising, in_rising == arc.positive,
+                                                  start, end, load, ramp)
     return {"arc": arc, "loads": table_loads, "points": points}
+
+
+def edge_point(time, wave, vdd, in_rising, out_rising, start, end, load, ramp):
+    """Delay, slew and charges of one input edge in the window from start to end."""
+    crossed = measure.crossing(time, wave["input"], vdd / 2, in_rising, after=start)
+    delay = measure.crossing(time, wave["output"], vdd / 2, out_rising, after=start) - crossed
+    slew_out = measure.slew(time, wave["output"], vdd, out_rising,
+                            decks.SLEW_LOW, decks.SLEW_HIGH, after=start)
+    # charges in pC, from ns and A
+    supply = -measure.charge(time, wave["supply"], start, end) * 1e3
+    quiet = -measure.charge(time, wave["supply"], end - QUIET, end) * 1e3 / QUIET
+    inputs = -measure.charge(time, wave["driven"] + wave["side"], start, end) * 1e3
+    return {
+        "delay": delay, "slew": slew_out,
+        "supply": supply * vdd, "leakage": quiet * (end - start) * vdd,
+        "inputs": inputs, "load": load, "ramp": ramp,
+    }
 
 
 def enable_run(arc, corner, netlist, folder):
@@ -78,18 +83,8 @@ def enable_run(arc, corner, netlist, folder):
 
             # ENABLE
             end = middle if arc.positive else stop
-            crossed = measure.crossing(time, wave["input"], vdd / 2, arc.positive, after=enable)
-            delay = measure.crossing(time, wave["output"], vdd / 2, out_rising, after=enable) - crossed
-            slew_out = measure.slew(time, wave["output"], vdd, out_rising,
-                                    decks.SLEW_LOW, decks.SLEW_HIGH, after=enable)
-            supply = -measure.charge(time, wave["supply"], enable, end) * 1e3
-            quiet = -measure.charge(time, wave["supply"], end - QUIET, end) * 1e3 / QUIET
-            inputs = -measure.charge(time, wave["driven"] + wave["side"], enable, end) * 1e3
-            points["enable"][(i, j)] = {
-                "delay": delay, "slew": slew_out,
-                "supply": supply * vdd, "leakage": quiet * (end - enable) * vdd,
-                "inputs": inputs, "load": load, "ramp": ramp,
-            }
+            points["enable"][(i, j)] = edge_point(time, wave, vdd, arc.positive, out_rising,
+                                                  enable, end, load, ramp)
 
             # DISABLE, until the driver lets go of the output held at mid-rail
             current = wave["sense"] * (1 if arc.level else -1)

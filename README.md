@@ -31,7 +31,7 @@ configuration. `make report` prints the comparison table of the slices, their 20
 the kit-cell blocks and the paper's gains from the last runs. It gates nothing.
 
 `make lib` characterises the slices at the CI corners into `build/lib`, the central ones and the
-postdecoders into Liberty files of their own, and `make views`
+other slices into Liberty files of their own, and `make views`
 copies the rebuilt LEF and Liberty over the committed ones and rewrites the Verilog models' specify
 blocks from the typical Liberty.
 
@@ -60,7 +60,7 @@ every part of the release that is not built yet. No release is made while it hol
 | configuration | holds |
 |---|---|
 | signoff/asdec.toml | the six central 2-4 slices, with their Liberty corners, benches and planted faults |
-| signoff/periphery.toml | the postdecoder slices, with their own Liberty corners and benches |
+| signoff/periphery.toml | the postdecoder slices, the multiplexer and the line driver, with their own Liberty corners and benches |
 | signoff/arrays.toml | the abutment tiles, the pair tile, the kit-cell equivalents and the 4-16 columns with their benches, and later the other equivalents, arrays and rings |
 
 The `*.limits.toml` files are the specification's part and are locked copies. They are never edited here.
