@@ -476,6 +476,175 @@ rail at the end of each step, and DC and transient leakage agree within
 Every figure in which a slice falls behind its kit block stands in
 ``signoff/pending`` with both values, the 20T slices' too.
 
+Multiplexer and line driver
+---------------------------
+
+The multiplexer and the line driver sit beside their kit cells' blocks on the
+same template. The figures come from ``signoff run`` on signoff/periphery.toml
+and signoff/arrays.toml in one ``.ci/run`` of commit 1a39190 on a clean clone
+pinned to two cores, as ``make report`` printed them there. All four cells
+work every transition at both corners with every driven output within 0.6%
+of VDD of its rail at the end of each step, and DC and transient leakage agree
+within 0.48% in every state.
+
+.. list-table:: Area and wiring
+   :header-rows: 1
+
+   * - Cell
+     - Width (um)
+     - ``area_um2``
+     - ``wiring_fF``
+   * - asdec_mux2_tg
+     - 3.36
+     - 16.86
+     - 4.18
+   * - kit_mux2
+     - 4.80
+     - 23.18
+     - 5.88
+   * - asdec_linedrv_tri
+     - 5.28
+     - 25.29
+     - 7.37
+   * - kit_ebufn2
+     - 4.80
+     - 23.71
+     - 6.40
+
+.. list-table:: Paper bench, worst delay (ps), average power (uW) and PDP (fJ)
+   :header-rows: 1
+
+   * - Cell
+     - Delay typ
+     - Power typ
+     - PDP typ
+     - Delay slow
+     - Power slow
+     - PDP slow
+   * - asdec_mux2_tg
+     - 75.4
+     - 4.482
+     - 0.338
+     - 121.8
+     - 3.622
+     - 0.441
+   * - kit_mux2
+     - 162.7
+     - 6.218
+     - 1.012
+     - 263.4
+     - 4.969
+     - 1.309
+   * - asdec_linedrv_tri
+     - 237.9
+     - 15.107
+     - 3.594
+     - 379.0
+     - 12.155
+     - 4.607
+   * - kit_ebufn2
+     - 357.7
+     - 13.883
+     - 4.966
+     - 565.4
+     - 11.196
+     - 6.330
+
+.. list-table:: Standby leakage of the multiplexers per input state A0 A1 S (pA, DC)
+   :header-rows: 1
+
+   * - State
+     - asdec_mux2_tg typ
+     - kit_mux2 typ
+     - asdec_mux2_tg slow
+     - kit_mux2 slow
+   * - 000
+     - 52.54
+     - 167.3
+     - 576.8
+     - 684.2
+   * - 001
+     - 86.73
+     - 194.9
+     - 894.5
+     - 932.8
+   * - 010
+     - 112.7
+     - 164.2
+     - 904.3
+     - 756.5
+   * - 011
+     - 142.3
+     - 210.4
+     - 998.8
+     - 1368.8
+   * - 100
+     - 108.1
+     - 182.8
+     - 681.2
+     - 1120.3
+   * - 101
+     - 146.9
+     - 191.8
+     - 1222.0
+     - 1005.1
+   * - 110
+     - 47.61
+     - 178.9
+     - 129.2
+     - 808.4
+   * - 111
+     - 81.80
+     - 206.5
+     - 446.8
+     - 1057.0
+
+.. list-table:: Standby leakage of the drivers per input state A OE (pA, DC)
+   :header-rows: 1
+
+   * - State
+     - asdec_linedrv_tri typ
+     - kit_ebufn2 typ
+     - asdec_linedrv_tri slow
+     - kit_ebufn2 slow
+   * - 00, Z floating
+     - 153.3
+     - 104.5
+     - 968.3
+     - 698.3
+   * - 01
+     - 309.8
+     - 254.3
+     - 1689.3
+     - 1097.7
+   * - 10, Z floating
+     - 142.3
+     - 146.0
+     - 690.2
+     - 853.6
+   * - 11
+     - 339.4
+     - 217.3
+     - 2008.2
+     - 754.8
+
+kit_ebufn2's states are listed by our OE, so its TE_B is the complement.
+
+- The multiplexer is 27% smaller than its kit block, with 54% less delay, 28%
+  less power and 67% less PDP at typ. Its transmission gates pass the inputs
+  where sg13g2_mux2_1 restores through an output stage, so the mux's delay
+  leans on the drivers of A0 and A1, as the Cells note says. At typ it leaks
+  less in every state. At slow it leaks more in the states 010 and 101.
+- The line driver is one grid step wider than its block. Its unstacked output
+  stage makes it 33% faster at typ, and it draws 8.8% more power and leaks
+  more in three of the four states at typ, each standing in
+  ``signoff/pending``.
+- The driver's Z floats in two states. At typ, Z in state 10, entered with Z
+  low, ended the 200 us hold 13.1 mV from its operating point and still moved
+  34.5 mV over the last quarter. kit_ebufn2's Z with TE_B low and A high
+  ended 159 mV short and moved 51.6 mV. Both currents had settled within the
+  1% rule.
+
 4-16 columns
 ------------
 
@@ -676,9 +845,9 @@ CI stage times
 
 We hold every CI stage to the budget that the Asdec architecture plan gives it
 for a 2-core machine, and ``.ci/run`` prints each stage's wall time. The times
-below come from one ``.ci/run`` of commit 3a0d63e on a clean clone with an
+below come from one ``.ci/run`` of commit 1a39190 on a clean clone with an
 empty HOME and a read-only copy of the shared folder beside it, pinned to two
-cores with ``taskset -c 0,1`` on an 8-core machine. The whole run took 16
+cores with ``taskset -c 0,1`` on an 8-core machine. The whole run took 19
 minutes and passed.
 
 .. list-table::
@@ -692,40 +861,42 @@ minutes and passed.
      - 3 min
      - install, validate, unit-tests, extract-count, edge-margins,
        hand-checks
-     - 1 min 23 s
+     - 1 min 22 s
    * - Build and extract the cells, tiles, columns and kit-cell blocks
      - 2 min
      - build without the Liberty
-     - 11 s
+     - 12 s
    * - Liberty of 12 slices at 2 corners
      - 14 min
-     - the Liberty within build, 8 slices
-     - 7 min 51 s
+     - the Liberty within build, 10 slices
+     - 8 min 39 s
    * - ``signoff run`` on asdec.toml and periphery.toml
      - 5 min
      - signoff-asdec, signoff-periphery
-     - 2 min 11 s
+     - 2 min 50 s
    * - ``signoff run signoff/arrays.toml``
      - 12 min
      - signoff-arrays, column-check
-     - 4 min 43 s
+     - 5 min 38 s
    * - Die build and ``signoff run signoff/die.toml``
      - 20 min
      - not built
      -
 
 The Liberty line is the sum of what ``asdec.characterise`` printed for the four
-files, 232 s and 223 s for the central slices at typ and slow and 8 s each for
-the postdecoders. Each file's pool ran two ngspice processes at once, as wide
-as the two cores the run was pinned to. A sampler that counted the run's
-ngspice processes every 5 s found two at every sample of the Liberty stage but
-the last few of each file, where fewer jobs than cores were left. Eight of the
-twelve slices take 56% of the budget of all twelve, under their share of
-eight twelfths. The earlier pinned run of commit 038d5fe took 13 min 3 s for
-the same files, because its pool subtracted the machine's load average from
-the cores and so ran one job at a time (design review W2). The arrays line
-holds the columns' 256-transition benches at two corners, the tiles, the pair
-tile and the kit-cell blocks.
+files, 214 s and 216 s for the central slices at typ and slow and 45 s and
+44 s for the postdecoders, the multiplexer and the line driver. Each file's
+pool ran two ngspice processes at once, as wide as the two cores the run was
+pinned to. In the pinned run of commit 3a0d63e, which had the postdecoders
+alone in the periphery files, a sampler that counted the run's ngspice
+processes every 5 s found two at every sample of the Liberty stage but the
+last few of each file, where fewer jobs than cores were left. Ten of the
+twelve slices take 62% of the budget of all twelve, under their share of ten
+twelfths. The pinned run of commit 038d5fe took 13 min 3 s for the six central
+slices and the postdecoders, because its pool subtracted the machine's load
+average from the cores and so ran one job at a time (design review W2). The
+arrays line holds the columns' 256-transition benches at two corners, the
+tiles, the pair tile and the kit-cell blocks.
 
 Pinning to two cores limits the processes to two cores but not to a 2-core
 machine's memory or disk. We did not look at how many workers ``signoff``
