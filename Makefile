@@ -19,10 +19,11 @@ POOL := $(if $(JOBS),--jobs $(JOBS))
 
 SLICES := asdec_dec2to4_cmos asdec_dec2to4_cmos_inv asdec_dec2to4_lp asdec_dec2to4_hp \
 	asdec_dec2to4_lpi asdec_dec2to4_hpi
-PERIPHERY := asdec_postdec_nor2 asdec_postdec_nand2 asdec_mux2_tg asdec_linedrv_tri
+PERIPHERY := asdec_postdec_nor2 asdec_postdec_nand2 asdec_mux2_tg asdec_linedrv_tri \
+	asdec_demux2_pt asdec_demux2_cmos
 CELLS := $(SLICES) $(PERIPHERY)
 COLUMNS := asdec_dec4to16_lp asdec_dec4to16_hp asdec_dec4to16_cmos
-KIT := kit_dec2to4_nor kit_dec2to4_nand kit_nor2 kit_nand2 kit_mux2 kit_ebufn2
+KIT := kit_dec2to4_nor kit_dec2to4_nand kit_nor2 kit_nand2 kit_mux2 kit_ebufn2 kit_demux2
 CONFIGS := signoff/asdec.toml signoff/periphery.toml signoff/arrays.toml
 LIMITS := $(wildcard signoff/*.limits.toml)
 
@@ -129,6 +130,7 @@ handcheck: extract
 	$(PYTHON) -m asdec.bench.check_paper --netlists build/extracted
 	$(PYTHON) -m asdec.bench.check_leakage --netlists build/extracted
 	$(PYTHON) -m asdec.bench.check_capacitance --netlists build/extracted
+	$(PYTHON) -m asdec.bench.check_swing --netlists build/extracted
 
 # A second simulation of the columns' worst delay, which reads signoff's run of arrays.toml
 column-check: extract

@@ -16,6 +16,9 @@ class Cell:
     passed: tuple[str, ...] = ()
     # Liberty three_state condition of each three-state output
     three_state: tuple[tuple[str, str], ...] = ()
+    # the specification's swing as the highest low and the lowest high level, in VDD; an output
+    # held to a reduced swing has no arcs in Liberty, only a direction
+    swing: tuple[float, float] = (0.1, 0.9)
     # the columns are judged by their own bench and carry no Liberty
     liberty: bool = True
 
@@ -40,6 +43,7 @@ def minterms(inputs, prefix):
 
 DECODE_4TO16 = minterms(("A", "B", "C", "D"), "D")
 MUX = "(A0 & !S) | (A1 & S)"
+DEMUX = (("Y0", "A & !S"), ("Y1", "A & S"))
 
 CELLS = {
     # SLICES
@@ -63,8 +67,10 @@ CELLS = {
     "asdec_postdec_nand2": Cell("postdecoder NAND2", 2, 2, tracks=("A", "B"), outputs=(("Y", "!(A & B)"),)),
     "asdec_mux2_tg": Cell("2-1 multiplexer, transmission gates", 3, 3, tracks=("S", "A0", "A1", "SN"),
                           outputs=(("Y", MUX),), passed=("Y",)),
-    "asdec_demux2_pt": Cell("1-2 demultiplexer, pass transistors", 5, 1),
-    "asdec_demux2_cmos": Cell("1-2 demultiplexer, static CMOS", 7, 7),
+    "asdec_demux2_pt": Cell("1-2 demultiplexer, pass transistors", 5, 1, tracks=("A", "S", "SN"),
+                            outputs=DEMUX, passed=("Y0", "Y1"), swing=(0.1, 0.55)),
+    "asdec_demux2_cmos": Cell("1-2 demultiplexer, static CMOS", 7, 7, tracks=("A", "S", "SN"),
+                              outputs=DEMUX),
     "asdec_linedrv_tri": Cell("tristate line driver", 6, 6, tracks=("A", "OE", "OEN", "PG"), outputs=(("Z", "A"),),
                               three_state=(("Z", "!OE"),)),
 
@@ -96,4 +102,5 @@ KIT_BLOCKS = {
     # sg13g2_ebufn_2 is enabled by TE_B low; its bench drives TE_B with the complement of OE
     "kit_ebufn2": Cell("kit-cell equivalent of asdec_linedrv_tri", 4, 4, outputs=(("Z", "A"),),
                        three_state=(("Z", "TE_B"),)),
+    "kit_demux2": Cell("kit-cell equivalent of both demultiplexers", 7, 7, outputs=DEMUX),
 }

@@ -1,4 +1,4 @@
-"""Kit-cell equivalents of the 2-4 decoder, postdecoder, multiplexer and driver slices, built of
+"""Kit-cell equivalents of the 2-4 decoder, postdecoder, multiplexer, demultiplexer and driver slices, built of
 sg13g2_stdcell instances on the slice template with our own Metal2 tracks and output pins."""
 
 import argparse
@@ -12,7 +12,7 @@ from asdec import template as T
 from asdec.layout import M2_WIDTH, VIA, VIA_END, VIA_SIDE, Slice, row_trans, write_gds
 from asdec.lef import SUPPLIES
 from asdec.slices.drivers import DRIVER_TRACKS, PIN_SPANS as DRIVER_SPANS
-from asdec.slices.muxes import MUX_TRACKS, PIN_SPANS as MUX_SPANS
+from asdec.slices.muxes import DEMUX_PIN_SPANS, DEMUX_TRACKS, MUX_TRACKS, PIN_SPANS as MUX_SPANS
 from asdec.slices.postdecoders import PIN_SPAN, POSTDECODER_TRACKS
 from asdec.tiles import Kit, label_pins, read_kit
 
@@ -21,6 +21,7 @@ NOR = "sg13g2_nor2_1"
 NAND = "sg13g2_nand2_1"
 MUX = "sg13g2_mux2_1"
 BUFFER = "sg13g2_ebufn_2"
+AND = "sg13g2_and2_1"
 FILLS = ("sg13g2_fill_2", "sg13g2_fill_1")
 
 ROWS = 4
@@ -42,6 +43,15 @@ EBUFN2_WIDTH = 4.80
 MUX_INPUTS = ("A0", "A1", "S")
 # TE_B takes the track of the driver's OE
 BUFFER_TRACKS = {"A": "A", "TE_B": "OE"}
+
+# The inverter and the and2_1 fill 3.84 um side by side. With the inverter at the left edge, a
+# via on its input pin puts Metal2 in the left margin or our Metal1 within 0.17 um of its output,
+# so the demultiplexer block is a site wider and S's via sits left of the pin.
+DEMUX2_WIDTH = 4.32
+DEMUX_INPUTS = ("A", "S")
+# SN runs on our Metal1 from the foot of the inverter's output to the and2_1's A pin, level
+# with the bottom of the inverter's output Metal1 and the top of the pin
+BRIDGE = (0.61, 0.96)
 
 # VIA PLACEMENT
 HALF = VIA / 2
@@ -455,6 +465,45 @@ def ebufn2(library):
     return b
 
 
+# DEMULTIPLEXER
+def demux2(library):
+    """kit_demux2: Y0 = A S' in row 0 and Y1 = A S in row 1, each of one and2_1, with the
+    inverter of S beside Y0's gate.
+
+    Our A drives each gate's B input, whose series device sits at VSS, and S or SN its A input.
+    That keeps SN on Metal1 from the inverter to the A pin beside it, at the cost of comparing
+    A's delay crosswise with our slices.
+    """
+    tracks = {net: DEMUX_TRACKS[net] for net in DEMUX_INPUTS}
+    b = Block("kit_demux2", library, rows=2, width=DEMUX2_WIDTH, tracks=tracks, inputs=DEMUX_INPUTS)
+
+    # Y0. The inverter's input pin lies right of S's track, so the via sits under the track on
+    # our Metal1 from the pin.
+    inv, gate = b.row(0, (INVERTER, 0.48), (AND, 1.92))
+    given = inv.pin("A")
+    x = b.track("S")
+    b.connect(0, "S", x, low(given), b.extend(0, x, low(given), given))
+    made, first = inv.pin("Y"), gate.pin("A")
+    b.m1(made.left, BRIDGE[0], first.left + SIDE + END, BRIDGE[1], 0)
+    second = gate.pin("B")
+    b.connect(0, "A", second.left + SIDE, low(second), second)
+    out = gate.pin("X")
+    x = out.right - SIDE
+    b.output(0, "Y0", x, low(out), out, drop=x)
+
+    # Y1, the gate a site from the left edge
+    (gate,) = b.row(1, (AND, 0.48))
+    for net, kit_pin in (("S", "A"), ("A", "B")):
+        pin = gate.pin(kit_pin)
+        b.connect(1, net, toward(pin, b.track(net)), low(pin), pin)
+    out = gate.pin("X")
+    x = out.right - SIDE
+    b.output(1, "Y1", x, low(out), out, drop=x)
+
+    b.tracks(spans={net: DEMUX_PIN_SPANS[net] for net in DEMUX_INPUTS})
+    return b
+
+
 BLOCKS = {
     "kit_dec2to4_nor": dec2to4_nor,
     "kit_dec2to4_nand": dec2to4_nand,
@@ -462,6 +511,7 @@ BLOCKS = {
     "kit_nand2": nand2,
     "kit_mux2": mux2,
     "kit_ebufn2": ebufn2,
+    "kit_demux2": demux2,
 }
 
 

@@ -103,9 +103,15 @@ def cell_group(name, area, content):
             ("fall_capacitance", float(f"{found['fall_capacitance']:.6g}")),
         ])))
     for pin, found in content["outputs"].items():
+        pairs = [("direction", "output"), ("function", EscapedString(found["function"]))]
+        if found.get("held"):
+            # held to a reduced swing, which no delay or slew table could hold
+            if found["timing"] or found["power"] or "max_capacitance" in found:
+                raise LibertyError(f"{name}: output {pin} is held to a reduced swing but has arcs or a load")
+            groups.append(Group("pin", [pin], attributes(pairs)))
+            continue
         if not found["timing"]:
             raise LibertyError(f"{name}: output {pin} has no arc")
-        pairs = [("direction", "output"), ("function", EscapedString(found["function"]))]
         if "three_state" in found:
             # a floating output loads the line it shares (Design review note, case R9)
             measured = [found.get(key) for key in ("capacitance", "rise_capacitance", "fall_capacitance")]

@@ -18,6 +18,16 @@ PAPER = {
     "asdec_dec4to16_hp": {"power": 6.5, "delay": 9.3, "pdp": 15.3},
 }
 
+# "Performance analysis of 1:2 demultiplexers in pass-transistor and CMOS logic", Table 2 (power
+# in uW and delay in ps, at its own process and supply) and Section III (the 6T in half the area
+# of the 14T, as percent less)
+STUDY = {
+    "asdec_demux2_pt": {"power": 4.65, "delay": 2100.0},
+    "asdec_demux2_cmos": {"power": 20.36, "delay": 12200.0},
+}
+STUDY_AREA = 50.0
+STUDY_PAIR = ("asdec_demux2_pt", "asdec_demux2_cmos")
+
 # each slice, its conventional counterpart and the counterpart's kit-cell block
 PAIRS = {
     "asdec_dec2to4_lp": ("asdec_dec2to4_cmos", "kit_dec2to4_nor"),
@@ -29,15 +39,19 @@ PAIRS = {
     "asdec_postdec_nor2": (None, "kit_nor2"),
     "asdec_postdec_nand2": (None, "kit_nand2"),
     "asdec_mux2_tg": (None, "kit_mux2"),
+    "asdec_demux2_pt": ("asdec_demux2_cmos", "kit_demux2"),
+    "asdec_demux2_cmos": (None, "kit_demux2"),
     "asdec_linedrv_tri": (None, "kit_ebufn2"),
     "asdec_dec4to16_lp": ("asdec_dec4to16_cmos", None),
     "asdec_dec4to16_hp": ("asdec_dec4to16_cmos", None),
     "asdec_dec4to16_cmos": (None, None),
 }
 
+# slices whose counterpart's kit-cell block is their own equivalent too
+SHARED_KIT = ("asdec_demux2_pt",)
 # slices that the plan compares with a kit-cell equivalent of their own
 KIT_EQUIVALENTS = {cell: kit for cell, (counterpart, kit) in PAIRS.items()
-                   if counterpart is None and kit is not None}
+                   if kit is not None and (counterpart is None or cell in SHARED_KIT)}
 # the columns have the paper bench alone
 NO_LEAKAGE = ("asdec_dec4to16_lp", "asdec_dec4to16_hp", "asdec_dec4to16_cmos")
 
@@ -45,9 +59,11 @@ NO_LEAKAGE = ("asdec_dec4to16_lp", "asdec_dec4to16_hp", "asdec_dec4to16_cmos")
 PREFIXES = {
     "asdec": {"asdec_dec2to4_" + short: short for short in ("cmos", "cmos_inv", "lp", "hp", "lpi", "hpi")},
     "periphery": {"asdec_postdec_nor2": "nor2", "asdec_postdec_nand2": "nand2",
-                  "asdec_mux2_tg": "mux2", "asdec_linedrv_tri": "linedrv"},
+                  "asdec_mux2_tg": "mux2", "asdec_linedrv_tri": "linedrv",
+                  "asdec_demux2_pt": "demux2_pt", "asdec_demux2_cmos": "demux2_cmos"},
     "arrays": {"kit_dec2to4_nor": "nor", "kit_dec2to4_nand": "nand", "kit_nor2": "kit_nor2",
                "kit_nand2": "kit_nand2", "kit_mux2": "kit_mux2", "kit_ebufn2": "kit_ebufn2",
+               "kit_demux2": "kit_demux2",
                "asdec_dec4to16_lp": "col_lp", "asdec_dec4to16_hp": "col_hp",
                "asdec_dec4to16_cmos": "col_cmos"},
 }
@@ -193,6 +209,36 @@ def figure_rows(runs, corner):
     return groups
 
 
+def study_gains():
+    """The study's percent less of the 6T than the 14T, None where it gives no figure."""
+    ours, theirs = (STUDY[cell] for cell in STUDY_PAIR)
+    found = {name: gain(ours[name], theirs[name]) if name in ours and name in theirs else None
+             for name in MEASURES}
+    found["area"] = STUDY_AREA
+    return found
+
+
+def study_lines(runs, corner):
+    """The 6T against the 14T in every figure and state, beside the study's gains."""
+    cell, counterpart = STUDY_PAIR
+    ours, theirs = figures_of(runs, cell, corner), figures_of(runs, counterpart, corner)
+    study = study_gains()
+    lines = [f"{cell} against {counterpart} at {corner}, percent less, a cost negative, beside "
+             "the pass-transistor demultiplexer study (Table 2, Section III)", ""]
+    lines.append(f"{'figure':12} {cell:>18} {counterpart:>18} {'percent less':>13} {'study':>7}")
+    units = {"area": "um2", "delay": "ps", "power": "uW", "pdp": "fJ"}
+    for name in ("area",) + MEASURES:
+        given = f"{study[name]:7.1f}" if study[name] is not None else f"{'-':>7}"
+        lines.append(f"{name + ' ' + units[name]:12} {ours[name]:18.4g} {theirs[name]:18.4g} "
+                     f"{gain(ours[name], theirs[name]):13.1f} {given}")
+    for state in states_of(cell):
+        lines.append(f"{'leak ' + state + ' pA':12} {ours[state]:18.4g} {theirs[state]:18.4g} "
+                     f"{gain(ours[state], theirs[state]):13.1f} {'-':>7}")
+    lines += ["", "The study gives power and delay at its own process and supply, and the area "
+              "of the 6T as half that of the 14T. It gives no PDP or leakage."]
+    return lines
+
+
 def table(runs, pending):
     lines = []
     for corner in corners_of(runs):
@@ -204,8 +250,11 @@ def table(runs, pending):
                 lines.append("")
             lines.append(header)
             lines += rows
-        lines += ["", "A state reads A0 A1 S on the multiplexers, A OE on the line drivers "
-                  "(kit_ebufn2 with TE_B the complement of OE) and A B on every other cell."]
+        lines += ["", "A state reads A0 A1 S on the multiplexers, A S on the demultiplexers, A OE on "
+                  "the line drivers (kit_ebufn2 with TE_B the complement of OE) and A B on every other cell."]
+        lines += ["Delays run from 50% of the input's swing to 50% of VDD, but on asdec_demux2_pt, held to a "
+                  "reduced swing, to half way between the output's levels at the ends of the step before and "
+                  "its own."]
         lines += ["", f"Percent less than the counterpart at {corner}, a cost negative, "
                   "leakage as the mean of the states", ""]
         lines.append(f"{'slice':24} {'against':24} {'area':>7} {'delay':>7} {'power':>7} {'PDP':>7} "
@@ -222,7 +271,7 @@ def table(runs, pending):
                     row += f" {'-':>8}"
                 else:
                     row += f" {gain(ours['leakage'], theirs['leakage']):8.1f}"
-                if other == counterpart:
+                if other == counterpart and cell in PAPER:
                     paper = PAPER[cell]
                     row += f" {paper['delay']:12.1f} {paper['power']:12.1f} {paper['pdp']:10.1f}"
                 lines.append(row)
@@ -232,6 +281,8 @@ def table(runs, pending):
             ours, theirs = figures_of(runs, cell, corner), figures_of(runs, kit, corner)
             lines.append(f"{cell:24} {kit:24}" + "".join(
                 f" {state} {gain(ours[state], theirs[state]):6.1f}" for state in states_of(cell)))
+        lines.append("")
+        lines += study_lines(runs, corner)
         lines.append("")
 
     lines += [f"Paper gains missed at {JUDGED}", ""]

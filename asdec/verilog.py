@@ -3,7 +3,8 @@ python -m asdec.verilog --lib lib/asdec_typ_1p20V_25C.lib CELL ...
 
 The function of each model is written with the cell; only the block between specify and
 endspecify is ours to rewrite. Each path takes its delays at the second slew and the middle
-load of its tables, a point inside the tables' range.
+load of its tables, a point inside the tables' range. A cell whose outputs are all held to a
+reduced swing has no arcs and so no specify block.
 """
 
 import argparse
@@ -13,6 +14,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 from liberty.types import select_cell
+
+from asdec.characterise.arcs import ArcError, cell_entry, held
 
 SLEW_INDEX = 1
 LOAD_INDEX = 2
@@ -95,17 +98,28 @@ def paths(library, cell):
             when = condition(attribute(timing, "when"))
             written.append(f"\t\t{when}({related} => {output}) = ({rise:.4f}, {fall:.4f});")
         lines += [three_state_path(line, output, enables[line]) if line in enables else line for line in written]
-    if not lines:
+    if not lines and not all_held(cell):
         raise VerilogError(f"{cell} has no timing arc in the Liberty")
     return lines
 
 
+def all_held(cell):
+    try:
+        outputs = [name for name, _ in cell_entry(cell).outputs]
+        return bool(outputs) and held(cell) == outputs
+    except ArcError as error:
+        raise VerilogError(str(error)) from None
+
+
 def rewrite(text, cell, lib_name, lines):
-    block = "\n".join([f"\n\t// SPECIFY, written by asdec.verilog from {lib_name}", "\tspecify",
-                       *lines, "\tendspecify\n"])
+    """The model with its specify block written from the lines, or with none for no lines."""
     text = BLOCK.sub("", text)
     if not END.search(text):
         raise VerilogError(f"the model of {cell} does not end in endmodule")
+    if not lines:
+        return text
+    block = "\n".join([f"\n\t// SPECIFY, written by asdec.verilog from {lib_name}", "\tspecify",
+                       *lines, "\tendspecify\n"])
     return END.sub(block + "\nendmodule\n", text)
 
 

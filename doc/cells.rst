@@ -1,13 +1,13 @@
 Cells
 =====
 
-Asdec has six 2-4 line-decoder slices, two postdecoder slices, a multiplexer
-and a line driver. Four of the 2-4 slices are the mixed-logic decoders of
-"Design of Low-Power High-Performance 2-4 and 4-16 Mixed-Logic Line Decoders"
-(Balobas and Konofaos), whose TGL and DVL gates are described in Section II
-and whose decoders are described in Section III. The other two are the static
-20T decoders they are compared with. All ten sit on the row template of the
-Slice template note.
+Asdec has six 2-4 line-decoder slices, two postdecoder slices, a multiplexer,
+a line driver and two demultiplexers. Four of the 2-4 slices are the
+mixed-logic decoders of "Design of Low-Power High-Performance 2-4 and 4-16
+Mixed-Logic Line Decoders" (Balobas and Konofaos), whose TGL and DVL gates are
+described in Section II and whose decoders are described in Section III. The
+other two are the static 20T decoders they are compared with. All twelve sit
+on the row template of the Slice template note.
 
 What the six share
 ------------------
@@ -1752,4 +1752,318 @@ netlist of ``signoff extract`` holds 14 lines. lvs merges the fingers, and
 ``asdec.count`` counts lines of one model, gate, channel nets and length once,
 which gives the plan's 6/6.
 
-``make pictures`` draws both slices in ``build/pictures``.
+Demultiplexers
+--------------
+
+The two 1:2 demultiplexers are those of the pass-transistor demultiplexer
+study ("Performance analysis of 1:2 demultiplexers in pass-transistor and CMOS
+logic", Sections II and III). Each takes two rows of 3.78 um, Y0 in row 0 and
+Y1 in the mirrored row 1, so VSS lies at both edges as in the 2-4 slices.
+Y0 = A S' and Y1 = A S, so the selected output follows A and the other is
+held low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Circuit
+     - Transistors (N/P)
+     - Width x height
+   * - asdec_demux2_pt
+     - An inverter of S, an nMOS pass device from A and an nMOS pull-down on
+       each output
+     - 6 (5/1)
+     - 2.880 x 7.560 um
+   * - asdec_demux2_cmos
+     - An inverter of S and two AND2 gates, each a NAND2 and an inverter
+     - 14 (7/7)
+     - 3.360 x 7.560 um
+
+asdec_demux2_pt
+~~~~~~~~~~~~~~~
+
+The selected output is charged from A through an nMOS, so its high level is
+VDD less a body-affected threshold and creeps up in subthreshold for hundreds
+of nanoseconds. The pull-down of the other output is gated by the complement
+of its pass device's gate, so a deselected output is driven low and never
+floats. The cell is held to the specification's reduced swing, a high level of
+at least 0.55 VDD and a low level within 0.1 VDD of VSS, and its Y pins carry
+only a direction and a function in Liberty (design review R10).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Type
+     - W (um)
+     - L (um)
+     - Drain
+     - Gate
+     - Source
+     - Body
+   * - XN0
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - SN
+     - S
+     - VSS
+     - VSS
+   * - XP0
+     - sg13_lv_pmos
+     - 1.12
+     - 0.13
+     - SN
+     - S
+     - VDD
+     - VDD
+   * - XN1
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - Y0
+     - SN
+     - A
+     - VSS
+   * - XN2
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - Y0
+     - S
+     - VSS
+     - VSS
+   * - XN3
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - Y1
+     - S
+     - A
+     - VSS
+   * - XN4
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - Y1
+     - SN
+     - VSS
+     - VSS
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - x span
+     - y span
+   * - S
+     - input
+     - Metal2, track 1
+     - 0.620 to 0.820
+     - 0.400 to 7.160
+   * - A
+     - input
+     - Metal2, track 3
+     - 1.580 to 1.780
+     - 0.400 to 7.160
+   * - Y0
+     - output
+     - Metal2
+     - row 0, to the right edge
+     - 1.790 to 1.990
+   * - Y1
+     - output
+     - Metal2
+     - row 1, to the right edge
+     - 5.570 to 5.770
+   * - VDD
+     - inout, power
+     - Metal1
+     - the full width
+     - 3.560 to 4.000
+   * - VSS
+     - inout, ground
+     - Metal1
+     - the full width
+     - -0.220 to 0.220 and 7.340 to 7.780
+
+SN runs on track 5 from x = 2.540 to 2.740 um between the two output pins and
+is no pin.
+
+asdec_demux2_cmos
+~~~~~~~~~~~~~~~~~
+
+Each AND2 is a NAND2 of A and S or SN and an inverter. In each NAND2 the nMOS
+of A sits at VSS and that of S or SN at the NAND2's output N0 or N1, with S0
+and S1 the series nodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Type
+     - W (um)
+     - L (um)
+     - Drain
+     - Gate
+     - Source
+     - Body
+   * - XN0
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - SN
+     - S
+     - VSS
+     - VSS
+   * - XP0
+     - sg13_lv_pmos
+     - 1.12
+     - 0.13
+     - SN
+     - S
+     - VDD
+     - VDD
+   * - XN1
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - S0
+     - A
+     - VSS
+     - VSS
+   * - XN2
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - N0
+     - SN
+     - S0
+     - VSS
+   * - XP1
+     - sg13_lv_pmos
+     - 1.12
+     - 0.13
+     - N0
+     - A
+     - VDD
+     - VDD
+   * - XP2
+     - sg13_lv_pmos
+     - 1.12
+     - 0.13
+     - N0
+     - SN
+     - VDD
+     - VDD
+   * - XN3
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - Y0
+     - N0
+     - VSS
+     - VSS
+   * - XP3
+     - sg13_lv_pmos
+     - 1.12
+     - 0.13
+     - Y0
+     - N0
+     - VDD
+     - VDD
+   * - XN4
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - S1
+     - A
+     - VSS
+     - VSS
+   * - XN5
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - N1
+     - S
+     - S1
+     - VSS
+   * - XP4
+     - sg13_lv_pmos
+     - 1.12
+     - 0.13
+     - N1
+     - A
+     - VDD
+     - VDD
+   * - XP5
+     - sg13_lv_pmos
+     - 1.12
+     - 0.13
+     - N1
+     - S
+     - VDD
+     - VDD
+   * - XN6
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - Y1
+     - N1
+     - VSS
+     - VSS
+   * - XP6
+     - sg13_lv_pmos
+     - 1.12
+     - 0.13
+     - Y1
+     - N1
+     - VDD
+     - VDD
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - x span
+     - y span
+   * - S
+     - input
+     - Metal2, track 1
+     - 0.620 to 0.820
+     - 0.400 to 7.160
+   * - A
+     - input
+     - Metal2, track 4
+     - 2.060 to 2.260
+     - 0.400 to 7.160
+   * - Y0
+     - output
+     - Metal2
+     - row 0, to the right edge
+     - 1.790 to 1.990
+   * - Y1
+     - output
+     - Metal2
+     - row 1, to the right edge
+     - 5.570 to 5.770
+   * - VDD
+     - inout, power
+     - Metal1
+     - the full width
+     - 3.560 to 4.000
+   * - VSS
+     - inout, ground
+     - Metal1
+     - the full width
+     - -0.220 to 0.220 and 7.340 to 7.780
+
+S runs on the same track in both demultiplexers. A takes track 3 in the
+pass-transistor slice and track 4 in the CMOS slice, because at 3.36 um the
+CMOS slice's A cannot use track 3.
+
+``make pictures`` draws every slice in ``build/pictures``.

@@ -121,6 +121,26 @@ The line driver's Z is three-state with ``three_state : "!OE"``.
   the larger kept (design review of the plan, finding R9). The writer refuses
   a three-state output without one.
 
+asdec_demux2_pt's outputs are held to a reduced swing, given in
+``asdec.cells`` as the highest low and the lowest high level, 0.1 and
+0.55 VDD. An output held so has no arcs, power or max_capacitance, only a
+direction and a function, and its Verilog model has no specify block (design
+review R10). Its inputs still get a capacitance, and every input state a
+leakage. ``signoff/periphery.toml`` gives the cell ``levels`` at the same
+swing, written with ``vdd`` because a plain number there is read as volts,
+so that the logic check judges Y0 and Y1 at that swing.
+
+- ``signoff`` measures an input's capacitance with each output at the smallest
+  load of its tables, or 2 fF where an output has no table, while we measure
+  with the outputs unloaded. A drives Y0 and Y1 through the pass devices, so
+  for A the two differ most. In the run of ``signoff run
+  build/scratch_libdemux/periphery_demux.toml`` on the extracted slice, its
+  figures for A were 1.32 times ours at typ and 1.30 times at slow, inside the
+  factor of 1.35 it allows. On the schematic alone they were further apart
+  than that.
+- With no max_capacitance on Y0 and Y1, nothing in Liberty bounds the load
+  that A's driver cannot see (design review S2).
+
 Each library holds only the table templates its cells use.
 
 ``asdec.verilog`` writes each Verilog model's specify block from the typical
@@ -313,6 +333,32 @@ The two must agree within 40%, so that a factor of 2 either way fails, and a
 unit test plants both. We leave out the junctions' fall with reverse bias
 over the swing, about 16% of the junction terms, and the overlap's own bias
 dependence.
+
+Reduced swing
+~~~~~~~~~~~~~
+
+asdec_demux2_pt is judged at its reduced swing. Its errors are the samples at
+the end of a step that lie outside it, a low more than 0.1 VDD from VSS or a
+high below 0.55 VDD, and the bench prints each output's highest low and
+lowest high level, Y0 and Y1 apart, which spec rows bound on both sides, the
+low within -0.1 and 0.1 VDD and the high within 0.55 and 1.1 VDD. Its delay
+runs from 50% of the input's swing to half way between the output's level at
+the end of the step before and at the end of its own step. For a rise from VSS
+that is half the level the output reaches, not VDD/2. A falling output ends
+near 0 V, so half its end level would give no crossing. asdec_demux2_cmos and
+kit_demux2 keep the full-swing rules.
+
+``make handcheck`` runs ``asdec.bench.check_swing``. It takes each output's
+lowest high level at the end of a step of the paper bench at typ and holds it
+against VDD less the threshold of that output's pass device. ngspice's
+operating point gives the threshold as the PSP instance's vth, with A and the
+device's gate at VDD and the output, its source, forced to the measured level,
+so that the threshold holds the body effect of that level. The two must agree
+within 10%. On the extracted slice the level lies 16.7% above VDD less the
+threshold, because at the end of a 2 ns step the pass device still conducts
+in subthreshold. The check lists that miss in ``signoff/pending`` with its
+figure and reads it there, so that it prints OPEN and fails again on any other
+figure.
 
 Average power
 -------------

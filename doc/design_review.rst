@@ -80,7 +80,9 @@ current build has of it. "Built" means that the covering check runs in
        states and sees state 11, entered from 10, fail with a 5 us hold, and
        ``test_short_hold_of_the_driver_with_oe_low_after_z_low_fails`` sees
        the line driver's state with OE low and A high, entered with Z low,
-       17.9% apart after 5 us at typ. The demux is not built, and the cold
+       17.9% apart after 5 us at typ. The demux at A = S = 1 agrees with its
+       operating point within 0.001% after the full hold, and a unit test
+       runs a 5 us hold on it that the settling check refuses. The cold
        corner waits for ``make corners``.
    * - R4
      - An analog configuration with two corners does not run
@@ -143,7 +145,10 @@ current build has of it. "Built" means that the covering check runs in
        direction, and its ring stage delay comes from a two-stage bench.
      - ``signoff run`` with no Y arcs on asdec_demux2_pt, and its rings
        against prediction at typ and slow.
-     - Not built. Waits for the demux, Liberty and the rings.
+     - Built in part. asdec_demux2_pt's Y pins carry only a direction and a
+       function in the periphery Liberty, ``signoff/periphery.toml`` gives
+       them ``levels`` at the reduced swing, and its bench's swing rows bound
+       both levels of each output. The rings wait for the ring benches.
    * - S1
      - The leakage formula cancels leakage that leaves through a low input
      - high

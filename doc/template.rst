@@ -260,6 +260,25 @@ block's 4.80 um.
   Metal1 and runs under both tracks to its drop at x = 4.22 um. The block is
   enabled by TE_B low, and the bench drives TE_B with OE's complement.
 
+kit_demux2 stands for both demultiplexers. It is two rows and 4.32 um wide,
+with Y0 in row 0 and Y1 in the mirrored row 1.
+
+- Row 0 holds an sg13g2_fill_1, the sg13g2_inv_1 of S and the sg13g2_and2_1 of
+  Y0. Row 1 holds the sg13g2_and2_1 of Y1 a site from the left edge, with fill
+  cells after it.
+- S and A arrive on the pass-transistor demultiplexer's tracks 1 and 3 over
+  both rows, one grid step left of the CMOS slice's A track.
+- SN runs on our Metal1 from the foot of the inverter's output to the A pin of
+  Y0's gate beside it, and never reaches Metal2.
+- Our A drives each gate's B input, whose series nMOS sits at VSS, as A's does
+  in asdec_demux2_cmos.
+- The inverter and the and2_1 fill 3.84 um. With the inverter at the left
+  edge, a via on its input pin would put Metal2 in the left margin or our
+  Metal1 within 0.17 um of the inverter's output, so the block is one site
+  wider.
+- Each output leaves its gate's X pin on the right and drops to the row's
+  middle, at x = 4.09 um in row 0 and 2.65 um in row 1.
+
 Joined supplies
 ---------------
 
@@ -317,6 +336,13 @@ in ``build/pictures``, and the Cells note gives each slice's devices.
      - An inverter of OE, a NAND2, a NOR2 and a two-finger output stage
        (12 transistors)
      - 5.280 x 3.780 um
+   * - asdec_demux2_pt
+     - An inverter of S, two nMOS pass devices and two nMOS pull-downs
+       (6 transistors)
+     - 2.880 x 7.560 um
+   * - asdec_demux2_cmos
+     - An inverter of S and two AND2 gates (14 transistors)
+     - 3.360 x 7.560 um
 
 The outputs, VDD and VSS are the same in all six 2-4 slices apart from the output
 pins' left ends. The inverting slices name their outputs I0 to I3. Each output
@@ -583,6 +609,33 @@ its own with the nMOS and pMOS fingers in shared columns but on separate gates.
      - 1.285 to 3.070
 
 Z's vias sit at x = 4.565 um, and its pin runs from there to the right edge.
+
+The demultiplexer slices
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both demultiplexers hold Y0 in row 0 and Y1 in the mirrored row 1, so they
+have VSS at both edges and place as the four-row slices do. S takes track 1 in
+both and the inverter of S stands in row 0 at the multiplexer's place, with
+its S pad under the S track. The input pins run over both rows from 0.400 to
+7.160 um.
+
+- In asdec_demux2_pt each row is one diffusion run of the A strip, the pass
+  gate, the output, the pull-down's gate and VSS, from x = 1.605 um at the
+  0.255 um strip pitch. S gates take lane L and SN gates lane U. SN has
+  track 5 of its own and reaches Metal1 in the empty pMOS band of each row,
+  between the two output pins. Three track nets over both rows, two grid steps
+  apart, need tracks 1, 3 and 5, so 2.88 um is the least width. A is on
+  track 3.
+- In asdec_demux2_cmos each row is one run of the NAND2's pMOS strip and VDD,
+  the gate of S or SN, the gate of A, the shared supply, the inverter's gate
+  and the output, from x = 1.335 um. The NAND2's output joins its strips on
+  Metal2 between the S and A tracks and reaches the inverter along lane U. No
+  order puts the inverter of S, the NAND2 and the output inverter in one run
+  at 2.88 um, and at 3.36 um A cannot use track 3, so A is on track 4.
+
+The largest coupling between the track nets is between S and SN, 0.551 fF in
+the pass-transistor slice and 0.246 fF in the CMOS slice, in the netlists of
+``signoff extract``.
 
 Columns
 -------

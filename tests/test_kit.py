@@ -7,12 +7,13 @@ import klayout.db as db
 import pytest
 
 from asdec import template as T
-from asdec.kit import (BUFFER, BUFFER_FOOT, EBUFN2_WIDTH, FILLS, MUX, MUX2_WIDTH, NAND, NAND2_WIDTH, NAND_DRAIN,
-                       NOR, NOR2_WIDTH, SIDE, WIDTH, Block, KitError, enclosed, main, mux2, toward)
+from asdec.kit import (AND, BUFFER, BUFFER_FOOT, DEMUX2_WIDTH, EBUFN2_WIDTH, FILLS, MUX, MUX2_WIDTH, NAND,
+                       NAND2_WIDTH, NAND_DRAIN, NOR, NOR2_WIDTH, SIDE, WIDTH, Block, KitError, demux2, enclosed, main,
+                       mux2, toward)
 from asdec.margins import measure
 from asdec.slices.drivers import DRIVER_TRACKS
 from asdec.slices.drivers import PIN_SPANS as DRIVER_SPANS
-from asdec.slices.muxes import MUX_TRACKS
+from asdec.slices.muxes import DEMUX_PIN_SPANS, DEMUX_TRACKS, MUX_TRACKS
 from asdec.slices.muxes import PIN_SPANS as MUX_SPANS
 from asdec.slices.postdecoders import PIN_SPAN
 from asdec.tiles import Kit, cell_content, read_kit
@@ -40,9 +41,13 @@ ROWS = {
     "kit_nand2": [[(FILL_1, 0), (NAND, 0.48), (FILL_1, 2.40)]],
     "kit_mux2": [[(MUX, 0)]],
     "kit_ebufn2": [[(BUFFER, 0)]],
+    "kit_demux2": [
+        [(FILL_1, 0), (INVERTER, 0.48), (AND, 1.92)],
+        [(FILL_1, 0), (AND, 0.48), (FILL_2, 2.88), (FILL_1, 3.84)],
+    ],
 }
 WIDTHS = {"kit_dec2to4_nor": WIDTH, "kit_dec2to4_nand": WIDTH, "kit_nor2": NOR2_WIDTH, "kit_nand2": NAND2_WIDTH,
-          "kit_mux2": MUX2_WIDTH, "kit_ebufn2": EBUFN2_WIDTH}
+          "kit_mux2": MUX2_WIDTH, "kit_ebufn2": EBUFN2_WIDTH, "kit_demux2": DEMUX2_WIDTH}
 OUTPUTS = {
     "kit_dec2to4_nor": ["D0", "D1", "D2", "D3"],
     "kit_dec2to4_nand": ["I0", "I1", "I2", "I3"],
@@ -50,6 +55,7 @@ OUTPUTS = {
     "kit_nand2": ["Y"],
     "kit_mux2": ["Y"],
     "kit_ebufn2": ["Z"],
+    "kit_demux2": ["Y0", "Y1"],
 }
 # input tracks at the x of the slices each block stands for
 TRACKS = {
@@ -59,12 +65,14 @@ TRACKS = {
     "kit_nand2": {"A": 0.72, "B": 1.20},
     "kit_mux2": {net: T.track_x(MUX_TRACKS[net]) for net in ("A0", "A1", "S")},
     "kit_ebufn2": {"A": T.track_x(DRIVER_TRACKS["A"]), "TE_B": T.track_x(DRIVER_TRACKS["OE"])},
+    "kit_demux2": {net: T.track_x(DEMUX_TRACKS[net]) for net in ("A", "S")},
 }
 POSTDECODERS = ("kit_nor2", "kit_nand2")
 # least span of each input pin, that of the slice's pin on the same track
 SPANS = {
     "kit_mux2": MUX_SPANS,
     "kit_ebufn2": {"A": DRIVER_SPANS["A"], "TE_B": DRIVER_SPANS["OE"]},
+    "kit_demux2": {net: DEMUX_PIN_SPANS[net] for net in ("A", "S")},
 }
 
 
@@ -196,6 +204,34 @@ def test_dec2to4_wiring_unchanged(built, name):
     assert [list(child) for child in children] == expected["instances"]
 
 
+def test_demux_edges_are_vss(built):
+    layout = built["kit_demux2"]
+    rails = pins(layout, layout.cell("kit_demux2"), "Metal1")
+    middles = {net: sorted({round(box.center().y, 3) for box in boxes}) for net, boxes in rails.items()}
+    assert middles == {"VSS": [0.0, round(2 * T.PITCH, 3)], "VDD": [T.PITCH]}
+
+
+def test_demux_inverter_drives_its_gate_on_metal1(library):
+    """SN joins the inverter's output to the A pin of Y0's gate on Metal1 alone, and reaches
+    no other row."""
+    block = demux2(library)
+    layout = block.layout
+    metal1 = db.Region(block.cell.begin_shapes_rec(layout.find_layer(*T.LAYERS["Metal1"]))).merged()
+
+    def shape(inst, net):
+        box = block.kits[inst.cell.name].pins[net]["Metal1"][0].transformed(inst.cplx_trans)
+        return db.Region(box)
+
+    (inverter,) = [inst for inst in block.cell.each_inst() if inst.cell.name == INVERTER]
+    first, second = sorted((inst for inst in block.cell.each_inst() if inst.cell.name == AND),
+                           key=lambda inst: inst.dcplx_trans.disp.y)
+    (joined,) = metal1.interacting(shape(inverter, "Y")).each()
+    sn = db.Region(joined)
+    assert not sn.interacting(shape(first, "A")).is_empty()
+    assert sn.interacting(shape(second, "A")).is_empty()
+    assert sn.bbox().top < T.PITCH / layout.dbu
+
+
 # LIMITS
 @pytest.mark.parametrize("box, x, y, ok", [
     ((0, 0, 0.21, 0.29), 0.105, 0.145, True),      # side rule across, endcap along
@@ -287,6 +323,14 @@ def test_library_without_the_kit_mux_fails(library):
         partial.create_cell(name).copy_tree(library.cell(name))
     with pytest.raises(RuntimeError, match="no cell sg13g2_mux2_1 in the kit cell library"):
         mux2(partial)
+
+
+def test_library_without_the_kit_and_fails(library):
+    partial = db.Layout()
+    for name in (*FILLS, INVERTER):
+        partial.create_cell(name).copy_tree(library.cell(name))
+    with pytest.raises(RuntimeError, match="no cell sg13g2_and2_1 in the kit cell library"):
+        demux2(partial)
 
 
 def test_missing_pdk_root_fails(tmp_path, monkeypatch, capsys):

@@ -339,3 +339,39 @@ def test_hand_check_without_netlists_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     assert check_leakage.main(["--netlists", str(tmp_path / "none"),
                                "--folder", str(tmp_path / "check")]) == 1
+
+
+# DEMULTIPLEXERS
+
+DEMUX = "asdec_demux2_pt"
+
+
+def test_states_of_the_demultiplexers():
+    for cell in (DEMUX, "asdec_demux2_cmos", "kit_demux2"):
+        assert [leakage.bits(state) for state in leakage.sequence(cell)] == ["00", "01", "10", "11"]
+        assert [pin for pin, _ in leakage.sequence(cell)[0]] == ["A", "S"]
+        assert leakage.floating(cell, (("A", 1), ("S", 1))) == []
+
+
+def test_short_hold_of_the_demux_leaves_a_passed_output_unsettled(tmp_path, monkeypatch):
+    # Design review of the plan, finding R3: Y0 charged through its pass device with A = 1 and
+    # S = 0 still creeps up after 5 us, and A = S = 1 entered from it lies away from its operating point
+    monkeypatch.setattr(leakage, "HOLD", 5e-6)
+    netlist = ROOT / "schematic" / f"{DEMUX}.spice"
+    setting = own_setting(DEMUX, PERIPHERY, "typ_1p20V_25C", netlist, tmp_path / "typ")
+    results = leakage.measure_cell(setting)
+    last = results[-1]
+    assert leakage.bits(last.state) == "11"
+    assert leakage.agreement(last.dc, last.half) > 1
+    with pytest.raises(BenchError, match="10 by"):
+        leakage.check_settled(results)
+
+
+def test_demux_settles_and_agrees_in_the_hold(tmp_path):
+    netlist = ROOT / "schematic" / f"{DEMUX}.spice"
+    setting = own_setting(DEMUX, PERIPHERY, "typ_1p20V_25C", netlist, tmp_path / "typ")
+    results = leakage.measure_cell(setting)
+    leakage.check_settled(results)
+    found = dict(leakage.figures(results))
+    assert found["agreement_pct"] < 5
+    assert found["leakage_11_pA"] > found["leakage_00_pA"] > 0

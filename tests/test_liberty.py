@@ -3,11 +3,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
+from liberty.types import select_cell as select
 
 from asdec import verilog
 from asdec.cells import CELLS
 from asdec.characterise import __main__ as characterise, decks, tables
-from asdec.characterise.arcs import THREE_STATE, Arc, ArcError, arcs, states
+from asdec.characterise.arcs import THREE_STATE, Arc, ArcError, arcs, held, states
 from asdec.characterise.ngspice import CharacteriseError
 from asdec.liberty import LibertyError, cell_group, library, table, worst
 
@@ -147,6 +148,71 @@ def test_garbled_three_state_condition_refused(monkeypatch):
         "made up", 1, 1, outputs=(("Y", "A"),), three_state=(("Y", "!OE &"),)))
     with pytest.raises(ArcError, match="unreadable"):
         arcs("tri_made_up")
+
+
+def test_cmos_demux_arcs():
+    found = [(arc.pin, arc.output, arc.when, arc.sense) for arc in arcs("asdec_demux2_cmos")]
+    assert found == [
+        ("A", "Y0", "!S", "positive_unate"), ("S", "Y0", "A", "negative_unate"),
+        ("A", "Y1", "S", "positive_unate"), ("S", "Y1", "A", "positive_unate"),
+    ]
+
+
+def test_outputs_held_to_a_reduced_swing_have_no_arcs():
+    assert held("asdec_demux2_pt") == ["Y0", "Y1"]
+    assert arcs("asdec_demux2_pt") == []
+    assert held("asdec_demux2_cmos") == []
+
+
+def with_swing(monkeypatch, swing):
+    monkeypatch.setitem(CELLS, "demux_made_up", CELLS["asdec_demux2_cmos"].__class__(
+        "made up", 7, 7, outputs=CELLS["asdec_demux2_cmos"].outputs, swing=swing))
+    return "demux_made_up"
+
+
+@pytest.mark.parametrize("swing, reduced", [
+    ((0.1, 0.9), False),
+    ((0.0, 1.0), False),
+    ((0.1, 0.9 - 1e-9), True),
+    ((0.1 + 1e-9, 0.9), True),
+])
+def test_swing_just_inside_the_full_margin_is_reduced(monkeypatch, swing, reduced):
+    cell = with_swing(monkeypatch, swing)
+    assert held(cell) == (["Y0", "Y1"] if reduced else [])
+    assert (arcs(cell) == []) == reduced
+
+
+@pytest.mark.parametrize("swing", [
+    (0.55, 0.1), (0.5, 0.5), (-1e-9, 0.55), (0.1, 1 + 1e-9),
+    (0.1,), (0.1, 0.55, 0.9), ("0.1", 0.55), (0.1, None), (True, 0.55), (0.1, float("nan")), None,
+])
+def test_garbled_swing_refused(monkeypatch, swing):
+    cell = with_swing(monkeypatch, swing)
+    with pytest.raises(ArcError, match="swing"):
+        arcs(cell)
+
+
+def test_garbled_swing_fails_before_any_run(monkeypatch, tmp_path, capsys):
+    with_swing(monkeypatch, (0.6, 0.55))
+    netlist = tmp_path / "demux_made_up.spice"
+    netlist.write_text(".subckt demux_made_up A S Y0 Y1 VDD VSS\n.ends\n")
+    code = characterise.main(["--limits", str(ROOT / "signoff/periphery.limits.toml"),
+                              "--netlists", str(tmp_path), "--out", str(tmp_path / "lib"),
+                              "--work", str(tmp_path / "char"), "demux_made_up"])
+    assert code == 1
+    assert "swing (0.6, 0.55)" in capsys.readouterr().err
+
+
+def test_reduced_swing_cell_runs_its_inputs_and_leakage_only(tmp_path):
+    netlist = ROOT / "schematic" / "asdec_demux2_pt.spice"
+    found = [(label, kind) for label, _, kind in tables.jobs("asdec_demux2_pt", CORNER, netlist, tmp_path)]
+    assert found == [
+        ("typ_1p20V_25C asdec_demux2_pt A capacitance (('S', 0),)", "capacitance"),
+        ("typ_1p20V_25C asdec_demux2_pt A capacitance (('S', 1),)", "capacitance"),
+        ("typ_1p20V_25C asdec_demux2_pt S capacitance (('A', 0),)", "capacitance"),
+        ("typ_1p20V_25C asdec_demux2_pt S capacitance (('A', 1),)", "capacitance"),
+        ("typ_1p20V_25C asdec_demux2_pt leakage", "leakage"),
+    ]
 
 
 # THREE-STATE TABLES
@@ -312,6 +378,78 @@ def test_specify_of_an_enable_without_its_disable_refused():
         verilog.paths(parse_liberty(text), "asdec_linedrv_tri")
 
 
+# LIBERTY OF OUTPUTS HELD TO A REDUCED SWING
+DEMUX_LEAKAGE = [((("A", a), ("S", b)), 100.0 + 10 * (2 * a + b)) for a in (0, 1) for b in (0, 1)]
+
+
+def demux_capacitances(a_rise=0.003, a_fall=0.002):
+    return [measured("A", (("S", 0),), a_rise, a_fall), measured("A", (("S", 1),), a_fall, a_rise),
+            measured("S", (("A", 0),), 0.006, 0.006), measured("S", (("A", 1),), 0.006, 0.006)]
+
+
+@pytest.mark.parametrize("order", [(0.003, 0.002), (0.002, 0.003)])
+def test_reduced_swing_cell_keeps_its_input_capacitance(order):
+    content = tables.assemble("asdec_demux2_pt", CORNER, [], demux_capacitances(*order), DEMUX_LEAKAGE)
+    assert content["inputs"]["A"] == {"rise_capacitance": 0.003, "fall_capacitance": 0.003, "capacitance": 0.003}
+    assert content["inputs"]["S"]["capacitance"] == 0.006
+    assert content["outputs"]["Y0"] == {"function": "A & !S", "held": True, "timing": [], "power": []}
+    assert content["cell_leakage"] == pytest.approx(115.0)
+    assert [state for state, _ in content["leakage"]] == ["!A & !S", "!A & S", "A & !S", "A & S"]
+
+
+def test_reduced_swing_cell_without_an_input_capacitance_refused():
+    capacitances = [found for found in demux_capacitances() if found["pin"] != "S"]
+    with pytest.raises(CharacteriseError, match="no capacitance measured on S"):
+        tables.assemble("asdec_demux2_pt", CORNER, [], capacitances, DEMUX_LEAKAGE)
+
+
+def test_arc_run_to_an_output_held_to_a_reduced_swing_refused():
+    run = combinational_run(0.1)
+    run["arc"] = Arc("asdec_demux2_pt", "A", "Y1", (("S", 1),), True)
+    with pytest.raises(CharacteriseError, match="held to a reduced swing"):
+        tables.assemble("asdec_demux2_pt", CORNER, [run], demux_capacitances(), DEMUX_LEAKAGE)
+
+
+def demux_library(cell="asdec_demux2_pt"):
+    content = tables.assemble("asdec_demux2_pt", CORNER, [], demux_capacitances(), DEMUX_LEAKAGE)
+    return str(library("made_up", CORNER, {cell: (12.7, content)}, "a case"))
+
+
+def test_output_held_to_a_reduced_swing_written_with_a_direction_only():
+    group = select(parse_liberty(demux_library()), "asdec_demux2_pt")
+    pins = {pin.args[0]: pin for pin in group.get_groups("pin")}
+    for name in ("Y0", "Y1"):
+        assert sorted(attribute.name for attribute in pins[name].attributes) == ["direction", "function"]
+        assert pins[name].groups == []
+    assert [float(pins[name]["capacitance"]) for name in ("A", "S")] == [0.003, 0.006]
+    assert len(group.get_groups("leakage_power")) == 4
+    assert float(group["cell_leakage_power"]) == pytest.approx(115.0)
+
+
+def test_library_of_outputs_held_to_a_reduced_swing_has_no_template():
+    assert "lu_table_template" not in demux_library()
+
+
+@pytest.mark.parametrize("extra", [{"max_capacitance": 0.005}, {"timing": [entry("", 0.1)]}])
+def test_output_held_to_a_reduced_swing_with_an_arc_or_a_load_refused(extra):
+    content = tables.assemble("asdec_demux2_pt", CORNER, [], demux_capacitances(), DEMUX_LEAKAGE)
+    content["outputs"]["Y1"] |= extra
+    with pytest.raises(LibertyError, match="Y1 is held to a reduced swing"):
+        cell_group("asdec_demux2_pt", 12.7, content)
+
+
+def test_specify_of_outputs_held_to_a_reduced_swing_is_none():
+    assert verilog.paths(parse_liberty(demux_library()), "asdec_demux2_pt") == []
+    model = "module m (A);\n\tinput A;\n\n\t// SPECIFY, written by asdec.verilog from x.lib\n" \
+            "\tspecify\n\t\t(A => Y) = (1, 1);\n\tendspecify\n\nendmodule\n"
+    assert verilog.rewrite(model, "m", "x.lib", []) == "module m (A);\n\tinput A;\n\nendmodule\n"
+
+
+def test_specify_of_a_cell_with_no_arc_and_full_swing_refused():
+    with pytest.raises(verilog.VerilogError, match="no timing arc"):
+        verilog.paths(parse_liberty(demux_library("asdec_demux2_cmos")), "asdec_demux2_cmos")
+
+
 # RUNS
 def test_missing_netlist_fails(tmp_path, capsys):
     code = characterise.main(["--limits", str(ROOT / "signoff/asdec.limits.toml"),
@@ -365,6 +503,10 @@ def test_pass_outputs_held_to_five_femtofarads(prefix, corner):
         name = cell.args[0]
         for pin in cell.get_groups("pin"):
             if pin["direction"] != "output":
+                continue
+            if pin.args[0] in held(name):
+                assert "max_capacitance" not in [found.name for found in pin.attributes], (name, pin.args[0])
+                assert not pin.get_groups("timing"), (name, pin.args[0])
                 continue
             expected = tables.loads(name, pin.args[0])[-1]
             assert float(pin["max_capacitance"]) == pytest.approx(expected), (name, pin.args[0])

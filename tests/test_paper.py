@@ -364,3 +364,133 @@ def test_driver_that_stays_floating_is_missed_and_an_error(floating_driver):
     _, missed = paper.transitions(wave, found, states, wanted, VDD)
     assert missed == [f"step {first} Z fall on enable"]
     assert paper.decode_errors(paper.samples(wave, found, states, VDD), wanted) == 1
+
+
+# DEMULTIPLEXERS
+
+DEMUX = "asdec_demux2_pt"
+# the high level of the ideal pass-transistor demultiplexer below, in VDD
+DEMUX_HIGH = 0.65
+
+
+@pytest.fixture
+def reduced_demux():
+    """An ideal pass-transistor demultiplexer: outputs after OUTPUT_DELAY, high at DEMUX_HIGH."""
+    found = paper.Names(["A", "S"], ["Y0", "Y1"])
+    states = paper.sequence(found.inputs)
+    wanted = paper.expected(DEMUX, states)
+    wave = {}
+    for pin in found.inputs:
+        wave["time"], wave[pin.lower()] = ramps([state[pin] for state in states], INPUT_DELAY)
+    for output in found.outputs:
+        _, wave[output.lower()] = ramps([level * DEMUX_HIGH for level in wanted[output]], OUTPUT_DELAY)
+    return wave, found, states, wanted
+
+
+def hold(wave, states, output, step, fraction):
+    """The output moved to fraction of VDD over the second half of a step."""
+    start = paper.starts(states)[step]
+    inside = (wave["time"] > start + paper.STEP / 2) & (wave["time"] <= start + paper.STEP)
+    wave[output.lower()] = np.where(inside, fraction * VDD, wave[output.lower()])
+
+
+def last_high(wanted, output):
+    return max(k for k, level in enumerate(wanted[output]) if level)
+
+
+def test_demux_levels_follow_select():
+    states = [{"A": 1, "S": 0}, {"A": 1, "S": 1}, {"A": 0, "S": 1}]
+    assert paper.expected(DEMUX, states) == {"Y0": [1, 0, 0], "Y1": [0, 1, 0]}
+
+
+def test_only_the_pass_transistor_demux_has_a_reduced_swing():
+    assert paper.reduced_swing(DEMUX) == (0.1, 0.55)
+    for cell in ("asdec_demux2_cmos", "kit_demux2", "asdec_mux2_tg", CELL):
+        assert paper.reduced_swing(cell) is None
+
+
+def test_garbled_stated_swing_fails(monkeypatch):
+    from asdec.cells import CELLS, Cell
+    monkeypatch.setitem(CELLS, DEMUX, Cell("1-2 demultiplexer", 5, 1, outputs=paper.cell_entry(DEMUX).outputs,
+                                           swing=(0.6, 0.5)))
+    with pytest.raises(BenchError, match="stated swing"):
+        paper.reduced_swing(DEMUX)
+
+
+def test_reduced_demux_has_no_error_at_its_own_swing(reduced_demux):
+    wave, found, states, wanted = reduced_demux
+    levels = paper.samples(wave, found, states, VDD)
+    assert paper.decode_errors(levels, wanted, paper.reduced_swing(DEMUX)) == 0
+    assert paper.swing(levels, wanted) == pytest.approx((0.0, DEMUX_HIGH))
+
+
+@pytest.mark.parametrize("offset, errors", [(1e-3, 0), (-1e-3, 1)])
+def test_demux_high_one_millivolt_either_side_of_its_bound(reduced_demux, offset, errors):
+    wave, found, states, wanted = reduced_demux
+    hold(wave, states, "Y1", last_high(wanted, "Y1"), 0.55 + offset / VDD)
+    levels = paper.samples(wave, found, states, VDD)
+    assert paper.decode_errors(levels, wanted, paper.reduced_swing(DEMUX)) == errors
+    # above half VDD either way, so the full-swing rule counts nothing
+    assert paper.decode_errors(levels, wanted) == 0
+
+
+@pytest.mark.parametrize("level, errors", [(0.1 - 1e-3, 0), (0.1 + 1e-3, 1), (-0.1 + 1e-3, 0), (-0.1 - 1e-3, 1)])
+def test_demux_low_either_side_of_its_bound_on_both_sides_of_vss(reduced_demux, level, errors):
+    wave, found, states, wanted = reduced_demux
+    assert not wanted["Y0"][-1]
+    hold(wave, states, "Y0", len(states) - 1, level)
+    levels = paper.samples(wave, found, states, VDD)
+    assert paper.decode_errors(levels, wanted, paper.reduced_swing(DEMUX)) == errors
+
+
+@pytest.mark.parametrize("lowered, kept", [("Y0", "Y1"), ("Y1", "Y0")])
+def test_each_output_swing_is_its_own(reduced_demux, lowered, kept):
+    wave, found, states, wanted = reduced_demux
+    hold(wave, states, lowered, last_high(wanted, lowered), 0.6)
+    levels = paper.samples(wave, found, states, VDD)
+    swings = paper.output_swings(levels, wanted)
+    assert swings[lowered][1] == pytest.approx(0.6)
+    assert swings[kept][1] == pytest.approx(DEMUX_HIGH)
+    assert paper.swing(levels, wanted)[1] == pytest.approx(0.6)
+
+
+def test_output_never_high_fails():
+    wanted = {"Y0": [0, 0, 0], "Y1": [0, 1, 0]}
+    with pytest.raises(BenchError, match="Y0"):
+        paper.output_swings({"Y0": [0.0, 0.0, 0.0], "Y1": [0.0, 0.6, 0.0]}, wanted)
+
+
+def test_demux_delay_ends_half_way_along_its_own_step(reduced_demux):
+    wave, found, states, wanted = reduced_demux
+    levels = paper.samples(wave, found, states, VDD)
+    own, missed = paper.transitions(wave, found, states, wanted, VDD, levels)
+    assert not missed
+    assert [value for value, _ in own] == pytest.approx([OUTPUT_DELAY - INPUT_DELAY] * len(own), abs=1e-13)
+    # at VDD/2 a rise ends later and a fall earlier, by the part of the ramp between the two levels
+    shift = RAMP * (0.5 / DEMUX_HIGH - 0.5)
+    by_half, _ = paper.transitions(wave, found, states, wanted, VDD)
+    for (half, label), (ours, _) in zip(by_half, own):
+        assert half - ours == pytest.approx(shift if "rise" in label else -shift, abs=1e-13)
+
+
+def fake_result(bounds):
+    return paper.Result(60e-12, "step 14 Y1 rise", 3e-6, 1e-13, 2e-14, 8e-14, 0, 1e-7, 0.649, [],
+                        swings={"Y0": (1e-7, 0.650), "Y1": (2e-7, 0.649)}, bounds=bounds)
+
+
+def test_demux_prints_each_output_swing(monkeypatch, capsys):
+    monkeypatch.setattr(paper, "bench", lambda setting: fake_result((0.1, 0.55)))
+    paper.main(Setting(DEMUX, Corner("typ", "tt", VDD, 25), Path("h"), Path("n"), Path("f")))
+    printed = capsys.readouterr().out
+    for name in ("swing_y0_low = 1e-07", "swing_y0_high = 0.65", "swing_y1_low = 2e-07", "swing_y1_high = 0.649"):
+        assert name in printed
+    assert "swing_high = 0.649" in printed
+
+
+def test_full_swing_cells_print_no_output_swings(monkeypatch, capsys):
+    monkeypatch.setattr(paper, "bench", lambda setting: fake_result(None))
+    paper.main(Setting("asdec_demux2_cmos", Corner("typ", "tt", VDD, 25), Path("h"), Path("n"), Path("f")))
+    printed = capsys.readouterr().out
+    assert "swing_y0" not in printed and "reduced swing" not in printed
+    assert [line.split(" = ")[0] for line in printed.splitlines() if " = " in line] == [
+        "delay_ps", "power_uW", "pdp_fJ", "energy_fJ", "supply_fJ", "pins_fJ", "errors", "swing_low", "swing_high"]

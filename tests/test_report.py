@@ -168,3 +168,67 @@ def test_table_puts_each_new_slice_beside_its_kit_block():
     assert lines[driver + 1].startswith("kit_ebufn2 ")
     per_state = next(line for line in lines if line.startswith("asdec_mux2_tg") and " 101 " in line)
     assert " 101 -100.0" in per_state
+
+
+# DEMULTIPLEXERS
+
+PT, CMOS, KIT_DEMUX = "asdec_demux2_pt", "asdec_demux2_cmos", "kit_demux2"
+
+
+def test_both_demultiplexers_are_paired_with_the_kit_block():
+    assert report.PAIRS[PT] == (CMOS, KIT_DEMUX)
+    assert report.KIT_EQUIVALENTS[PT] == KIT_DEMUX
+    assert report.KIT_EQUIVALENTS[CMOS] == KIT_DEMUX
+    assert report.PREFIXES["periphery"][PT] == "demux2_pt"
+    assert report.PREFIXES["arrays"][KIT_DEMUX] == "kit_demux2"
+    # the decoders' kit blocks stand for their counterparts only
+    assert "asdec_dec2to4_lp" not in report.KIT_EQUIVALENTS
+
+
+@pytest.mark.parametrize("cell", [PT, CMOS])
+@pytest.mark.parametrize("ours, kit, listed", [(100.2, 100.0, True), (100.0, 100.2, False)])
+def test_demux_behind_the_kit_block_in_either_order(cell, ours, kit, listed):
+    found = report.behind(runs({(cell, "pdp"): ours, (KIT_DEMUX, "pdp"): kit}))
+    assert ((cell, "pdp") in [(who, name) for who, name, _, _ in found]) is listed
+
+
+def test_study_gains_from_table_2():
+    found = report.study_gains()
+    assert found["delay"] == pytest.approx(82.8, abs=0.05)
+    assert found["power"] == pytest.approx(77.2, abs=0.05)
+    assert found["area"] == 50.0
+    assert found["pdp"] is None
+
+
+def study_row(text, name):
+    return next(line for line in text.splitlines() if line.startswith(name))
+
+
+@pytest.mark.parametrize("ours, theirs", [(30.0, 120.0), (120.0, 30.0)])
+def test_six_against_fourteen_transistors_in_either_order(ours, theirs):
+    made = runs({(PT, "delay"): ours, (CMOS, "delay"): theirs, (PT, "leakage_11"): ours, (CMOS, "leakage_11"): theirs})
+    lines = report.study_lines(made, CORNER)
+    delay = study_row("\n".join(lines), "delay ps").split()
+    assert float(delay[4]) == pytest.approx(report.gain(ours, theirs), abs=0.05)
+    assert delay[5] == "82.8"
+    leak = study_row("\n".join(lines), "leak 11 pA").split()
+    assert float(leak[5]) == pytest.approx(report.gain(ours, theirs), abs=0.05)
+    assert study_row("\n".join(lines), "pdp fJ").split()[-1] == "-"
+
+
+def test_missing_demux_state_fails():
+    made = runs()
+    del made["periphery"][1][("demux2_cmos_leakage_11", CORNER)]
+    with pytest.raises(ReportError, match="demux2_cmos_leakage_11"):
+        report.study_lines(made, CORNER)
+
+
+def test_table_puts_both_demultiplexers_beside_the_kit_block():
+    text = report.table(runs({(KIT_DEMUX, "leakage_01"): 50.0}), {})
+    lines = text.splitlines()
+    pt = next(k for k, line in enumerate(lines) if line.startswith(PT + " "))
+    assert lines[pt + 1].startswith(CMOS + " ") and lines[pt + 2].startswith(KIT_DEMUX + " ")
+    rows = [line for line in lines if line.startswith(PT) and KIT_DEMUX in line and " 01 " in line]
+    assert len(rows) == 1 and " 01 -100.0" in rows[0]
+    assert any(line.startswith(PT) and line.split()[1] == CMOS for line in lines)
+    assert "half way between the output's levels" in text

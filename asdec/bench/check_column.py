@@ -10,7 +10,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from asdec.bench import paper
-from asdec.bench.common import BenchError, own_setting
+from asdec.bench.common import BenchError, own_setting, pending_verdict
 from asdec.characterise.ngspice import CharacteriseError
 from asdec.coupling import CouplingError, pending_rows, read_subckt
 
@@ -99,21 +99,9 @@ def difference(column, parts):
 
 def judge(column, value, rows):
     """Report line and errors, given the difference in % and the pending rows."""
-    key = PENDING_KEY + column
     shown = f"{value:+.1f}%"
-    errors = []
-    if abs(value) <= TOLERANCE:
-        verdict = "ok"
-        if column in rows:
-            errors.append(f"{column}: within {TOLERANCE:g}%, so the row {key} must be removed")
-    elif column not in rows:
-        verdict = "OUT"
-        errors.append(f"{column}: the sum lies {shown} from the column's delay")
-    elif shown not in rows[column]:
-        verdict = "OUT"
-        errors.append(f"{column}: the row {key} does not give the measured {shown}")
-    else:
-        verdict = f"OPEN ({key})"
+    verdict, errors = pending_verdict(column, shown, abs(value) <= TOLERANCE, rows, PENDING_KEY + column,
+                                      f"{TOLERANCE:g}%", f"{column}: the sum lies {shown} from the column's delay")
     return f"{column}  {shown}  limit {TOLERANCE:g}%  {verdict}", errors
 
 

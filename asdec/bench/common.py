@@ -93,3 +93,22 @@ def printed_values(pairs):
         except ValueError:
             raise BenchError(f"{key} = {text} is not a number") from None
     return found
+
+
+def pending_verdict(name, shown, within, rows, key, limit, miss):
+    """A hand check's verdict against the rows of signoff/pending: ok within the limit, OPEN where
+    a row gives the measured figure, else OUT with miss as the error."""
+    errors = []
+    if within:
+        verdict = "ok"
+        if name in rows:
+            errors.append(f"{name}: within {limit}, so the row {key} must be removed")
+    elif name not in rows:
+        verdict = "OUT"
+        errors.append(miss)
+    elif shown not in rows[name]:
+        verdict = "OUT"
+        errors.append(f"{name}: the row {key} does not give the measured {shown}")
+    else:
+        verdict = f"OPEN ({key})"
+    return verdict, errors

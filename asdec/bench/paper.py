@@ -1,13 +1,14 @@
 """The paper's bench ("Design of Low-Power High-Performance 2-4 and 4-16 Mixed-Logic Line
 Decoders", Section IV.A) on an extracted slice or kit-cell block."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, fields
 from pathlib import Path
 from string import Template
 
 import numpy as np
 
 from asdec.bench.common import BenchError, figure
+from asdec.cells import Cell
 from asdec.characterise import arcs
 from asdec.characterise.arcs import ArcError, cell_entry, functions, three_states, value
 from asdec.characterise.decks import ports
@@ -42,6 +43,8 @@ TAIL = 10e-12
 THRESHOLD = 0.5
 # the expected level of an output while its three-state condition holds
 FLOATING = "z"
+# A cell whose stated swing is narrower than this is judged against its own swing
+FULL_SWING = next(item.default for item in fields(Cell) if item.name == "swing")
 
 # A kit block enabled by a low pin is driven from the complement of the slice's enable, so that
 # its figures stand beside the slice's over the same sequence. The complement is an ideal source,
@@ -269,14 +272,50 @@ def samples(wave, found, states, vdd):
             for output in found.outputs}
 
 
-def decode_errors(levels, wanted):
-    """Samples of driven outputs on the wrong side of half VDD."""
+def reduced_swing(cell):
+    """The specification's (highest low, lowest high) of a cell held to a reduced swing, as
+    fractions of VDD, or None for a full-swing cell."""
+    stated = tuple(cell_entry(cell).swing)
+    if stated == tuple(FULL_SWING):
+        return None
+    low, high = stated
+    if not 0 <= low < high <= 1:
+        raise BenchError(f"{cell}: stated swing {stated} is no pair of levels within VDD")
+    return stated
+
+
+def wrong(fraction, level, bounds):
+    """Whether a sample of a driven output fails: on the wrong side of half VDD, or for a cell
+    held to a reduced swing, a low further than its bound from VSS or a high below its bound."""
+    if bounds is None:
+        return (fraction > THRESHOLD) != bool(level)
+    low, high = bounds
+    return fraction < high if level else abs(fraction) > low
+
+
+def decode_errors(levels, wanted, bounds=None):
+    """Samples of driven outputs that fail, by half VDD or by the given reduced swing."""
     count = 0
     for output, fractions in levels.items():
         for k, (fraction, level) in enumerate(zip(fractions, wanted[output])):
-            if judged(level, output, k) and (fraction > THRESHOLD) != bool(level):
+            if judged(level, output, k) and wrong(fraction, level, bounds):
                 count += 1
     return count
+
+
+def output_swings(levels, wanted):
+    """Each output's highest low and lowest high level over the samples in which it is driven,
+    as fractions of VDD."""
+    found = {}
+    for output, fractions in levels.items():
+        lows, highs = [], []
+        for k, (fraction, level) in enumerate(zip(fractions, wanted[output])):
+            if judged(level, output, k):
+                (highs if level else lows).append(fraction)
+        if not lows or not highs:
+            raise BenchError(f"the sequence holds no low or no high sample of {output}")
+        found[output] = (max(lows), min(highs))
+    return found
 
 
 def swing(levels, wanted):
@@ -292,13 +331,16 @@ def swing(levels, wanted):
     return max(lows), min(highs)
 
 
-def transitions(wave, found, states, wanted, vdd):
+def transitions(wave, found, states, wanted, vdd, levels=None):
     """(delay, label) of every output that changes, from the latest input crossing before it.
 
     A driven output's level before an enabling step is the one it floated at when the step
     began. A step that leaves an output floating gives no delay. An output that does not cross
     within its step is left out and returned as missed; the end-of-step samples count it as a
     decode error.
+
+    Outputs cross half VDD, or where levels (the end-of-step samples) are given, half way
+    between the level at the end of the step before and that at the end of the step.
     """
     t = wave["time"]
     level = THRESHOLD * vdd
@@ -324,7 +366,8 @@ def transitions(wave, found, states, wanted, vdd):
             if before == after:
                 continue
             label = f"step {k} {output} {'rise' if after else 'fall'}" + (" on enable" if enabling else "")
-            out = last_crossing(t, wave[output.lower()], level, bool(after), start, end)
+            middle = level if levels is None else (levels[output][k - 1] + levels[output][k]) / 2 * vdd
+            out = last_crossing(t, wave[output.lower()], middle, bool(after), start, end)
             earlier = [time for time in inputs if time <= out] if out is not None else []
             if not earlier:
                 missed.append(label)
@@ -373,13 +416,16 @@ class Result:
     # delays measured, and those of them on an enabling edge
     edges: int = 0
     enables: int = 0
+    # each output's (highest low, lowest high), and the reduced swing judged, if any
+    swings: dict = field(default_factory=dict)
+    bounds: tuple | None = None
 
     @property
     def pdp(self):
         return self.power * self.delay
 
 
-def measure(with_slice, without, found, states, wanted, vdd):
+def measure(with_slice, without, found, states, wanted, vdd, bounds=None):
     window = (STEP, starts(states)[-1] + STEP)
     drawn = [energy(with_slice, label, vdd, *window) for label in ("slice", "buffer")]
     bare = [energy(without, label, vdd, *window) for label in ("slice", "buffer")]
@@ -392,15 +438,17 @@ def measure(with_slice, without, found, states, wanted, vdd):
 
     levels = samples(with_slice, found, states, vdd)
     low, high = swing(levels, wanted)
-    delays, missed = transitions(with_slice, found, states, wanted, vdd)
-    errors = decode_errors(levels, wanted)
+    delays, missed = transitions(with_slice, found, states, wanted, vdd,
+                                 levels if bounds is not None else None)
+    errors = decode_errors(levels, wanted, bounds)
     if missed and not errors:
         raise BenchError(f"transitions not measured yet every sample decodes: {', '.join(missed)}")
     delay, label = worst_delay(delays)
     driven = driven_steps(wanted)
     enables = sum(1 for _, text in delays if text.endswith("on enable"))
     return Result(delay, label, total / (window[1] - window[0]), total, drawn[0], into,
-                  errors, low, high, missed, len(states), driven, len(delays), enables)
+                  errors, low, high, missed, len(states), driven, len(delays), enables,
+                  output_swings(levels, wanted), bounds)
 
 
 def bench(setting, load=None):
@@ -410,7 +458,8 @@ def bench(setting, load=None):
     folder = Path(setting.folder)
     with_slice = simulate(setting, states, folder / "slice", True, load)
     without = simulate(setting, states, folder / "bare", False, load)
-    return measure(with_slice, without, found, states, wanted, setting.corner.vdd)
+    return measure(with_slice, without, found, states, wanted, setting.corner.vdd,
+                   reduced_swing(setting.cell))
 
 
 def main(setting):
@@ -424,7 +473,15 @@ def main(setting):
     figure("errors", result.errors)
     figure("swing_low", result.swing_low)
     figure("swing_high", result.swing_high)
+    if result.bounds is not None:
+        for output, (low, high) in result.swings.items():
+            figure(f"swing_{output.lower()}_low", low)
+            figure(f"swing_{output.lower()}_high", high)
     print(f"worst delay: {result.delay_label}")
+    if result.bounds is not None:
+        low, high = result.bounds
+        print(f"reduced swing: a low sample within {low:g} VDD of VSS and a high one of at least {high:g} VDD; "
+              "each delay ends half way between the output's levels at the ends of the step before and its own")
     for label in result.missed:
         print(f"not measured: {label}")
     for pin, source in COMPLEMENTS.get(setting.cell, {}).items():

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from asdec import template as T
 from asdec.characterise import decks, tables
+from asdec.characterise.arcs import ArcError
 from asdec.characterise.ngspice import CharacteriseError
 from asdec.characterise.pool import run_all
 from asdec.liberty import LibertyError, library, write
@@ -67,7 +68,7 @@ def main(argv=None):
             start = time.monotonic()
             path = characterise(args.cells, found[name], args)
             print(f"{path}: {len(args.cells)} cells in {time.monotonic() - start:.0f} s")
-    except (CharacteriseError, LibertyError, TileError) as error:
+    except (ArcError, CharacteriseError, LibertyError, TileError) as error:
         print(f"asdec.characterise: {error}", file=sys.stderr)
         return 1
     return 0

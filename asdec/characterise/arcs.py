@@ -16,6 +16,8 @@ class ArcError(Exception):
 
 COMBINATIONAL = "combinational"
 THREE_STATE = "three_state"
+# the specification's margin for a full-swing output, within 10% of each rail, in VDD
+FULL_SWING = (0.1, 0.9)
 
 
 @dataclass(frozen=True)
@@ -87,6 +89,27 @@ def three_states(cell):
     return found
 
 
+def swing(cell):
+    """The cell's swing as the highest low and the lowest high level, in VDD."""
+    found = cell_entry(cell).swing
+    numbers = isinstance(found, tuple) and len(found) == 2 and all(
+        isinstance(level, (int, float)) and not isinstance(level, bool) for level in found)
+    if not numbers:
+        raise ArcError(f"{cell}: swing {found!r} is not a highest low and a lowest high level")
+    low, high = found
+    if not 0 <= low < high <= 1:
+        raise ArcError(f"{cell}: swing {found!r} is not a low and a higher high level between 0 and 1 VDD")
+    return low, high
+
+
+def held(cell):
+    """The outputs held to a reduced swing, which have no arcs in Liberty, only a direction."""
+    low, high = swing(cell)
+    if low > FULL_SWING[0] or high < FULL_SWING[1]:
+        return [name for name, _ in cell_entry(cell).outputs]
+    return []
+
+
 def inputs(cell):
     """The pins that the functions and the three-state conditions read, in name order."""
     _, read = functions(cell)
@@ -99,13 +122,17 @@ def arcs(cell):
     three-state output on and off.
 
     A pin may switch an output in one sense under some side states and in the other under
-    others, as a mux's select does; each side state is an arc of its own.
+    others, as a mux's select does; each side state is an arc of its own. An output held to a
+    reduced swing has none.
     """
     parsed, _ = functions(cell)
     floating = three_states(cell)
     pins = inputs(cell)
+    reduced = held(cell)
     found = []
     for output, function in parsed.items():
+        if output in reduced:
+            continue
         off = floating.get(output, sympy.false)
         for pin in pins:
             others = [other for other in pins if other != pin]

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from asdec.characterise import decks, measure, ngspice
-from asdec.characterise.arcs import THREE_STATE, arcs, cell_entry, condition, states, three_states, value
+from asdec.characterise.arcs import (THREE_STATE, arcs, cell_entry, condition, held, inputs, states,
+                                     three_states, value)
 from asdec.characterise.ngspice import CharacteriseError
 from asdec.liberty import worst
 
@@ -287,31 +288,41 @@ def assemble(cell, corner, arc_runs, capacitances, leakages):
         rise, fall = max(found["rise"]), max(found["fall"])
         measured[name] = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": max(rise, fall)}
     names = [name for name, _ in entry.outputs]
-    inputs = {name: found for name, found in measured.items() if name not in names}
+    input_pins = {name: found for name, found in measured.items() if name not in names}
 
     outputs = {}
     floating = dict(entry.three_state)
+    reduced = held(cell)
     for name, function in entry.outputs:
+        if name in reduced:
+            outputs[name] = {"function": function, "held": True, "timing": [], "power": []}
+            continue
         outputs[name] = {"function": function, "max_capacitance": loads(cell, name)[-1],
                          "timing": [], "power": []}
         if name in floating:
             outputs[name]["three_state"] = floating[name]
             outputs[name].update(measured.get(name, {}))
+    missing = [name for name in inputs(cell) if name not in input_pins]
+    if missing:
+        raise CharacteriseError(f"{cell}: no capacitance measured on {' '.join(missing)}")
     by_path = {}
     for run in arc_runs:
+        if run["arc"].output in reduced:
+            raise CharacteriseError(f"{cell}: {run['arc'].label}, but {run['arc'].output} is held "
+                                    "to a reduced swing and has no arcs")
         by_path.setdefault((run["arc"].output, run["arc"].pin), []).append(run)
     for (output, pin), runs in by_path.items():
         if runs[0]["arc"].kind == THREE_STATE:
-            enable, disable = three_state_entries(runs, inputs[pin], vdd)
+            enable, disable = three_state_entries(runs, input_pins[pin], vdd)
             outputs[output]["timing"] += [enable, disable]
             outputs[output]["power"].append(enable)
             continue
-        entries = arcs_of_pin([combinational(run, inputs[pin], vdd) for run in runs])
+        entries = arcs_of_pin([combinational(run, input_pins[pin], vdd) for run in runs])
         outputs[output]["timing"] += entries
         outputs[output]["power"] += entries
 
     leakage = [(condition(state), value) for state, value in leakages]
-    return {"inputs": inputs, "outputs": outputs, "leakage": leakage,
+    return {"inputs": input_pins, "outputs": outputs, "leakage": leakage,
             "cell_leakage": sum(value for _, value in leakage) / len(leakage)}
 
 
@@ -325,7 +336,8 @@ def jobs(cell, corner, netlist, root):
         run = enable_run if arc.kind == THREE_STATE else arc_run
         found.append((f"{corner.name} {arc.label}",
                       lambda arc=arc, folder=folder, run=run: run(arc, corner, netlist, folder), "arc"))
-    pins = sorted({arc.pin for arc in cell_arcs})
+    # every input, also of a cell whose outputs are held to a reduced swing and have no arcs
+    pins = inputs(cell)
     for pin in pins:
         others = [other for other in pins if other != pin]
         for index, state in enumerate(states(cell)):
