@@ -27,7 +27,7 @@ KIT := kit_dec2to4_nor kit_dec2to4_nand kit_nor2 kit_nand2 kit_mux2 kit_ebufn2 k
 CONFIGS := signoff/asdec.toml signoff/periphery.toml signoff/arrays.toml
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all venv gds tiles columns kit pair-schematic lef lib specify reference views pictures inverter check validate test extract count coupling margins handcheck column-check report clean
+.PHONY: all venv corners gds tiles columns kit pair-schematic lef lib specify reference views pictures inverter check validate test extract count coupling margins handcheck column-check report clean
 
 all: gds tiles columns lef kit lib
 
@@ -66,6 +66,19 @@ lib: extract
 	$(PYTHON) -m asdec.characterise --limits signoff/asdec.limits.toml $(POOL) --out build/lib $(SLICES)
 	$(PYTHON) -m asdec.characterise --limits signoff/periphery.limits.toml $(POOL) --prefix asdec_periphery \
 		--out build/lib $(PERIPHERY)
+
+# Liberty and the benches at the fast corners of signoff/corners.toml; CI runs neither and
+# nothing judges them
+corners: extract kit
+	$(SIGNOFF) extract signoff/arrays.toml $(KIT)
+	$(STAGE) corners-lib $(PYTHON) -m asdec.characterise --limits signoff/corners.toml --made-by "make corners" \
+		$(POOL) --work build/corners/char --out build/corners/lib $(SLICES)
+	$(STAGE) corners-lib-periphery $(PYTHON) -m asdec.characterise --limits signoff/corners.toml \
+		--made-by "make corners" $(POOL) --prefix asdec_periphery --work build/corners/char \
+		--out build/corners/lib $(PERIPHERY)
+	$(STAGE) corners-benches $(PYTHON) -m asdec.bench.corners --corners signoff/corners.toml $(POOL) \
+		--out build/corners $(CELLS) $(COLUMNS) $(KIT)
+	cp build/corners/lib/*.lib lib/
 
 # Our method on four kit cells against the kit's typical tables; it gates nothing
 REFERENCE := sg13g2_inv_1 sg13g2_nor2_1 sg13g2_mux2_1 sg13g2_ebufn_2

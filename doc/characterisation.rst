@@ -63,7 +63,15 @@ Corners
      - -40 C
      - ``make corners``, cold, the kit's fast library
 
-Liberty is written at the two CI corners only. No corner runs the slow process
+``make lib`` writes Liberty at the two CI corners, and ``make corners`` at the
+two fast ones, whose definitions live in ``signoff/corners.toml``. The cold
+one repeats the entry of the locked arrays limits, and a unit test holds the
+two equal. The fast files are committed with the header "regenerate it with
+make corners". CI does not rebuild them and ``signoff`` does not judge them,
+so their tables have been checked by no fresh simulation of ``signoff``'s.
+``make corners`` also runs the paper and leakage benches of every slice,
+column and kit-cell block at both fast corners, with the 2 ms holds below
+0 C, into ``build/corners/figures.csv``. No corner runs the slow process
 cold. The pass-transistor demux's high level falls under its 0.55 VDD margin
 there (0.528 VDD at ss and -40 C in the design review of the plan), so that
 margin is claimed for the corners above and no others.
@@ -133,11 +141,10 @@ so that the logic check judges Y0 and Y1 at that swing.
 - ``signoff`` measures an input's capacitance with each output at the smallest
   load of its tables, or 2 fF where an output has no table, while we measure
   with the outputs unloaded. A drives Y0 and Y1 through the pass devices, so
-  for A the two differ most. In the run of ``signoff run
-  build/scratch_libdemux/periphery_demux.toml`` on the extracted slice, its
-  figures for A were 1.32 times ours at typ and 1.30 times at slow, inside the
-  factor of 1.35 it allows. On the schematic alone they were further apart
-  than that.
+  for A the two differ most. In a run of ``signoff``'s liberty, logic and
+  arcs checks on the extracted slice with our Liberty, its figures for A were
+  1.32 times ours at typ and 1.30 times at slow, inside the factor of 1.35 it
+  allows. On the schematic alone they were further apart than that.
 - With no max_capacitance on Y0 and Y1, nothing in Liberty bounds the load
   that A's driver cannot see (design review S2).
 
@@ -378,13 +385,14 @@ load that hangs behind the conducting pass device. That is a limit of these
 views, and we bound it rather than fold it into the pin (Design review note,
 cases S2 and T3).
 
-- Every output reached through a pass path has max_capacitance = 5 fF in
-  Liberty. That covers the DVL and TGL outputs, asdec_mux2_tg and
-  asdec_demux2_pt. Timing analysis then refuses any larger load.
-- Pin capacitance stays charge over swing with the output unloaded, the
-  definition that ``signoff`` re-simulates. We do not raise a propagate pin's
-  capacitance by the load behind it, because ``signoff`` compares pin
-  capacitance with its own figure within a factor of 1.35.
+- Every output reached through a pass path and timed in Liberty has
+  max_capacitance = 5 fF. That covers the DVL and TGL outputs and
+  asdec_mux2_tg. Timing analysis then refuses any larger load.
+  asdec_demux2_pt's outputs carry no timing, and so no such bound.
+- Pin capacitance stays charge over swing with the output unloaded. We do not
+  raise a propagate pin's capacitance by the load behind it, because
+  ``signoff`` compares pin capacitance with its own figure within a factor of
+  1.35.
 
 A kit sg13g2_inv_1 that drives a propagate input can then carry up to the
 limit's load more than its tables show. That slows the inverter and the slew

@@ -14,6 +14,9 @@ from asdec.characterise.pool import run_all
 from asdec.liberty import LibertyError, library, write
 from asdec.tiles import TileError, lef_size
 
+# make lib writes the CI corners, make corners the fast ones
+MADE_BY = ("make lib", "make corners")
+
 
 def characterise(cells, corner, args):
     work = Path(args.work)
@@ -40,9 +43,15 @@ def characterise(cells, corner, args):
         content = tables.assemble(cell, corner, entry["arc"], entry["capacitance"], entry["leakage"])
         cells_content[cell] = (width * rows * T.PITCH, content)
     name = f"{args.prefix}_{corner.name}"
-    note = ("Written by asdec.characterise from ngspice runs on the netlists of signoff extract; "
-            "regenerate it with make lib")
-    return write(Path(args.out) / f"{name}.lib", library(name, corner, cells_content, note))
+    return write(Path(args.out) / f"{name}.lib", library(name, corner, cells_content, note(args.made_by)))
+
+
+def note(made_by):
+    """The header's note, naming the make target that writes the file."""
+    if made_by not in MADE_BY:
+        raise CharacteriseError(f"no make target {made_by!r} writes Liberty")
+    return ("Written by asdec.characterise from ngspice runs on the netlists of signoff extract; "
+            f"regenerate it with {made_by}")
 
 
 def main(argv=None):
@@ -56,6 +65,8 @@ def main(argv=None):
     parser.add_argument("--work", default="build/char")
     parser.add_argument("--prefix", default="asdec")
     parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores given)")
+    parser.add_argument("--made-by", default="make lib", choices=MADE_BY,
+                        help="the make target that each file's header names")
     args = parser.parse_args(argv)
 
     try:

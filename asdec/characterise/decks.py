@@ -43,6 +43,10 @@ GAP = 0.5               # ns for a pull to take hold between the two edges
 SWITCH = 0.01           # ns in which a pull turns on or off
 
 
+# the kit's cornerMOSlv.lib sections mos_<process>
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -67,6 +71,15 @@ def corners(limits):
             corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
         except KeyError as error:
             raise CharacteriseError(f"{limits}: a corner without {error}") from None
+        except (TypeError, ValueError) as error:
+            raise CharacteriseError(f"{limits}: a corner unreadable: {error}") from None
+        if corner.process not in PROCESSES:
+            raise CharacteriseError(f"{limits}: corner {corner.name} has process {corner.process!r}, "
+                                    f"not one of {' '.join(PROCESSES)}")
+        if not corner.vdd > 0:
+            raise CharacteriseError(f"{limits}: corner {corner.name} has vdd {corner.vdd:g}")
+        if corner.name in found:
+            raise CharacteriseError(f"{limits}: corner {corner.name} given twice")
         found[corner.name] = corner
     if not found:
         raise CharacteriseError(f"{limits}: no [[corner]]")

@@ -1,0 +1,4 @@
+[[corner]]
+name = "fast_1p32V_125C"
+process = "ff"
+vdd = 1.32

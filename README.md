@@ -35,6 +35,11 @@ other slices into Liberty files of their own, and `make views`
 copies the rebuilt LEF and Liberty over the committed ones and rewrites the Verilog models' specify
 blocks from the typical Liberty.
 
+`make corners` characterises every slice at the two fast corners of `signoff/corners.toml` into
+`lib/asdec_fast_*.lib` and `lib/asdec_periphery_fast_*.lib`, and runs the paper and leakage benches
+of every slice, column and kit-cell block there into `build/corners/figures.csv`. Only `make corners`
+rebuilds those four files. CI does not run it, and `signoff` judges none of them.
+
 ## Placing the slices
 
 The LEF abstracts are CLASS BLOCK on the kit's 3.78 um rows, and their SYMMETRY X allows these
@@ -60,7 +65,7 @@ every part of the release that is not built yet. No release is made while it hol
 | configuration | holds |
 |---|---|
 | signoff/asdec.toml | the six central 2-4 slices, with their Liberty corners, benches and planted faults |
-| signoff/periphery.toml | the postdecoder slices, the multiplexer and the line driver, with their own Liberty corners and benches |
+| signoff/periphery.toml | the postdecoder slices, the multiplexer, the line driver and the demultiplexers, with their own Liberty corners and benches |
 | signoff/arrays.toml | the abutment tiles, the pair tile, the kit-cell equivalents and the 4-16 columns with their benches, and later the other equivalents, arrays and rings |
 
 The `*.limits.toml` files are the specification's part and are locked copies. They are never edited here.
