@@ -74,7 +74,7 @@ current build has of it. "Built" means that the covering check runs in
      - Leakage cases for a NOR2 in state 11 entered from 10, the line driver
        with OE low and the demux at A = S = 1, at typ, slow and the cold
        corner.
-     - Built in part. The leakage bench holds every state 200 us at typ and
+     - Built. The leakage bench holds every state 200 us at typ and
        slow, fails a hold whose averages differ by more than 1%, and enters
        each state from the one before. A unit test walks a NOR2 through its
        states and sees state 11, entered from 10, fail with a 5 us hold, and
@@ -82,8 +82,10 @@ current build has of it. "Built" means that the covering check runs in
        the line driver's state with OE low and A high, entered with Z low,
        17.9% apart after 5 us at typ. The demux at A = S = 1 agrees with its
        operating point within 0.001% after the full hold, and a unit test
-       runs a 5 us hold on it that the settling check refuses. The cold
-       corner waits for ``make corners``.
+       runs a 5 us hold on it that the settling check refuses. ``make
+       corners`` holds every state 2 ms at the cold corner, where every
+       slice, column and kit-cell block settled within 0.02%, and the
+       results note gives its run.
    * - R4
      - An analog configuration with two corners does not run
      - high

@@ -645,6 +645,155 @@ kit_ebufn2's states are listed by our OE, so its TE_B is the complement.
   ended 159 mV short and moved 51.6 mV. Both currents had settled within the
   1% rule.
 
+Demultiplexers
+--------------
+
+The two demultiplexers sit beside each other and beside kit_demux2 on the
+same template. The figures come from ``signoff run`` on
+signoff/periphery.toml and signoff/arrays.toml in one ``.ci/run`` of commit
+48a0560 on a clean clone pinned to two cores, as ``make report`` printed them
+there. All three cells work every transition at both corners. asdec_demux2_cmos
+and kit_demux2 end every step within 0.0001% of VDD of a rail, and
+asdec_demux2_pt's highest low is under 0.0001% of VDD while its lowest high
+is 0.647 VDD at typ and 0.627 VDD at slow, above the 0.55 VDD of its reduced
+swing. DC and transient leakage agree within 0.28% in every state.
+
+.. list-table:: Area and wiring
+   :header-rows: 1
+
+   * - Cell
+     - Width (um)
+     - ``area_um2``
+     - ``wiring_fF``
+   * - asdec_demux2_pt
+     - 2.88
+     - 26.88
+     - 5.05
+   * - asdec_demux2_cmos
+     - 3.36
+     - 30.72
+     - 7.54
+   * - kit_demux2
+     - 4.32
+     - 38.40
+     - 7.35
+
+.. list-table:: Paper bench, worst delay (ps), average power (uW) and PDP (fJ)
+   :header-rows: 1
+
+   * - Cell
+     - Delay typ
+     - Power typ
+     - PDP typ
+     - Delay slow
+     - Power slow
+     - PDP slow
+   * - asdec_demux2_pt
+     - 66.9
+     - 4.082
+     - 0.273
+     - 107.1
+     - 3.252
+     - 0.348
+   * - asdec_demux2_cmos
+     - 105.9
+     - 7.199
+     - 0.762
+     - 171.9
+     - 5.758
+     - 0.990
+   * - kit_demux2
+     - 103.3
+     - 6.534
+     - 0.675
+     - 167.6
+     - 5.228
+     - 0.876
+
+asdec_demux2_pt's delay runs to half of the level its output reaches, as the
+Characterisation note says, and the others' to VDD/2.
+
+.. list-table:: Standby leakage per input state AS (pA, DC)
+   :header-rows: 1
+
+   * - Cell
+     - 00 typ
+     - 01 typ
+     - 10 typ
+     - 11 typ
+     - 00 slow
+     - 01 slow
+     - 10 slow
+     - 11 slow
+   * - asdec_demux2_pt
+     - 70.78
+     - 104.98
+     - 81.13
+     - 115.33
+     - 129.6
+     - 447.2
+     - 348.8
+     - 666.5
+   * - asdec_demux2_cmos
+     - 225.8
+     - 259.9
+     - 309.8
+     - 344.0
+     - 1151.2
+     - 1468.9
+     - 1689.6
+     - 2007.2
+   * - kit_demux2
+     - 210.2
+     - 244.4
+     - 273.8
+     - 308.0
+     - 1123.4
+     - 1441.1
+     - 1448.3
+     - 1766.0
+
+The pass-transistor demultiplexer study ("Performance analysis of 1:2
+demultiplexers in pass-transistor and CMOS logic", Table 2 and Section III)
+compares the same two circuits at its own process and supply. It gives the
+area of the 6T as half that of the 14T and no PDP or leakage.
+
+.. list-table:: asdec_demux2_pt against asdec_demux2_cmos at typ, percent less
+   :header-rows: 1
+
+   * - Figure
+     - Ours
+     - The study's
+   * - Area
+     - 12.5
+     - 50.0
+   * - Delay
+     - 36.8
+     - 82.8
+   * - Power
+     - 43.3
+     - 77.2
+   * - PDP
+     - 64.1
+     - not given
+   * - Mean leakage
+     - 67.3
+     - not given
+
+- The 6T is smaller, faster and lower in power and leakage than the 14T at
+  both corners, by less than the study gives. Our area counts the rails, taps
+  and tracks of the template, which both slices share, so the 6T's six
+  devices save one grid step of 2.88 um against 3.36 um.
+- asdec_demux2_cmos falls behind kit_demux2 in delay by 2.5%, in power by
+  10.2% and in mean leakage by 9.9% at typ. The kit's sg13g2_and2_1 draws its
+  NAND2 at 0.64 and 0.84 um, where the plan sizes every device at X1, and each
+  figure stands in ``signoff/pending``. kit_demux2 is 4.32 um wide, a site
+  more than its cells, and takes the pass-transistor slice's A track.
+- ``make handcheck`` holds asdec_demux2_pt's high level at typ to VDD less
+  its pass device's threshold. The level, 0.777 V, lies 16.7% above the
+  0.666 V of that figure, outside the 10% the check allows, and stands in
+  ``signoff/pending``.
+
 4-16 columns
 ------------
 
@@ -751,6 +900,711 @@ bench inverters with fast edges, while in the column they arrive as the slow
 edges of loaded lines. We have not measured those edges, so how much of the
 gap they explain is open.
 
+Four corners
+------------
+
+``make corners`` adds the two fast corners, ff at 1.32 V and 125 C and at
+-40 C. The fast figures below come from one run of ``make corners`` with
+``JOBS=6`` on commit 1ee830a, and the typ and slow ones from ``signoff run``
+in ``make check`` on the same netlists. Every cell decodes every transition at
+both fast corners, and every leakage hold settled within 0.02% with DC and
+transient within 0.04%, the 2 ms holds at -40 C included. States read the
+inputs in name order: AB for the 2-4 slices, the postdecoders and the kit
+blocks of both, A0 A1 S for the multiplexers, A OE for the line driver, A
+TE_B for kit_ebufn2 and A S for the demultiplexers.
+
+.. list-table:: Paper bench at the fast corners
+   :header-rows: 1
+
+   * - Cell
+     - Delay 125 C (ps)
+     - Power 125 C (uW)
+     - PDP 125 C (fJ)
+     - Delay -40 C (ps)
+     - Power -40 C (uW)
+     - PDP -40 C (fJ)
+   * - asdec_dec2to4_cmos
+     - 80.6
+     - 14.17
+     - 1.142
+     - 74.65
+     - 13.81
+     - 1.031
+   * - asdec_dec2to4_cmos_inv
+     - 76.87
+     - 14.2
+     - 1.092
+     - 69.6
+     - 13.87
+     - 0.9654
+   * - asdec_dec2to4_lp
+     - 84.75
+     - 12.75
+     - 1.081
+     - 79.06
+     - 12.52
+     - 0.9896
+   * - asdec_dec2to4_hp
+     - 76.38
+     - 12.7
+     - 0.97
+     - 70.03
+     - 12.35
+     - 0.8648
+   * - asdec_dec2to4_lpi
+     - 85.5
+     - 12.8
+     - 1.094
+     - 78.11
+     - 12.6
+     - 0.9845
+   * - asdec_dec2to4_hpi
+     - 62.69
+     - 12.74
+     - 0.7984
+     - 59.67
+     - 12.47
+     - 0.7442
+   * - asdec_postdec_nor2
+     - 40.14
+     - 3.022
+     - 0.1213
+     - 36.68
+     - 3.011
+     - 0.1105
+   * - asdec_postdec_nand2
+     - 41.08
+     - 3.009
+     - 0.1236
+     - 36.6
+     - 3.017
+     - 0.1104
+   * - asdec_mux2_tg
+     - 50.34
+     - 5.502
+     - 0.277
+     - 47.99
+     - 5.449
+     - 0.2615
+   * - asdec_linedrv_tri
+     - 169.7
+     - 18.55
+     - 3.149
+     - 153.3
+     - 18.45
+     - 2.829
+   * - asdec_demux2_pt
+     - 49.23
+     - 5.201
+     - 0.256
+     - 43.57
+     - 5.052
+     - 0.2201
+   * - asdec_demux2_cmos
+     - 75.4
+     - 9.051
+     - 0.6825
+     - 68.87
+     - 8.871
+     - 0.6109
+   * - asdec_dec4to16_lp
+     - 262.8
+     - 64.46
+     - 16.94
+     - 237.5
+     - 62.21
+     - 14.77
+   * - asdec_dec4to16_hp
+     - 255.9
+     - 64.13
+     - 16.41
+     - 233.5
+     - 61.83
+     - 14.44
+   * - asdec_dec4to16_cmos
+     - 290.7
+     - 68.05
+     - 19.78
+     - 257.6
+     - 66.27
+     - 17.07
+   * - kit_dec2to4_nor
+     - 80.56
+     - 13.6
+     - 1.096
+     - 74.7
+     - 13.28
+     - 0.9917
+   * - kit_dec2to4_nand
+     - 76.57
+     - 13.98
+     - 1.07
+     - 69.28
+     - 13.68
+     - 0.9476
+   * - kit_nor2
+     - 42.47
+     - 2.909
+     - 0.1235
+     - 39.36
+     - 2.911
+     - 0.1146
+   * - kit_nand2
+     - 40.06
+     - 2.999
+     - 0.1201
+     - 35.39
+     - 3.001
+     - 0.1062
+   * - kit_mux2
+     - 111.5
+     - 7.88
+     - 0.8784
+     - 103.8
+     - 7.676
+     - 0.7964
+   * - kit_ebufn2
+     - 247.8
+     - 17.06
+     - 4.228
+     - 226.5
+     - 17
+     - 3.85
+   * - kit_demux2
+     - 74.73
+     - 8.2
+     - 0.6128
+     - 67.81
+     - 8.045
+     - 0.5455
+
+.. list-table:: Standby leakage per input state (pA, DC)
+   :header-rows: 1
+
+   * - Cell
+     - State
+     - typ
+     - slow
+     - fast 125 C
+     - fast -40 C
+   * - asdec_dec2to4_cmos
+     - 00
+     - 315.4
+     - 1743
+     - 57876
+     - 656.3
+   * - 
+     - 01
+     - 349.6
+     - 2061
+     - 69544
+     - 721.1
+   * - 
+     - 10
+     - 349.6
+     - 2061
+     - 69544
+     - 721.1
+   * - 
+     - 11
+     - 383.8
+     - 2379
+     - 81212
+     - 785.8
+   * - asdec_dec2to4_cmos_inv
+     - 00
+     - 308
+     - 1399
+     - 55374
+     - 609.6
+   * - 
+     - 01
+     - 342.2
+     - 1717
+     - 67042
+     - 674.3
+   * - 
+     - 10
+     - 342.2
+     - 1717
+     - 67042
+     - 674.3
+   * - 
+     - 11
+     - 376.4
+     - 2035
+     - 78710
+     - 739.1
+   * - asdec_dec2to4_lp
+     - 00
+     - 139.3
+     - 1048
+     - 17068
+     - 381.5
+   * - 
+     - 01
+     - 250.3
+     - 1475
+     - 49832
+     - 519.5
+   * - 
+     - 10
+     - 173.5
+     - 1366
+     - 28739
+     - 446.2
+   * - 
+     - 11
+     - 284.5
+     - 1793
+     - 61506
+     - 584.2
+   * - asdec_dec2to4_hp
+     - 00
+     - 154.6
+     - 1053
+     - 17176
+     - 426
+   * - 
+     - 01
+     - 242.8
+     - 1615
+     - 47841
+     - 514.6
+   * - 
+     - 10
+     - 234.4
+     - 1582
+     - 45100
+     - 514.3
+   * - 
+     - 11
+     - 295.3
+     - 1790
+     - 66176
+     - 587
+   * - asdec_dec2to4_lpi
+     - 00
+     - 236.5
+     - 1479
+     - 49418
+     - 379.6
+   * - 
+     - 01
+     - 189.2
+     - 1016
+     - 38904
+     - 324.6
+   * - 
+     - 10
+     - 270.6
+     - 1796
+     - 61081
+     - 444.3
+   * - 
+     - 11
+     - 223.4
+     - 1334
+     - 50568
+     - 389.4
+   * - asdec_dec2to4_hpi
+     - 00
+     - 239.1
+     - 1506
+     - 50545
+     - 378.7
+   * - 
+     - 01
+     - 225
+     - 1136
+     - 44193
+     - 420.9
+   * - 
+     - 10
+     - 268.8
+     - 1785
+     - 60583
+     - 443.3
+   * - 
+     - 11
+     - 243.2
+     - 1337
+     - 50812
+     - 480.4
+   * - asdec_postdec_nor2
+     - 00
+     - 62.47
+     - 244
+     - 10312
+     - 99.55
+   * - 
+     - 01
+     - 57.92
+     - 580
+     - 14829
+     - 109.7
+   * - 
+     - 10
+     - 80.68
+     - 444.7
+     - 16923
+     - 159.1
+   * - 
+     - 11
+     - 51.82
+     - 230.3
+     - 5495
+     - 188.4
+   * - asdec_postdec_nand2
+     - 00
+     - 34.27
+     - 38.9
+     - 1356
+     - 91.37
+   * - 
+     - 01
+     - 51.01
+     - 125.9
+     - 5398
+     - 140.9
+   * - 
+     - 10
+     - 29.39
+     - 110.6
+     - 4656
+     - 48.71
+   * - 
+     - 11
+     - 130.9
+     - 879.6
+     - 33648
+     - 229.1
+   * - asdec_mux2_tg
+     - 000
+     - 52.54
+     - 576.8
+     - 6059
+     - 144.3
+   * - 
+     - 001
+     - 86.73
+     - 894.5
+     - 17728
+     - 209.1
+   * - 
+     - 010
+     - 112.7
+     - 904.3
+     - 27349
+     - 169.5
+   * - 
+     - 011
+     - 142.3
+     - 998.8
+     - 38555
+     - 187.8
+   * - 
+     - 100
+     - 108.1
+     - 681.2
+     - 26887
+     - 123
+   * - 
+     - 101
+     - 146.9
+     - 1222
+     - 39017
+     - 234.3
+   * - 
+     - 110
+     - 47.61
+     - 129.2
+     - 5280
+     - 97.46
+   * - 
+     - 111
+     - 81.8
+     - 446.8
+     - 16948
+     - 162.2
+   * - asdec_linedrv_tri
+     - 00
+     - 153.3
+     - 968.3
+     - 31170
+     - 260.5
+   * - 
+     - 01
+     - 309.8
+     - 1689
+     - 66189
+     - 584
+   * - 
+     - 10
+     - 142.3
+     - 690.2
+     - 25132
+     - 296.6
+   * - 
+     - 11
+     - 339.4
+     - 2008
+     - 77711
+     - 602.3
+   * - asdec_demux2_pt
+     - 00
+     - 70.78
+     - 129.6
+     - 5641
+     - 231.9
+   * - 
+     - 01
+     - 105
+     - 447.2
+     - 17309
+     - 296.7
+   * - 
+     - 10
+     - 81.13
+     - 348.8
+     - 14995
+     - 150.2
+   * - 
+     - 11
+     - 115.3
+     - 666.5
+     - 26667
+     - 215
+   * - asdec_demux2_cmos
+     - 00
+     - 225.8
+     - 1151
+     - 44819
+     - 418.9
+   * - 
+     - 01
+     - 259.9
+     - 1469
+     - 56488
+     - 483.7
+   * - 
+     - 10
+     - 309.8
+     - 1690
+     - 66194
+     - 584
+   * - 
+     - 11
+     - 344
+     - 2007
+     - 77862
+     - 648.8
+   * - kit_dec2to4_nor
+     - 00
+     - 315.4
+     - 1743
+     - 57876
+     - 656.3
+   * - 
+     - 01
+     - 349.6
+     - 2061
+     - 69544
+     - 721.1
+   * - 
+     - 10
+     - 349.6
+     - 2061
+     - 69544
+     - 721.1
+   * - 
+     - 11
+     - 383.8
+     - 2379
+     - 81212
+     - 785.8
+   * - kit_dec2to4_nand
+     - 00
+     - 308
+     - 1399
+     - 55374
+     - 609.6
+   * - 
+     - 01
+     - 342.2
+     - 1717
+     - 67042
+     - 674.3
+   * - 
+     - 10
+     - 342.2
+     - 1717
+     - 67042
+     - 674.3
+   * - 
+     - 11
+     - 376.4
+     - 2035
+     - 78710
+     - 739.1
+   * - kit_nor2
+     - 00
+     - 62.47
+     - 244
+     - 10312
+     - 99.55
+   * - 
+     - 01
+     - 80.68
+     - 444.7
+     - 16923
+     - 159.1
+   * - 
+     - 10
+     - 57.92
+     - 580
+     - 14829
+     - 109.7
+   * - 
+     - 11
+     - 51.82
+     - 230.3
+     - 5495
+     - 188.4
+   * - kit_nand2
+     - 00
+     - 34.27
+     - 38.9
+     - 1356
+     - 91.37
+   * - 
+     - 01
+     - 29.39
+     - 110.6
+     - 4656
+     - 48.71
+   * - 
+     - 10
+     - 51.01
+     - 125.9
+     - 5398
+     - 140.9
+   * - 
+     - 11
+     - 130.9
+     - 879.6
+     - 33648
+     - 229.1
+   * - kit_mux2
+     - 000
+     - 167.3
+     - 684.2
+     - 27274
+     - 366.8
+   * - 
+     - 001
+     - 194.9
+     - 932.8
+     - 36752
+     - 411
+   * - 
+     - 010
+     - 164.2
+     - 756.5
+     - 30588
+     - 329.5
+   * - 
+     - 011
+     - 210.4
+     - 1369
+     - 47286
+     - 390.7
+   * - 
+     - 100
+     - 182.8
+     - 1120
+     - 37809
+     - 346.5
+   * - 
+     - 101
+     - 191.8
+     - 1005
+     - 40069
+     - 373.7
+   * - 
+     - 110
+     - 178.9
+     - 808.4
+     - 29352
+     - 426
+   * - 
+     - 111
+     - 206.5
+     - 1057
+     - 38830
+     - 470.2
+   * - kit_ebufn2
+     - 00
+     - 254.3
+     - 1098
+     - 43121
+     - 587.8
+   * - 
+     - 01
+     - 104.5
+     - 698.3
+     - 27462
+     - 147.3
+   * - 
+     - 10
+     - 217.3
+     - 754.8
+     - 30685
+     - 511.3
+   * - 
+     - 11
+     - 146
+     - 853.6
+     - 33049
+     - 212.1
+   * - kit_demux2
+     - 00
+     - 210.2
+     - 1123
+     - 43906
+     - 380.9
+   * - 
+     - 01
+     - 244.4
+     - 1441
+     - 55574
+     - 445.7
+   * - 
+     - 10
+     - 273.8
+     - 1448
+     - 58209
+     - 515
+   * - 
+     - 11
+     - 308
+     - 1766
+     - 69877
+     - 579.7
+
+- The hot fast corner leaks 40 to 271 times as much as typ in every state,
+  and the cold one 1.1 to 3.6 times as much.
+- The kit blocks of the 20T decoders and the postdecoders hold the same
+  devices as the slices and leak the same to four digits. kit_nor2 and
+  kit_nand2 trade the states 01 and 10, because our A drives the kit input
+  whose series device sits at the supply.
+- 2-4LPI and 2-4HPI leak more than the inverting 20T slice at the slow corner
+  in the states 00 and 10, 2-4LPI 1479 and 1796 pA against 1399 and 1717 pA,
+  2-4HPI 1506 and 1785 pA against the same. The schematics predicted it for
+  A = 1 and B = 0. In every other state and at every other corner both leak
+  less, and 2-4LP and 2-4HP leak less than the 20T slice everywhere. The four
+  cases stand in ``signoff/pending``.
+
 Hand checks
 -----------
 
@@ -845,9 +1699,9 @@ CI stage times
 
 We hold every CI stage to the budget that the Asdec architecture plan gives it
 for a 2-core machine, and ``.ci/run`` prints each stage's wall time. The times
-below come from one ``.ci/run`` of commit 1a39190 on a clean clone with an
+below come from one ``.ci/run`` of commit 48a0560 on a clean clone with an
 empty HOME and a read-only copy of the shared folder beside it, pinned to two
-cores with ``taskset -c 0,1`` on an 8-core machine. The whole run took 19
+cores with ``taskset -c 0,1`` on an 8-core machine. The whole run took 18
 minutes and passed.
 
 .. list-table::
@@ -861,42 +1715,41 @@ minutes and passed.
      - 3 min
      - install, validate, unit-tests, extract-count, edge-margins,
        hand-checks
-     - 1 min 22 s
+     - 1 min 23 s
    * - Build and extract the cells, tiles, columns and kit-cell blocks
      - 2 min
      - build without the Liberty
      - 12 s
    * - Liberty of 12 slices at 2 corners
      - 14 min
-     - the Liberty within build, 10 slices
-     - 8 min 39 s
+     - the Liberty within build, all 12 slices
+     - 8 min 37 s
    * - ``signoff run`` on asdec.toml and periphery.toml
      - 5 min
      - signoff-asdec, signoff-periphery
-     - 2 min 50 s
+     - 2 min 27 s
    * - ``signoff run signoff/arrays.toml``
      - 12 min
      - signoff-arrays, column-check
-     - 5 min 38 s
+     - 5 min 10 s
    * - Die build and ``signoff run signoff/die.toml``
      - 20 min
      - not built
      -
 
 The Liberty line is the sum of what ``asdec.characterise`` printed for the four
-files, 214 s and 216 s for the central slices at typ and slow and 45 s and
-44 s for the postdecoders, the multiplexer and the line driver. Each file's
-pool ran two ngspice processes at once, as wide as the two cores the run was
-pinned to. In the pinned run of commit 3a0d63e, which had the postdecoders
-alone in the periphery files, a sampler that counted the run's ngspice
-processes every 5 s found two at every sample of the Liberty stage but the
-last few of each file, where fewer jobs than cores were left. Ten of the
-twelve slices take 62% of the budget of all twelve, under their share of ten
-twelfths. The pinned run of commit 038d5fe took 13 min 3 s for the six central
-slices and the postdecoders, because its pool subtracted the machine's load
-average from the cores and so ran one job at a time (design review W2). The
-arrays line holds the columns' 256-transition benches at two corners, the
-tiles, the pair tile and the kit-cell blocks.
+files, 191 s and 208 s for the central slices at typ and slow and 67 s and
+51 s for the other six. Each file's pool ran two ngspice processes at once, as
+wide as the two cores the run was pinned to. In the pinned run of commit
+3a0d63e, which had the postdecoders alone in the periphery files, a sampler
+that counted the run's ngspice processes every 5 s found two at every sample
+of the Liberty stage but the last few of each file, where fewer jobs than
+cores were left. All twelve slices take 62% of the budget. The pinned run of
+commit 038d5fe took 13 min 3 s for the six central slices and the
+postdecoders, because its pool subtracted the machine's load average from the
+cores and so ran one job at a time (design review W2). The arrays line holds
+the columns' 256-transition benches at two corners, the tiles, the pair tile
+and the kit-cell blocks.
 
 Pinning to two cores limits the processes to two cores but not to a 2-core
 machine's memory or disk. We did not look at how many workers ``signoff``
