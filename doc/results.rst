@@ -789,6 +789,9 @@ area of the 6T as half that of the 14T and no PDP or leakage.
   NAND2 at 0.64 and 0.84 um, where the plan sizes every device at X1, and each
   figure stands in ``signoff/pending``. kit_demux2 is 4.32 um wide, a site
   more than its cells, and takes the pass-transistor slice's A track.
+- The plan also sets the 6T beside a single sg13g2_nand2_1. That block,
+  kit_nand2, stands in the Postdecoder slices section with its figures from
+  the same benches, and one NAND2 is faster than either demultiplexer at typ.
 - ``make handcheck`` holds asdec_demux2_pt's high level at typ to VDD less
   its pass device's threshold. The level, 0.777 V, lies 16.7% above the
   0.666 V of that figure, outside the 10% the check allows, and stands in
