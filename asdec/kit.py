@@ -196,6 +196,11 @@ class Block(Slice):
         self.via(row, x, y, metal1)
         self.leave(row, net, x, y, drop)
 
+    def output_right(self, row, net, pin):
+        """The output from the right side of a kit pin, dropping there to the row's middle."""
+        x = pin.right - SIDE
+        self.output(row, net, x, low(pin), pin, drop=x)
+
     def leave(self, row, net, x, y, drop):
         """Metal2 from (x, y) along y to drop, to the row's middle and on to the right edge."""
         middle = T.PITCH / 2
@@ -413,9 +418,7 @@ def mux2(library):
     for net in MUX_INPUTS:
         pin = gate.pin(net)
         b.connect(0, net, toward(pin, b.track(net)), low(pin), pin)
-    out = gate.pin("X")
-    x = out.right - SIDE
-    b.output(0, "Y", x, low(out), out, drop=x)
+    b.output_right(0, "Y", gate.pin("X"))
 
     b.tracks(spans={net: MUX_SPANS[net] for net in MUX_INPUTS})
     return b
@@ -487,18 +490,14 @@ def demux2(library):
     b.m1(made.left, BRIDGE[0], first.left + SIDE + END, BRIDGE[1], 0)
     second = gate.pin("B")
     b.connect(0, "A", second.left + SIDE, low(second), second)
-    out = gate.pin("X")
-    x = out.right - SIDE
-    b.output(0, "Y0", x, low(out), out, drop=x)
+    b.output_right(0, "Y0", gate.pin("X"))
 
     # Y1, the gate a site from the left edge
     (gate,) = b.row(1, (AND, 0.48))
     for net, kit_pin in (("S", "A"), ("A", "B")):
         pin = gate.pin(kit_pin)
         b.connect(1, net, toward(pin, b.track(net)), low(pin), pin)
-    out = gate.pin("X")
-    x = out.right - SIDE
-    b.output(1, "Y1", x, low(out), out, drop=x)
+    b.output_right(1, "Y1", gate.pin("X"))
 
     b.tracks(spans={net: DEMUX_PIN_SPANS[net] for net in DEMUX_INPUTS})
     return b

@@ -19,7 +19,7 @@ PAPER = {
 }
 
 # "Performance analysis of 1:2 demultiplexers in pass-transistor and CMOS logic", Table 2 (power
-# in uW and delay in ps, at its own process and supply) and Section III (the 6T in half the area
+# in uW and delay in ps, at its own process and 1.2 V) and Section III (the 6T in half the area
 # of the 14T, as percent less)
 STUDY = {
     "asdec_demux2_pt": {"power": 4.65, "delay": 2100.0},
@@ -234,7 +234,7 @@ def study_lines(runs, corner):
     for state in states_of(cell):
         lines.append(f"{'leak ' + state + ' pA':12} {ours[state]:18.4g} {theirs[state]:18.4g} "
                      f"{gain(ours[state], theirs[state]):13.1f} {'-':>7}")
-    lines += ["", "The study gives power and delay at its own process and supply, and the area "
+    lines += ["", "The study gives power and delay at its own process and 1.2 V, and the area "
               "of the 6T as half that of the 14T. It gives no PDP or leakage."]
     return lines
 

@@ -755,7 +755,7 @@ Characterisation note says, and the others' to VDD/2.
 
 The pass-transistor demultiplexer study ("Performance analysis of 1:2
 demultiplexers in pass-transistor and CMOS logic", Table 2 and Section III)
-compares the same two circuits at its own process and supply. It gives the
+compares the same two circuits at its own process and 1.2 V. It gives the
 area of the 6T as half that of the 14T and no PDP or leakage.
 
 .. list-table:: asdec_demux2_pt against asdec_demux2_cmos at typ, percent less

@@ -243,6 +243,12 @@ def test_short_hold_of_state_11_entered_from_10_fails(tmp_path, monkeypatch):
 
 # THREE INPUTS AND A THREE-STATE OUTPUT
 
+def schematic_results(cell, tmp_path):
+    """The leakage bench at typ on a periphery cell's schematic."""
+    netlist = ROOT / "schematic" / f"{cell}.spice"
+    return leakage.measure_cell(own_setting(cell, PERIPHERY, "typ_1p20V_25C", netlist, tmp_path / "typ"))
+
+
 @pytest.fixture(scope="module")
 def mux(tmp_path_factory):
     folder = tmp_path_factory.mktemp("mux") / "typ"
@@ -278,9 +284,7 @@ def test_mux_agrees_and_settles_in_every_state(mux):
 def test_short_hold_of_the_driver_with_oe_low_after_z_low_fails(tmp_path, monkeypatch):
     # Design review of the plan, finding R3: Z floats with OE low and settles on leakage alone
     monkeypatch.setattr(leakage, "HOLD", 5e-6)
-    netlist = ROOT / "schematic" / f"{DRIVER}.spice"
-    setting = own_setting(DRIVER, PERIPHERY, "typ_1p20V_25C", netlist, tmp_path / "typ")
-    results = leakage.measure_cell(setting)
+    results = schematic_results(DRIVER, tmp_path)
     late = results[2]
     assert leakage.bits(late.state) == "10"
     (output, point, last, _), = late.floating
@@ -291,9 +295,7 @@ def test_short_hold_of_the_driver_with_oe_low_after_z_low_fails(tmp_path, monkey
 
 
 def test_driver_with_oe_low_settles_in_the_hold(tmp_path):
-    netlist = ROOT / "schematic" / f"{DRIVER}.spice"
-    setting = own_setting(DRIVER, PERIPHERY, "typ_1p20V_25C", netlist, tmp_path / "typ")
-    results = leakage.measure_cell(setting)
+    results = schematic_results(DRIVER, tmp_path)
     leakage.check_settled(results)
     found = dict(leakage.figures(results))
     assert found["agreement_pct"] < 5
@@ -357,9 +359,7 @@ def test_short_hold_of_the_demux_leaves_a_passed_output_unsettled(tmp_path, monk
     # Design review of the plan, finding R3: Y0 charged through its pass device with A = 1 and
     # S = 0 still creeps up after 5 us, and A = S = 1 entered from it lies away from its operating point
     monkeypatch.setattr(leakage, "HOLD", 5e-6)
-    netlist = ROOT / "schematic" / f"{DEMUX}.spice"
-    setting = own_setting(DEMUX, PERIPHERY, "typ_1p20V_25C", netlist, tmp_path / "typ")
-    results = leakage.measure_cell(setting)
+    results = schematic_results(DEMUX, tmp_path)
     last = results[-1]
     assert leakage.bits(last.state) == "11"
     assert leakage.agreement(last.dc, last.half) > 1
@@ -368,9 +368,7 @@ def test_short_hold_of_the_demux_leaves_a_passed_output_unsettled(tmp_path, monk
 
 
 def test_demux_settles_and_agrees_in_the_hold(tmp_path):
-    netlist = ROOT / "schematic" / f"{DEMUX}.spice"
-    setting = own_setting(DEMUX, PERIPHERY, "typ_1p20V_25C", netlist, tmp_path / "typ")
-    results = leakage.measure_cell(setting)
+    results = schematic_results(DEMUX, tmp_path)
     leakage.check_settled(results)
     found = dict(leakage.figures(results))
     assert found["agreement_pct"] < 5
