@@ -1788,7 +1788,10 @@ of nanoseconds. The pull-down of the other output is gated by the complement
 of its pass device's gate, so a deselected output is driven low and never
 floats. The cell is held to the specification's reduced swing, a high level of
 at least 0.55 VDD and a low level within 0.1 VDD of VSS, and its Y pins carry
-only a direction and a function in Liberty (design review R10).
+only a direction and a function in Liberty (design review R10). The levels are
+claimed with 3 fF on each output at the end of a 2 ns step, the paper bench's
+conditions. A heavier load leaves the high level lower there, and at the slow
+corner a heavy load fails the margin.
 
 .. list-table::
    :header-rows: 1

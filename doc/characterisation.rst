@@ -71,10 +71,15 @@ make corners". CI does not rebuild them and ``signoff`` does not judge them,
 so their tables have been checked by no fresh simulation of ``signoff``'s.
 ``make corners`` also runs the paper and leakage benches of every slice,
 column and kit-cell block at both fast corners, with the 2 ms holds below
-0 C, into ``build/corners/figures.csv``. No corner runs the slow process
-cold. The pass-transistor demux's high level falls under its 0.55 VDD margin
-there (0.528 VDD at ss and -40 C in the design review of the plan), so that
-margin is claimed for the corners above and no others.
+0 C, into ``build/corners/figures.csv``.
+
+No corner runs the slow process with the low supply cold, where decoding is
+still required. There the pass-transistor demux's high level ends a 2 ns step
+at 0.528 VDD at ss, 1.08 V and -40 C (design review of the plan, "Noted,
+not a fault of the plan"), under its 0.55 VDD margin and close to VDD/2. It
+fails to reach VDD/2 with a heavier load or with device mismatch, so a
+restoring gate can read it wrong until the level creeps up. The miss stands in
+``signoff/pending``.
 
 Liberty
 -------
@@ -388,7 +393,10 @@ cases S2 and T3).
 - Every output reached through a pass path and timed in Liberty has
   max_capacitance = 5 fF. That covers the DVL and TGL outputs and
   asdec_mux2_tg. Timing analysis then refuses any larger load.
-  asdec_demux2_pt's outputs carry no timing, and so no such bound.
+  asdec_demux2_pt's outputs carry no timing, and so no such bound. Its levels
+  are claimed with 3 fF on each output at the end of a 2 ns step, the paper
+  bench's conditions. A heavier load leaves the high level lower there, and at
+  the slow corner a heavy load fails the margin.
 - Pin capacitance stays charge over swing with the output unloaded. We do not
   raise a propagate pin's capacitance by the load behind it, because
   ``signoff`` compares pin capacitance with its own figure within a factor of
@@ -397,8 +405,12 @@ cases S2 and T3).
 A kit sg13g2_inv_1 that drives a propagate input can then carry up to the
 limit's load more than its tables show. That slows the inverter and the slew
 that the pass gate receives, so a stage of inverter and pass gate at the limit
-is about 20 ps slower than the two tables say. This is the bound we state for
-users of the Liberty views.
+is about 20 ps slower than the two tables say at typ_1p20V_25C (design review
+T2), most of it in the next cell, which receives a slower edge than the
+table's transition. This is the bound we state for users of the Liberty views.
+At slow_1p08V_125C this bound fails for a stage through the DVL gate of 2-4HP
+or 2-4LP, and no bound is stated there. No bench of ours times such a path
+against the Liberty tables.
 
 Ring prediction
 ---------------

@@ -8,8 +8,8 @@ mode changes, and budgets. Their ten findings, R1 to R10, each came with a
 failing case that was measured or computed, and the plan now carries the
 fixes.
 
-Four later rounds added twenty-two findings, and the plan carries their fixes
-too.
+Five later rounds added thirty-four findings, and the plan carries their
+fixes too.
 
 - S1 to S5 came from the second round. S1 to S4 were found by reading the plan
   and the specification, and nothing was simulated for them. S5 came from the
@@ -27,6 +27,10 @@ too.
   in the flow's ihp-sg13g2 platform (W1 to W4). One reviewer then read the
   revised die, budget and characterisation sections with ``signoff``'s help
   and showed V1 to V3.
+- X1 to X7 and Y1 to Y5 came from the sixth round, two probes that placed
+  the twelve slices in one routed block and timed the whole die, and one
+  reviewer who read the die sections. The table below does not hold them
+  yet. The die work that builds their fixes adds their rows.
 
 The table gives each finding with the test or run that covers it and what the
 current build has of it. "Built" means that the covering check runs in
@@ -234,9 +238,9 @@ current build has of it. "Built" means that the covering check runs in
        predecoded lines
      - medium
      - The limit stays for users of the Liberty views, with its bound
-       corrected to about 20 ps per stage. The columns carry no Liberty and
-       are judged by their own bench, whose inputs are driven through real
-       inverters.
+       corrected to about 20 ps per stage at typ. The columns carry no
+       Liberty and are judged by their own bench, whose inputs are driven
+       through real inverters.
      - The columns' 256-transition benches at typ and slow.
      - Built. The three columns decode all 256 transitions at typ and slow
        with full swing in ``signoff/arrays.toml``, with their predecoded
