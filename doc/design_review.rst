@@ -292,7 +292,8 @@ current build has of it. "Built" means that the covering check runs in
        analog configuration.
      - ``signoff lock`` through ``signoff run``, and ``signoff validate`` on
        every limits file in ``make check``.
-     - Built. No die limits file is locked.
+     - Built. The locked ``signoff/die.limits.toml`` is of kind block, and
+       ``make check`` validates it. No ``signoff/die.toml`` includes it yet.
    * - U4
      - Gating on OPEN lets the other configurations run as if the central
        slices had passed, and macros without netlists fail the block's LVS
